@@ -1,0 +1,44 @@
+"""Waveform measurements for the hoyden-pa testbenches."""
+
+from .errors import MeasurementError
+from .wrdata import read_wrdata
+from .tone import tone_phasor, window_mean, tone_gain_db
+from .compression import (
+    StepPowers,
+    CompressionPoint,
+    staircase_powers,
+    compression_point,
+    staircase_compression,
+)
+from .sparams import (
+    SParameters,
+    two_port_sparameters,
+    sparameters_from_runs,
+    edwards_sinsky_mu,
+    mu_min,
+    gain_db_at,
+    s11_max_db,
+)
+from .worst import Worst, worst_case
+
+__all__ = [
+    "MeasurementError",
+    "read_wrdata",
+    "tone_phasor",
+    "window_mean",
+    "tone_gain_db",
+    "StepPowers",
+    "CompressionPoint",
+    "staircase_powers",
+    "compression_point",
+    "staircase_compression",
+    "SParameters",
+    "two_port_sparameters",
+    "sparameters_from_runs",
+    "edwards_sinsky_mu",
+    "mu_min",
+    "gain_db_at",
+    "s11_max_db",
+    "Worst",
+    "worst_case",
+]

@@ -1,0 +1,5 @@
+"""Exception raised by every measurement in this package."""
+
+
+class MeasurementError(Exception):
+    """A waveform or figure that cannot be measured, or a result that cannot be trusted."""

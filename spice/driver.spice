@@ -1,0 +1,16 @@
+* Common-source driver with cascode, tank load outside
+.subckt driver rf_in out vbias vdd vss
+
+* input block, 4 pF is under 17 ohm at 2.4 GHz
+xcin rf_in gate sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+
+* shunt termination to the gate bias, near 60 ohm against the gate capacitance
+xrterm gate vbias vss sky130_fd_pr__res_high_po_5p73 l=1.0
+
+* gain device and cascode, gate of the cascode at vdd
+xcs mid gate vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=133.4 ps=139.2
+xcas out vdd mid vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=133.4 ps=139.2
+
+* tank damping, sets the loaded Q near 3 with the unit gate resistors
+xrq out vdd vss sky130_fd_pr__res_high_po_5p73 l=5
+.ends driver

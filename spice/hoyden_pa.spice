@@ -1,0 +1,35 @@
+* hoyden-pa top level
+.subckt hoyden_pa rf_in rf_out vdd vss bias_en cell_en2 cell_en1 cell_en0 c1_2 c1_1 c1_0 c2_2 c2_1 c2_0
+
+* control buffers, kit inverter pairs from the sequencer outputs
+xbufa_bias_en bias_en vss vss vdd vdd bias_en_n sky130_fd_sc_hd__inv_1
+xbufb_bias_en bias_en_n vss vss vdd vdd bias_en_b sky130_fd_sc_hd__inv_4
+xbufa_cell_en2 cell_en2 vss vss vdd vdd cell_en2_n sky130_fd_sc_hd__inv_1
+xbufb_cell_en2 cell_en2_n vss vss vdd vdd cell_en2_b sky130_fd_sc_hd__inv_4
+xbufa_cell_en1 cell_en1 vss vss vdd vdd cell_en1_n sky130_fd_sc_hd__inv_1
+xbufb_cell_en1 cell_en1_n vss vss vdd vdd cell_en1_b sky130_fd_sc_hd__inv_4
+xbufa_cell_en0 cell_en0 vss vss vdd vdd cell_en0_n sky130_fd_sc_hd__inv_1
+xbufb_cell_en0 cell_en0_n vss vss vdd vdd cell_en0_b sky130_fd_sc_hd__inv_4
+xbufa_c1_2 c1_2 vss vss vdd vdd c1_2_n sky130_fd_sc_hd__inv_1
+xbufb_c1_2 c1_2_n vss vss vdd vdd c1_2_b sky130_fd_sc_hd__inv_4
+xbufa_c1_1 c1_1 vss vss vdd vdd c1_1_n sky130_fd_sc_hd__inv_1
+xbufb_c1_1 c1_1_n vss vss vdd vdd c1_1_b sky130_fd_sc_hd__inv_4
+xbufa_c1_0 c1_0 vss vss vdd vdd c1_0_n sky130_fd_sc_hd__inv_1
+xbufb_c1_0 c1_0_n vss vss vdd vdd c1_0_b sky130_fd_sc_hd__inv_4
+xbufa_c2_2 c2_2 vss vss vdd vdd c2_2_n sky130_fd_sc_hd__inv_1
+xbufb_c2_2 c2_2_n vss vss vdd vdd c2_2_b sky130_fd_sc_hd__inv_4
+xbufa_c2_1 c2_1 vss vss vdd vdd c2_1_n sky130_fd_sc_hd__inv_1
+xbufb_c2_1 c2_1_n vss vss vdd vdd c2_1_b sky130_fd_sc_hd__inv_4
+xbufa_c2_0 c2_0 vss vss vdd vdd c2_0_n sky130_fd_sc_hd__inv_1
+xbufb_c2_0 c2_0_n vss vss vdd vdd c2_0_b sky130_fd_sc_hd__inv_4
+
+* bias and driver
+xbias bias_en_b vbias_pa vbias_drv vcas vdd vss bias
+xdrv rf_in drive vbias_drv vdd vss driver
+xldrv vdd drive inductor l=3.2n
+
+* power stage and output network
+xstage drain drive vbias_pa vcas cell_en2_b cell_en1_b cell_en0_b vdd vss power_stage
+xnet drain rf_out vdd vss c1_2_b c1_1_b c1_0_b c2_2_b c2_1_b c2_0_b pi_network
+
+.ends hoyden_pa

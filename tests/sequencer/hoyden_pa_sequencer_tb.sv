@@ -1,0 +1,350 @@
+// Self-checking testbench of the power sequencer
+
+`timescale 1ns / 1ps
+
+module hoyden_pa_sequencer_tb;
+
+    localparam int SETTLE_CLOCKS = 160;
+
+    logic       clk   = 1'b0;
+    logic       rst_n = 1'b1;
+    logic [2:0] mode  = 3'd0;
+    logic       bias_en;
+    logic [2:0] cell_en, c1, c2;
+
+    hoyden_pa_sequencer dut (.*);
+
+    always #5 clk = ~clk;
+
+    int failures = 0;
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL at %0d ns: %s", $time, message);
+    endtask
+
+    // Clocks are counted at the falling edge, where every output is stable
+    function automatic int cycle_now();
+        return int'($time / 10);
+    endfunction
+
+    function automatic logic [5:0] codes_of(input int cap_mode);
+        return dut.bank_codes(cap_mode[2:0]);
+    endfunction
+
+    // Two modes may share codes, so the highest mode that has the applied codes is taken
+    // as the cap mode, which is the network that the cells actually see.
+    function automatic int cap_mode_of(input logic [5:0] codes);
+        int found = 0;
+        for (int m = 1; m <= 7; m++)
+            if (codes_of(m) === codes)
+                found = m;
+        return found;
+    endfunction
+
+    // Checks on every clock
+    logic       checking   = 1'b0;
+    logic       reset_seen = 1'b0;
+    logic       bias_last;
+    logic [2:0] weight_last;
+    logic [5:0] codes_last;
+    int         last_move  = -1000;
+    int         wake_start = -1000;
+
+    // Outputs are unknown until the first reset, which starts the checks
+    always @(negedge rst_n) begin
+        checking   = 1'b1;
+        reset_seen = 1'b1;
+    end
+
+    always @(negedge clk) begin
+        if (checking) begin
+            int cap;
+            int changes;
+
+            // Reduction XOR instead of $isunknown, which reads 1 for known values in this Icarus
+            if ((^{bias_en, cell_en, c1, c2}) === 1'bx) begin
+                fail($sformatf("unknown output %b %b %b %b", bias_en, cell_en, c1, c2));
+            end else begin
+                cap = cap_mode_of({c1, c2});
+                if (cap == 0)
+                    fail($sformatf("codes c1=%0d c2=%0d belong to no mode", c1, c2));
+                else if (cell_en > cap)
+                    fail($sformatf("weight %0d above cap mode %0d", cell_en, cap));
+                if (cell_en != 3'd0 && !bias_en)
+                    fail($sformatf("weight %0d with the bias off", cell_en));
+
+                if (reset_seen) begin
+                    last_move  = -1000;
+                    wake_start = -1000;
+                end else begin
+                    changes = int'(bias_en != bias_last) + int'(cell_en != weight_last)
+                            + int'({c1, c2} != codes_last);
+                    if (changes > 1)
+                        fail("bias, weight and codes moved on the same clock");
+                    if (int'(cell_en) - int'(weight_last) > 1 || int'(weight_last) - int'(cell_en) > 1)
+                        fail($sformatf("weight jumped from %0d to %0d", weight_last, cell_en));
+                    if (changes > 0) begin
+                        if (cycle_now() - last_move < 8)
+                            fail($sformatf("move %0d clocks after the last one", cycle_now() - last_move));
+                        if (bias_en && !bias_last)
+                            wake_start = cycle_now();
+                        else if (cycle_now() - wake_start < 32)
+                            fail($sformatf("move %0d clocks after the bias came on", cycle_now() - wake_start));
+                        last_move = cycle_now();
+                    end
+                end
+            end
+
+            bias_last   = bias_en;
+            weight_last = cell_en;
+            codes_last  = {c1, c2};
+            if (rst_n)
+                reset_seen = 1'b0;
+        end
+    end
+
+    // Stimulus helpers
+    // Inputs change 2 ns after a rising edge, well clear of the sampling edges, except in
+    // the glitch cases that place them deliberately.
+    task automatic clocks(input int count);
+        repeat (count) @(posedge clk);
+        #2;
+    endtask
+
+    task automatic reset_pulse(input logic [2:0] held_mode);
+        @(posedge clk);
+        #3 rst_n = 1'b0;
+        #1;
+        if (bias_en !== 1'b0 || cell_en !== 3'd0 || {c1, c2} !== codes_of(1))
+            fail("reset did not clear the outputs at once");
+        mode = held_mode;
+        clocks(3);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic wait_move(input int limit, output int at);
+        logic [9:0] start;
+        start = {bias_en, cell_en, c1, c2};
+        at = -1;
+        repeat (limit) begin
+            @(negedge clk);
+            if ({bias_en, cell_en, c1, c2} !== start) begin
+                at = cycle_now();
+                return;
+            end
+        end
+        fail($sformatf("no move within %0d clocks", limit));
+    endtask
+
+    task automatic wait_weight(input logic [2:0] value);
+        int count = 0;
+        while (cell_en !== value && count < SETTLE_CLOCKS) begin
+            @(negedge clk);
+            count++;
+        end
+        if (cell_en !== value)
+            fail($sformatf("weight never reached %0d", value));
+    endtask
+
+    task automatic wait_codes(input int cap_mode);
+        int count = 0;
+        while ({c1, c2} !== codes_of(cap_mode) && count < SETTLE_CLOCKS) begin
+            @(negedge clk);
+            count++;
+        end
+        if ({c1, c2} !== codes_of(cap_mode))
+            fail($sformatf("codes of mode %0d never applied", cap_mode));
+    endtask
+
+    task automatic expect_state(input string name, input int weight, input int cap_mode,
+                                input logic bias);
+        if (cell_en !== weight[2:0] || {c1, c2} !== codes_of(cap_mode) || bias_en !== bias)
+            fail($sformatf("%s: state (%0d, c1=%0d c2=%0d, bias %b), expected (%0d, mode %0d codes, bias %b)",
+                           name, cell_en, c1, c2, bias_en, weight, cap_mode, bias));
+    endtask
+
+    task automatic settle(input string name, input int target, input int cap_mode);
+        clocks(SETTLE_CLOCKS);
+        expect_state(name, target, cap_mode, target != 0);
+    endtask
+
+    task automatic expect_quiet(input string name, input int count);
+        int start = last_move;
+        clocks(count);
+        if (last_move != start)
+            fail($sformatf("%s: outputs moved", name));
+    endtask
+
+    // Cases
+    int at, previous, release_cycle;
+    integer seed = 20240611;
+
+    initial begin
+        // Reset with mode 0 held
+        reset_pulse(3'd0);
+        expect_quiet("mode 0 after reset", 100);
+        expect_state("mode 0 after reset", 0, 1, 1'b0);
+
+        // Power-up timing from reset with mode 7 held
+        reset_pulse(3'd7);
+        release_cycle = cycle_now();
+        wait_move(20, at);
+        if (!bias_en || at - release_cycle > 10)
+            fail($sformatf("bias came on %0d clocks after release", at - release_cycle));
+        previous = at;
+        wait_move(40, at);
+        if ({c1, c2} !== codes_of(7) || cell_en !== 3'd0 || at - previous != 32)
+            fail($sformatf("first move after wake at %0d clocks is not the mode 7 codes", at - previous));
+        for (int step = 1; step <= 7; step++) begin
+            previous = at;
+            wait_move(20, at);
+            if (cell_en !== step[2:0] || at - previous != 8)
+                fail($sformatf("weight %0d after %0d clocks, expected %0d after 8", cell_en, at - previous, step));
+        end
+        settle("power-up to mode 7", 7, 7);
+
+        // Power-down 7 to 1: weight first, codes last
+        mode = 3'd1;
+        for (int step = 6; step >= 1; step--) begin
+            wait_move(40, at);
+            if (cell_en !== step[2:0] || {c1, c2} !== codes_of(7))
+                fail($sformatf("power-down: weight %0d with c1=%0d c2=%0d, expected %0d with mode 7 codes",
+                               cell_en, c1, c2, step));
+        end
+        wait_move(40, at);
+        expect_state("power-down codes last", 1, 1, 1'b1);
+        settle("power-down to mode 1", 1, 1);
+
+        // Reversal 1 to 7 and back to 1 within the wait after the code move
+        mode = 3'd7;
+        wait_codes(7);
+        clocks(2);
+        mode = 3'd1;
+        settle("reversal 1-7-1", 1, 1);
+
+        // Reversal 7 to 1 and back to 7 between steps down
+        mode = 3'd7;
+        settle("back to mode 7", 7, 7);
+        mode = 3'd1;
+        wait_weight(3'd6);
+        clocks(3);
+        mode = 3'd7;
+        settle("reversal 7-1-7", 7, 7);
+
+        // Mode change during the wake, up and then to shutdown
+        mode = 3'd0;
+        settle("shutdown from 7", 0, 7);
+        mode = 3'd3;
+        wait_move(20, at);
+        previous = at;
+        clocks(10);
+        mode = 3'd6;
+        wait_move(40, at);
+        if ({c1, c2} !== codes_of(6) || at - previous != 32)
+            fail($sformatf("wake: first move %0d clocks after the bias is not the mode 6 codes", at - previous));
+        settle("change during wake", 6, 6);
+        mode = 3'd0;
+        settle("shutdown from 6", 0, 6);
+        mode = 3'd2;
+        wait_move(20, at);
+        clocks(12);
+        mode = 3'd0;
+        settle("shutdown during wake", 0, 6);
+
+        // Mode change during the wait after a code move
+        mode = 3'd2;
+        settle("up to mode 2", 2, 2);
+        mode = 3'd5;
+        wait_codes(5);
+        clocks(3);
+        mode = 3'd4;
+        settle("change after code move", 4, 4);
+
+        // Mode changes between steps
+        mode = 3'd7;
+        wait_weight(3'd5);
+        clocks(4);
+        mode = 3'd6;
+        settle("raise between steps", 6, 6);
+        mode = 3'd7;
+        wait_weight(3'd7);
+        mode = 3'd2;
+        wait_weight(3'd5);
+        clocks(4);
+        mode = 3'd3;
+        settle("lower between steps", 3, 3);
+
+        // Mode 0 in mid-step keeps the codes and then drops the bias
+        mode = 3'd7;
+        wait_weight(3'd4);
+        clocks(3);
+        mode = 3'd0;
+        settle("mode 0 in mid-step", 0, 7);
+        mode = 3'd2;
+        settle("up from mode 0", 2, 2);
+
+        // Reset in mid-step and in the wake
+        mode = 3'd7;
+        wait_weight(3'd5);
+        clocks(3);
+        reset_pulse(3'd5);
+        settle("reset in mid-step", 5, 5);
+        mode = 3'd0;
+        settle("shutdown from 5", 0, 5);
+        mode = 3'd6;
+        wait_move(20, at);
+        clocks(5);
+        reset_pulse(3'd3);
+        settle("reset in wake", 3, 3);
+
+        // Glitches shorter than two samples
+        @(posedge clk);
+        #6 mode = 3'd6;
+        #7 mode = 3'd3;
+        expect_quiet("7 ns glitch", 60);
+        @(posedge clk);
+        #1 mode = 3'd0;
+        #10 mode = 3'd3;
+        expect_quiet("one-clock glitch to mode 0", 60);
+        expect_state("after glitches", 3, 3, 1'b1);
+
+        // Skewed bus 3 to 4 through 7 for one sample
+        @(posedge clk);
+        #8 mode = 3'd7;
+        #4 mode = 3'd4;
+        wait_move(20, at);
+        if ({c1, c2} !== codes_of(4))
+            fail($sformatf("skewed bus: first move to c1=%0d c2=%0d, expected mode 4 codes", c1, c2));
+        settle("skewed bus", 4, 4);
+
+        // Two equal samples must be taken
+        @(posedge clk);
+        #1 mode = 3'd1;
+        #20 mode = 3'd4;
+        wait_move(20, at);
+        if (cell_en !== 3'd3)
+            fail("a mode held for two samples was ignored");
+        settle("two-sample pulse", 4, 4);
+
+        // Random mode changes, fixed seed
+        for (int change = 0; change < 40; change++) begin
+            mode = 3'($unsigned($random(seed)) % 8);
+            #($unsigned($random(seed)) % 700 + 3);
+        end
+        mode = 3'd5;
+        settle("random changes", 5, 5);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Watchdog
+    initial begin
+        #200us;
+        fail("watchdog expired");
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

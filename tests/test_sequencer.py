@@ -1,0 +1,316 @@
+"""Sequencer RTL in Icarus, its bank-code export and its d_cosim library in ngspice."""
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "hoyden_pa_sequencer.sv"
+BENCH = ROOT / "tests" / "sequencer" / "hoyden_pa_sequencer_tb.sv"
+BANK_CODES = ROOT / "scripts" / "bank_codes.py"
+SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+BUILD = ROOT / "build" / "test_sequencer"
+
+CLOCK_PERIOD = 10e-9
+STEP_CLOCKS = 8
+WAKE_CLOCKS = 32
+OUTPUTS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",
+           "c1_2", "c1_1", "c1_0", "c2_2", "c2_1", "c2_0"]
+
+
+def require_tool(name):
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not on PATH")
+
+
+def failures_from(text):
+    counts = re.findall(r"^failures = (\d+)\s*$", text, re.M)
+    if len(counts) != 1:
+        raise ValueError(f"expected one 'failures = N' line, found {len(counts)}")
+    return int(counts[0])
+
+
+def run_bench(rtl, work):
+    require_tool("iverilog")
+    require_tool("vvp")
+    work.mkdir(parents=True, exist_ok=True)
+    compiled = work / "bench.vvp"
+    compiled.unlink(missing_ok=True)
+
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(compiled),
+                            str(rtl), str(BENCH)], capture_output=True, text=True)
+    if build.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{build.stdout}{build.stderr}")
+
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=work)
+    (work / "bench.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        pytest.fail(f"vvp exited with {run.returncode}:\n{run.stdout}{run.stderr}")
+    try:
+        return failures_from(run.stdout), run.stdout
+    except ValueError as error:
+        pytest.fail(f"{error}:\n{run.stdout}")
+
+
+def mutant(work, description, original, replacement):
+    """A copy of the RTL with one planted bug."""
+    source = RTL.read_text()
+    if source.count(original) != 1:
+        pytest.fail(f"the RTL no longer has exactly one '{original.strip()}' to mutate")
+    work.mkdir(parents=True, exist_ok=True)
+    path = work / "hoyden_pa_sequencer.sv"
+    path.write_text(f"// Deliberate test bug: {description}\n" + source.replace(original, replacement))
+    return path
+
+
+# Testbench
+
+def test_failures_line_is_required():
+    assert failures_from("FAIL at 5 ns: x\nfailures = 3\n") == 3
+    assert failures_from("failures = 0\n") == 0
+    for garbled in ["", "failures = x\n", "failures = 0\nfailures = 0\n", "failures: 0\n"]:
+        with pytest.raises(ValueError):
+            failures_from(garbled)
+
+
+def test_sequencer_bench():
+    failures, log = run_bench(RTL, BUILD / "bench")
+    assert failures == 0, log
+
+
+BUGS = {
+    "stall_at_target": (
+        "codes are applied only on the way up, so the state can stall at (1, 7)",
+        "end else if (cap_mode != target) begin",
+        "end else if (cap_mode != target && cell_en < target) begin"),
+    "weight_before_codes": (
+        "the weight steps up before the codes move",
+        "end else if (cap_mode != target) begin",
+        "end else if (cell_en < target) begin\n"
+        "            cell_en    <= cell_en + 3'd1;\n"
+        "            wait_count <= STEP_WAIT;\n"
+        "        end else if (cap_mode != target) begin"),
+    "short_step_wait": (
+        "moves 7 clocks apart",
+        "STEP_WAIT = 5'd7;",
+        "STEP_WAIT = 5'd6;"),
+    "short_wake": (
+        "first move 31 clocks after the bias",
+        "WAKE_WAIT = 5'd31;",
+        "WAKE_WAIT = 5'd30;"),
+    "no_glitch_filter": (
+        "every synchronised sample is taken",
+        "if (mode_sync == mode_last)\n                target <= mode_sync;",
+        "target <= mode_sync;"),
+    "codes_not_reset": (
+        "reset leaves the codes unknown",
+        "            {c1, c2}   <= bank_codes(3'd1);\n",
+        ""),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BUGS))
+def test_bench_catches_bug(name):
+    description, original, replacement = BUGS[name]
+    work = BUILD / "bug" / name
+    failures, log = run_bench(mutant(work, description, original, replacement), work)
+    assert failures > 0, log
+
+
+# Bank codes
+
+def load_bank_codes_module():
+    spec = importlib.util.spec_from_file_location("bank_codes", BANK_CODES)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_bank_codes(work, rtl=RTL, env=None):
+    output = work / "bank_codes.spice"
+    run = subprocess.run([sys.executable, str(BANK_CODES), "--rtl", str(rtl), "--output", str(output),
+                          "--work", str(work / "run")], capture_output=True, text=True, env=env)
+    return run, output
+
+
+def read_params(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("* Generated by scripts/bank_codes.py from ")
+    codes = {}
+    for line in lines[1:]:
+        match = re.fullmatch(r"\.param c1_m([1-7])=([0-7]) c2_m\1=([0-7])", line)
+        assert match, f"bad line: {line}"
+        codes[int(match.group(1))] = (int(match.group(2)), int(match.group(3)))
+    assert sorted(codes) == list(range(1, 8))
+    return codes
+
+
+def test_bank_codes_from_rtl():
+    run, output = run_bank_codes(BUILD / "codes")
+    assert run.returncode == 0, run.stderr
+    lines = output.read_text().splitlines()
+    assert lines[0] == "* Generated by scripts/bank_codes.py from rtl/hoyden_pa_sequencer.sv"
+    assert len(lines) == 8
+    read_params(output)
+
+
+def test_bank_codes_follow_the_table():
+    run, output = run_bank_codes(BUILD / "codes_table")
+    assert run.returncode == 0, run.stderr
+    c1, c2 = read_params(output)[3]
+    moved = ((c1 + 3) % 8, (c2 + 5) % 8)
+
+    source = RTL.read_text()
+    entry = re.compile(r"(3'd3:\s*return\s*)\{[^}]*\}")
+    if len(entry.findall(source)) != 1:
+        pytest.fail("the table no longer has one entry for mode 3")
+    work = BUILD / "codes_moved"
+    work.mkdir(parents=True, exist_ok=True)
+    edited = work / "hoyden_pa_sequencer.sv"
+    edited.write_text(entry.sub(rf"\g<1>{{3'd{moved[0]}, 3'd{moved[1]}}}", source))
+
+    run, output = run_bank_codes(work, rtl=edited)
+    assert run.returncode == 0, run.stderr
+    assert read_params(output)[3] == moved
+
+
+@pytest.mark.parametrize("name, description, original, replacement", [
+    ("unknown", "mode 4 codes are unknown", "3'd4:    return {3'd4, 3'd3};", "3'd4:    return 6'bx;"),
+    ("unsettled", "the weight never steps up",
+     "cell_en    <= cell_en + 3'd1;", "cell_en    <= cell_en;"),
+])
+def test_bank_codes_fail(name, description, original, replacement):
+    work = BUILD / "codes_bug" / name
+    run, output = run_bank_codes(work, rtl=mutant(work, description, original, replacement))
+    assert run.returncode != 0
+    assert not output.exists()
+
+
+def test_bank_codes_fail_without_icarus(tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    run, output = run_bank_codes(BUILD / "codes_no_tool", env={**os.environ, "PATH": str(empty)})
+    assert run.returncode != 0
+    assert "iverilog" in run.stderr
+    assert not output.exists()
+
+
+def test_bank_codes_parser_rejects_garbled_output():
+    bank_codes = load_bank_codes_module()
+    good = "".join(f"mode {mode} c1 {8 - mode} c2 {mode - 1}\n" for mode in range(1, 8)) + "modes done\n"
+    assert bank_codes.parse_codes(good)[2] == (6, 1)
+    garbled = [
+        good.replace("modes done\n", ""),
+        good.replace("mode 5 c1 3 c2 4\n", ""),
+        good.replace("mode 5 c1 3 c2 4", "mode 5 c1 x c2 4"),
+        good.replace("mode 5 c1 3 c2 4", "mode 5 unsettled: weight 2, bias 1, last move at clock 180"),
+        good + "mode 5 c1 3 c2 4\n",
+    ]
+    for text in garbled:
+        with pytest.raises(bank_codes.BankCodeError):
+            bank_codes.parse_codes(text)
+
+
+# d_cosim library in ngspice
+
+def crossings(time, value, threshold):
+    """Times and directions (+1 rising, -1 falling) at which value crosses threshold."""
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def test_crossings():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 1.0, 0.5, 0.0])
+    times, directions = crossings(time, value, 0.25)
+    assert np.allclose(times, [0.25, 3.5])
+    assert list(directions) == [1, -1]
+
+
+def state_at(columns, time, names, threshold):
+    """Outputs as (bias, weight, (c1, c2)) at a time, from the sampled waveforms."""
+    bits = {name: int(np.interp(time, columns["time"], columns[name]) > threshold) for name in names}
+    weight = 4 * bits["cell_en2"] + 2 * bits["cell_en1"] + bits["cell_en0"]
+    c1 = 4 * bits["c1_2"] + 2 * bits["c1_1"] + bits["c1_0"]
+    c2 = 4 * bits["c2_2"] + 2 * bits["c2_1"] + bits["c2_0"]
+    return bits["bias_en"], weight, (c1, c2)
+
+
+def test_cosim_smoke():
+    for tool in ("make", "ngspice", "verilator", "iverilog", "vvp"):
+        require_tool(tool)
+    build = subprocess.run(["make", "-f", str(ROOT / "mk" / "sequencer.mk"), "cosim", "codes"],
+                           cwd=ROOT, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    codes = read_params(ROOT / "build" / "bank_codes.spice")
+
+    # The deck keeps $ROOT for signoff, which substitutes it the same way
+    work = BUILD / "cosim_smoke"
+    work.mkdir(parents=True, exist_ok=True)
+    waveforms = work / "cosim_smoke.txt"
+    waveforms.unlink(missing_ok=True)
+    deck = SMOKE_DECK.read_text()
+    assert "$ROOT/build/cosim/hoyden_pa_sequencer_cosim.so" in deck
+    (work / "cosim_smoke.sp").write_text(deck.replace("$ROOT", str(ROOT)))
+    run = subprocess.run(["ngspice", "-b", "cosim_smoke.sp"], cwd=work, capture_output=True, text=True)
+    (work / "run.log").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert not re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M), run.stdout + run.stderr
+    assert waveforms.exists(), "ngspice wrote no waveforms"
+
+    header = waveforms.read_text().splitlines()[0].split()
+    data = np.loadtxt(waveforms, skiprows=1)
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in header]
+    assert names[0] == "time" and set(OUTPUTS) <= set(names), header
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    time = columns["time"]
+    vdd = 1.8
+    threshold = vdd / 2
+
+    clock_times, clock_directions = crossings(time, columns["clk"], threshold)
+    clock_edges = clock_times[clock_directions > 0]
+    mode_change = crossings(time, columns["mode0"], threshold)[0]
+    assert len(mode_change) == 1
+    assert len(clock_edges) > 100
+
+    # Moves: output crossings after the mode change, grouped within 1 ns
+    change_times = np.sort(np.concatenate([crossings(time, columns[name], threshold)[0]
+                                           for name in OUTPUTS]))
+    before = change_times[change_times < mode_change[0]]
+    after = change_times[change_times > mode_change[0]]
+    moves = []
+    for moment in after:
+        if not moves or moment - moves[-1] > 1e-9:
+            moves.append(moment)
+
+    # Reset applies the mode 1 codes with the weight and the bias off
+    assert before.size > 0 and before.max() < clock_edges[0] + 1e-9
+    assert state_at(columns, mode_change[0], OUTPUTS, threshold) == (0, 0, codes[1])
+
+    # Mode 7: bias, 32 clocks, codes, then one weight step every 8 clocks
+    first = int(np.searchsorted(clock_edges, mode_change[0]))
+    bias_edge = first + 4
+    expected = [(bias_edge, (1, 0, codes[1])),
+                (bias_edge + WAKE_CLOCKS, (1, 0, codes[7]))]
+    expected += [(bias_edge + WAKE_CLOCKS + STEP_CLOCKS * weight, (1, weight, codes[7]))
+                 for weight in range(1, 8)]
+    assert len(moves) == len(expected), [f"{moment * 1e9:.2f}" for moment in moves]
+    for moment, (edge, state) in zip(moves, expected):
+        delay = moment - clock_edges[edge]
+        assert 0.1e-9 < delay < 1e-9, f"move at {moment * 1e9:.2f} ns, {delay * 1e9:.2f} ns after its edge"
+        assert state_at(columns, moment + 1e-9, OUTPUTS, threshold) == state
+    assert state_at(columns, time[-1], OUTPUTS, threshold) == (1, 7, codes[7])
+
+    print(f"mode 7 applied at {mode_change[0] * 1e9:.2f} ns")
+    print(f"bias_en at {moves[0] * 1e9:.2f} ns, codes at {moves[1] * 1e9:.2f} ns, "
+          f"cell_en = 7 at {moves[-1] * 1e9:.2f} ns")
