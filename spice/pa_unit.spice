@@ -1,9 +1,9 @@
 * One power unit: cascode nfet_01v8 pair with switched gate bias
 .subckt pa_unit drain drive vbias vcas en vdd vss
 
-* power pair, 24 fingers of 5 um each
-xcs mid gate vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=81.2 ps=86.96
-xcas drain gcas mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=81.2 ps=86.96
+* power pair, 32 fingers of 5 um: the knee stays near 0.45 V at the mode 7 peak current
+xcs mid gate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=107.3 ps=113.1
+xcas drain gcas mid vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=107.3 ps=113.1
 
 * gate coupling, 1.5 pF keeps 87% of the drive at the gate
 xcc drive gate sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4

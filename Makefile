@@ -1,0 +1,45 @@
+# hoyden-pa build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/hoyden_pa.toml
+BENCH ?= compression_m7
+CORNER ?= tt
+
+include mk/sequencer.mk
+
+.PHONY: all deps build probes test pytest signoff sim whole loadpull clean
+
+all: build
+
+deps:
+	bash scripts/setup.sh
+
+build: deps
+	$(MAKE) cosim codes probes
+
+probes: build/stress_probes.spice
+
+build/stress_probes.spice: benches/post/stress.py benches/post/netlist.py $(wildcard spice/*.spice)
+	mkdir -p build
+	$(PYTHON) benches/post/stress.py probes > $@.tmp
+	mv $@.tmp $@
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+whole: build
+	signoff sim $(CONFIG) whole --corner $(CORNER) --samples 0
+
+loadpull: build
+	signoff sim $(CONFIG) loadpull --corner tt --samples 0
+
+clean:
+	rm -rf build

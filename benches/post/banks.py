@@ -1,0 +1,128 @@
+# Capacitance, Q and off-switch stress of the switched banks, from banks.sp.
+import os
+import sys
+
+import numpy as np
+
+FREQ = 2.44e9
+PERIOD = 1 / FREQ
+STOP = 40 * PERIOD
+BANKS = ("c1", "c2")
+CELLS = ("xb0", "xb1a", "xb2a")
+NETS = ("plate", "s1", "s2", "gtop", "gmid", "glow", "ptop", "pmid", "plow", "ntop", "nmid", "nlow")
+
+# stack levels: drain, gate, source, p-well, deep n-well
+LEVELS = (
+    ("plate", "gtop", "s1", "ptop", "ntop"),
+    ("s1", "gmid", "s2", "pmid", "nmid"),
+    ("s2", "glow", None, "plow", "nlow"),
+)
+
+
+def fail(message):
+    print(f"banks post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_table(path, names):
+    if not os.path.isfile(path):
+        fail(f"missing {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            fail(f"unreadable {path}: {error}")
+    if header != names:
+        wrong = [(k, h, n) for k, (h, n) in enumerate(zip(header, names)) if h != n]
+        where = f"column {wrong[0][0]} is {wrong[0][1]}, expected {wrong[0][2]}" if wrong else "the column count differs"
+        fail(f"{path}: {where}")
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        fail(f"{path} is garbled")
+    return data
+
+
+def admittance(folder, code):
+    names = ["frequency", "yc1", "yc1", "yc2", "yc2"]
+    data = read_table(os.path.join(folder, f"banks_ac{code}.txt"), names)
+    if data.shape[0] != 1 or abs(data[0, 0] - FREQ) > 1:
+        fail(f"banks_ac{code}.txt is not one point at 2.44 GHz")
+    return {"c1": complex(data[0, 1], data[0, 2]), "c2": complex(data[0, 3], data[0, 4])}
+
+
+def stress(folder, code):
+    probes = [f"v(x{bank}.{cell}.{net})" for bank in BANKS for cell in CELLS for net in NETS]
+    names = ["time", "v(c1top)", "v(c2top)"] + probes
+    data = read_table(os.path.join(folder, f"banks_stress{code}.txt"), names)
+    time = data[:, 0]
+    start = time[-1] - 10 * PERIOD
+    if abs(time[-1] - STOP) > 1e-12 or time[0] > start + 1e-13:
+        fail(f"banks_stress{code}.txt spans {time[0]:.5g} to {time[-1]:.5g} s, not the last 10 cycles to {STOP:.5g} s")
+    last = time >= start - 1e-13
+    if last.sum() < 100:
+        fail(f"banks_stress{code}.txt has too few points in its last 10 cycles")
+    volts = {name: data[last, k] for k, name in enumerate(names)}
+
+    worst = {}
+    for bank in BANKS:
+        pair_max, forward_max = None, None
+        for unit, cell in enumerate(CELLS):
+            if (code >> unit) & 1:
+                continue
+            node = {net: volts[f"v(x{bank}.{cell}.{net})"] for net in NETS}
+            ground = np.zeros(last.sum())
+            for drain, gate, source, well, deep in LEVELS:
+                terminals = [node[drain], node[gate], ground if source is None else node[source], node[well]]
+                pairs = max(
+                    np.max(np.abs(terminals[a] - terminals[b])) for a in range(4) for b in range(a + 1, 4)
+                )
+                junctions = max(
+                    np.max(node[well] - terminals[0]),
+                    np.max(node[well] - terminals[2]),
+                    np.max(node[well] - node[deep]),
+                    np.max(ground - node[deep]),
+                )
+                pair_max = pairs if pair_max is None else max(pair_max, pairs)
+                forward_max = junctions if forward_max is None else max(forward_max, junctions)
+        worst[bank] = (pair_max, forward_max)
+    return worst
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        fail("SIGNOFF_DIR is not set to the run folder")
+
+    omega = 2 * np.pi * FREQ
+    q_min = {}
+    farads = {bank: [] for bank in BANKS}
+    off_pair = {bank: [] for bank in BANKS}
+    off_forward = {bank: [] for bank in BANKS}
+    for code in range(8):
+        y = admittance(folder, code)
+        for bank in BANKS:
+            if y[bank].imag <= 0 or y[bank].real <= 0:
+                fail(f"{bank} code {code} admittance {y[bank]} is not a lossy capacitor")
+            farads[bank].append(y[bank].imag / omega)
+            quality = y[bank].imag / y[bank].real
+            q_min[bank] = min(q_min.get(bank, quality), quality)
+        for bank, (pair, forward) in stress(folder, code).items():
+            if pair is not None:
+                off_pair[bank].append(pair)
+                off_forward[bank].append(forward)
+
+    for bank in BANKS:
+        for code, value in enumerate(farads[bank]):
+            print(f"{bank}_code{code}_pf = {value * 1e12:.4f}")
+    for bank in BANKS:
+        print(f"q_{bank}_min = {q_min[bank]:.2f}")
+    print(f"q_min = {min(q_min.values()):.2f}")
+    for bank in BANKS:
+        print(f"off_switch_v_max_{bank} = {max(off_pair[bank]):.4f}")
+        print(f"junction_forward_v_max_{bank} = {max(off_forward[bank]):.4f}")
+    print(f"off_switch_v_max = {max(max(v) for v in off_pair.values()):.4f}")
+    print(f"junction_forward_v_max = {max(max(v) for v in off_forward.values()):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,377 @@
+"""Whole amplifier on transistors with the sequencer in the loop, against its own AC reference."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+from typing import NamedTuple
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from hoyden_measure import MeasurementError, gain_db_at, read_wrdata, tone_gain_db  # noqa: E402
+
+DECKS = ROOT / "benches" / "whole"
+CODES = ROOT / "build" / "bank_codes.spice"
+
+# HOYDEN_SEQUENCER_COSIM names another d_cosim library for the transient (fault runs on an RTL copy)
+COSIM = Path(os.environ.get("HOYDEN_SEQUENCER_COSIM",
+                            ROOT / "build" / "cosim" / "hoyden_pa_sequencer_cosim.so"))
+
+F0 = 2.44e9
+WINDOW_CYCLES = 48
+
+# Times are whole picoseconds
+STEP = 4
+PERIOD = 10_000
+FIRST_EDGE = 5_000
+EDGE = 100
+RESET_LOW = 2_000
+RESET_HIGH = 20_000
+
+# Sequencer rules
+TAKE_EDGES = 4
+WAKE_CLOCKS = 32
+STEP_CLOCKS = 8
+
+# Window placement and checks
+# A weight step pulls vbias_pa down by up to 0.2 V, and the bias recovers with a time constant
+# near 20 ns at tt and 45 ns at ss_hot. The windows therefore start 250 ns after the last move,
+# where the gain is within a few hundredths of a dB of its final value.
+SETTLE = 250_000
+RAIL_FRACTION = 0.1
+HALF_WINDOW_DRIFT_DB = 0.02
+
+CONTROLS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",
+            "c1_2", "c1_1", "c1_0", "c2_2", "c2_1", "c2_0"]
+SEQUENCE = [(1, "m1_start"), (7, "m7"), (1, "m1_end")]
+REFERENCE_MODES = (1, 7)
+
+# ngspice exits 0 after a library that fails to load or a transient that gives up, and
+# linearize then pads the run to its stop time, so the log is searched as well
+LOG_ERROR = re.compile(r"error|fatal|fail|abort|too small|cannot|can't", re.IGNORECASE)
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set norefvalue
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+class Window(NamedTuple):
+    name: str
+    mode: int
+    last_move: int
+    start: int
+    stop: int
+
+
+class State(NamedTuple):
+    bias_en: int
+    weight: int
+    c1: int
+    c2: int
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run under signoff or set them by hand")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return header.resolve(), netlist.resolve(), folder.resolve(), float(os.environ["SIGNOFF_VDD"])
+
+
+def bank_codes():
+    if not CODES.is_file():
+        raise BenchError(f"{CODES}: no bank code table; run 'make -f mk/sequencer.mk codes' first")
+    codes = {}
+    for line in CODES.read_text().splitlines():
+        match = re.fullmatch(r"\.param c1_m([1-7])=([0-7]) c2_m\1=([0-7])", line.strip())
+        if match:
+            codes[int(match.group(1))] = (int(match.group(2)), int(match.group(3)))
+    missing = [mode for mode in range(1, 8) if mode not in codes]
+    if missing:
+        raise BenchError(f"{CODES}: no codes for modes {missing}")
+    return codes
+
+
+# Schedule
+
+def edge_after(time):
+    return FIRST_EDGE + ((time - FIRST_EDGE) // PERIOD + 1) * PERIOD
+
+
+def moves(first, bias_en, weight, cap_mode, target):
+    """Times of the moves from a state to a target mode, the first one at `first`."""
+    times = []
+    time = first
+    if not bias_en:
+        times.append(time)
+        time += WAKE_CLOCKS * PERIOD
+    while weight > target:
+        times.append(time)
+        weight -= 1
+        time += STEP_CLOCKS * PERIOD
+    if cap_mode != target:
+        times.append(time)
+        time += STEP_CLOCKS * PERIOD
+    while weight < target:
+        times.append(time)
+        weight += 1
+        time += STEP_CLOCKS * PERIOD
+    return times
+
+
+def schedule():
+    """Mode changes, windows and stop time of the run, all in ps."""
+    # The reset synchroniser lets go on the second edge after rst_n rises
+    change = math.ceil(edge_after(edge_after(RESET_HIGH)) / PERIOD) * PERIOD
+    bias_en, weight, cap_mode, last_move = 0, 0, 1, 0
+    changes, windows = [], []
+
+    for mode, name in SEQUENCE:
+        first = edge_after(change) + TAKE_EDGES * PERIOD
+        if last_move and first - last_move < STEP_CLOCKS * PERIOD:
+            raise BenchError(f"mode {mode} would move {first - last_move} ps after the last move")
+        times = moves(first, bias_en, weight, cap_mode, mode)
+        bias_en, weight, cap_mode, last_move = 1, mode, mode, times[-1]
+
+        start = last_move + SETTLE
+        stop = start + round(WINDOW_CYCLES / F0 * 1e12)
+        changes.append((change, mode))
+        windows.append(Window(name, mode, last_move, start, stop))
+
+        # Modes change halfway between clock edges
+        change = math.ceil(stop / PERIOD) * PERIOD
+    return changes, windows, windows[-1].stop + 1_000
+
+
+def pwl(points):
+    return " ".join(f"{time}p {level}" for time, level in points)
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def mode_pwl(changes, bit):
+    points = [(0, level(0))]
+    previous = 0
+    for time, mode in changes:
+        new = (mode >> bit) & 1
+        if new != previous:
+            points += [(time, level(previous)), (time + EDGE, level(new))]
+            previous = new
+    return pwl(points)
+
+
+# Decks
+
+def fill(template, output, **values):
+    try:
+        text = Template(template.read_text()).substitute(values)
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"{template}: cannot fill the template ({error})") from error
+    output.write_text(text)
+    return output
+
+
+def window_writes(windows):
+    lines = []
+    for window in windows:
+        first = (window.last_move + PERIOD) // STEP
+        last = -(-(window.stop + 50 * STEP) // STEP)
+        lines.append(f"* {window.name}: moves end at {window.last_move}p, tone from"
+                     f" {window.start}p to {window.stop}p")
+        lines.append(f"let {window.name}_time = time[{first},{last}]")
+        vectors = ["emf", "rf_out"] + CONTROLS
+        for vector in vectors:
+            lines.append(f"let {window.name}_{vector} = v({vector})[{first},{last}]")
+        lines.append(f"setscale {window.name}_time")
+        names = " ".join(f"{window.name}_{vector}" for vector in vectors)
+        lines.append(f"wrdata whole_{window.name}.txt {names}")
+    return "\n".join(lines)
+
+
+def reference_levels():
+    return " ".join(f"v(m{mode}_{control})" for mode in REFERENCE_MODES for control in CONTROLS)
+
+
+def start(deck, log, folder):
+    with open(log, "w") as stream:
+        return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+
+
+def finish(process, log):
+    """Wait for one ngspice run and return its CPU time in seconds."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode}, see {log}")
+    errors = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
+    if errors:
+        raise BenchError(f"{log}: {errors[0]}")
+    return usage.ru_utime + usage.ru_stime, text
+
+
+# Figures
+
+def expected_state(mode, codes):
+    return State(1, mode, *codes[mode])
+
+
+def window_state(waves, window, vdd):
+    """State held by the control nets over the slice, or a list of what is wrong with it."""
+    bits, problems = {}, []
+    for control in CONTROLS:
+        values = waves[f"{window.name}_{control}"]
+        high = values > (1 - RAIL_FRACTION) * vdd
+        low = values < RAIL_FRACTION * vdd
+        if not (high | low).all():
+            problems.append(f"{control} leaves the rails ({values.min():.3f} to {values.max():.3f} V)")
+        elif high.any() and low.any():
+            problems.append(f"{control} moves after the last move of the sequence ({window.last_move} ps)")
+        bits[control] = int(high[-1])
+    state = State(bits["bias_en"],
+                  4 * bits["cell_en2"] + 2 * bits["cell_en1"] + bits["cell_en0"],
+                  4 * bits["c1_2"] + 2 * bits["c1_1"] + bits["c1_0"],
+                  4 * bits["c2_2"] + 2 * bits["c2_1"] + bits["c2_0"])
+    return state, problems
+
+
+def transient_gain(folder, window, vdd, codes):
+    names = [f"{window.name}_{vector}" for vector in ["time", "emf", "rf_out"] + CONTROLS]
+    waves = read_wrdata(folder / f"whole_{window.name}.txt", required=names)
+    time, emf, output = (waves[name] for name in names[:3])
+    start, stop = window.start * 1e-12, window.stop * 1e-12
+
+    gain = float(tone_gain_db(time, emf, output, F0, [(start, stop)])[0])
+
+    # Each half of the window must read the same gain, or the state was still settling
+    middle = start + WINDOW_CYCLES // 2 / F0
+    halves = tone_gain_db(time, emf, output, F0, [(start, middle), (middle, stop)])
+    if abs(halves[1] - halves[0]) > HALF_WINDOW_DRIFT_DB:
+        raise MeasurementError(f"{window.name}: gain moves by {halves[1] - halves[0]:+.3f} dB"
+                               " between the halves of the window")
+
+    state, problems = window_state(waves, window, vdd)
+    expected = expected_state(window.mode, codes)
+    if state != expected:
+        problems.append(f"holds {state}, expected {expected}")
+    return gain, [f"{window.name}: {problem}" for problem in problems]
+
+
+def reference_gains(folder, output, log_text, vdd, codes):
+    problems = []
+    for mode in REFERENCE_MODES:
+        state = expected_state(mode, codes)
+        wanted = {"bias_en": 1}
+        for prefix, value in (("cell_en", state.weight), ("c1_", state.c1), ("c2_", state.c2)):
+            for bit in range(3):
+                wanted[f"{prefix}{bit}"] = (value >> bit) & 1
+        for control, bit in wanted.items():
+            name = f"v(m{mode}_{control})"
+            match = re.search(rf"^{re.escape(name)} = (\S+)$", log_text, re.MULTILINE)
+            if match is None:
+                raise MeasurementError(f"reference: no operating point printed for {name}")
+            if abs(float(match.group(1)) - bit * vdd) > 1e-3:
+                problems.append(f"reference: {name} = {match.group(1)}, expected {bit * vdd:g}")
+
+    names = [f"v(m{mode}_out)" for mode in REFERENCE_MODES]
+    waves = read_wrdata(folder / output, required=["frequency"] + names)
+
+    # S21 is twice the load voltage for a 1 V AC EMF behind 50 ohm
+    gains = {mode: gain_db_at(waves["frequency"], 2 * waves[name], F0)
+             for mode, name in zip(REFERENCE_MODES, names)}
+    return gains, problems
+
+
+def body():
+    header, netlist, folder, vdd = environment()
+    codes = bank_codes()
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM}: no sequencer library; run 'make -f mk/sequencer.mk cosim' first")
+
+    changes, windows, stop = schedule()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    common = dict(header=header, netlist=netlist, root=ROOT)
+    transient = fill(DECKS / "transient.sp", folder / "transient.sp", **common,
+                     cosim=COSIM.resolve(), clock_delay=f"{FIRST_EDGE}p",
+                     reset_pwl=pwl([(0, level(1)), (RESET_LOW, level(1)), (RESET_LOW + EDGE, level(0)),
+                                    (RESET_HIGH, level(0)), (RESET_HIGH + EDGE, level(1))]),
+                     mode2_pwl=mode_pwl(changes, 2), mode1_pwl=mode_pwl(changes, 1),
+                     mode0_pwl=mode_pwl(changes, 0), step=f"{STEP}p", stop=f"{stop}p",
+                     window_writes=window_writes(windows))
+    reference = fill(DECKS / "reference.sp", folder / "reference.sp", **common, codes=CODES,
+                     levels=reference_levels(), waves="reference.txt")
+
+    # Both decks at once, one thread each
+    transient_log, reference_log = folder / "transient.log", folder / "reference.log"
+    running = [start(transient, transient_log, folder), start(reference, reference_log, folder)]
+    try:
+        transient_cpu, transient_text = finish(running[0], transient_log)
+        reference_cpu, reference_text = finish(running[1], reference_log)
+    finally:
+        for process in running:
+            if process.returncode is None:
+                process.kill()
+                os.waitpid(process.pid, 0)
+                process.returncode = -9
+    print(f"whole: CPU time {transient_cpu:.1f} s transient, {reference_cpu:.1f} s reference",
+          file=sys.stderr)
+
+    end = re.search(r"^simulated_end = (\S+)$", transient_text, re.MULTILINE)
+    if end is None or float(end.group(1)) < stop * 1e-12 * (1 - 1e-9):
+        raise BenchError(f"the transient stopped short of {stop} ps, see {transient_log}")
+
+    gains, problems = {}, []
+    for window in windows:
+        gains[window.name], found = transient_gain(folder, window, vdd, codes)
+        problems += found
+    reference, found = reference_gains(folder, "reference.txt", reference_text, vdd, codes)
+    problems += found
+
+    errors = [abs(gains[window.name] - reference[window.mode]) for window in windows]
+    figures = {
+        "gain_m1_start_db": gains["m1_start"],
+        "gain_m7_db": gains["m7"],
+        "gain_m1_end_db": gains["m1_end"],
+        "reference_gain_m1_db": reference[1],
+        "reference_gain_m7_db": reference[7],
+        "gain_error_max_db": max(errors),
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+    # Figures go out first so that a wrong state still shows what it did to the gain
+    if problems:
+        raise BenchError("the control nets do not hold the expected state:\n  " + "\n  ".join(problems))
+
+
+def main():
+    try:
+        body()
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"whole: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,136 @@
+* bank_c2: antenna-side switched shunt bank of the output match
+
+.subckt bank_c2 top vdd vss b2 b1 b0
+
+* binary units from identical cells
+xb0 top vdd vss b0 bank_c2_cell
+xb1a top vdd vss b1 bank_c2_cell
+xb1b top vdd vss b1 bank_c2_cell
+xb2a top vdd vss b2 bank_c2_cell
+xb2b top vdd vss b2 bank_c2_cell
+xb2c top vdd vss b2 bank_c2_cell
+xb2d top vdd vss b2 bank_c2_cell
+
+.ends bank_c2
+
+
+* One switched cell: a MIM capacitor in series with a three-high NMOS stack.
+* Every size follows the cell capacitance, so a retuned unit changes only
+* cell (pF) and the number of cells in each unit. Three devices keep each off
+* device near 0.7 V at 2.6 V on top; each sits in its own p-well and deep
+* n-well so that its body follows its own share of the swing.
+.subckt bank_c2_cell top vdd vss bit
+.param cell = 0.4
+
+* MIM side, 2 fF/um2 on a side that the model widens by 0.15 um
+.param side = {sqrt(cell/2e-3) - 0.15}
+
+* Bottom device 1400 um per pF of cell, for an on-state Q near 35 at ss_hot.
+* Each level above is 1.5x wider, so that an off stack divides its voltage
+* evenly against the parasitics of the inner nodes.
+.param wlow = {1400*cell}
+.param wmid = {1.5*wlow}
+.param wtop = {1.5*wmid}
+
+* four devices a level, 5 um fingers
+.param wdlow = {wlow/4} nflow = {max(2, floor(wdlow/5 + 0.5))}
+.param wdmid = {wmid/4} nfmid = {max(2, floor(wdmid/5 + 0.5))}
+.param wdtop = {wtop/4} nftop = {max(2, floor(wdtop/5 + 0.5))}
+
+* res_high_po_0p35 lengths, about 996 ohm/um plus 964 ohm of heads
+.param rheads = 964 rperum = 996
+* gates: 22 ns against 1.5 fF/um, the limit both for settling at ss_hot and
+* for the off-state loss at ff_cold
+.param lgtop = {(22e-9/(1.5e-15*wtop) - rheads)/rperum}
+.param lgmid = {(22e-9/(1.5e-15*wmid) - rheads)/rperum}
+.param lglow = {(22e-9/(1.5e-15*wlow) - rheads)/rperum}
+* drain-source 8 kohm pF, body 5 kohm pF, deep n-well 50 kohm pF
+.param lds = {(8e3/cell - rheads)/rperum}
+.param lbody = {(5e3/cell - rheads)/rperum}
+.param ldnw = {(50e3/cell - rheads)/rperum}
+
+* p-well of each level, active plus tap ring; deep n-well 3 um beyond it
+.param pwtop = {0.6*wtop} pwmid = {0.6*wmid} pwlow = {0.6*wlow}
+.param dntop = {sqrt(pwtop) + 6} dnmid = {sqrt(pwmid) + 6} dnlow = {sqrt(pwlow) + 6}
+
+* Bottom plate (c1) on top, so that its substrate parasitic lands on the driven
+* node. The kit's MIM model is a pure capacitor with no plate or via
+* resistance, so the bank Q comes from the switches and their bias alone.
+xcap plate top sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+
+* Each level is four devices because the model gives every instance one fixed
+* body resistance; a single wide device would add a body loss at 2.44 GHz that
+* a layout tapped along every finger does not have.
+xtop1 plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
++ ad={floor((nftop+1)/2)*wdtop/nftop*0.29} as={floor((nftop+2)/2)*wdtop/nftop*0.29}
++ pd={2*floor((nftop+1)/2)*(wdtop/nftop+0.29)} ps={2*floor((nftop+2)/2)*(wdtop/nftop+0.29)}
+xtop2 plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
++ ad={floor((nftop+1)/2)*wdtop/nftop*0.29} as={floor((nftop+2)/2)*wdtop/nftop*0.29}
++ pd={2*floor((nftop+1)/2)*(wdtop/nftop+0.29)} ps={2*floor((nftop+2)/2)*(wdtop/nftop+0.29)}
+xtop3 plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
++ ad={floor((nftop+1)/2)*wdtop/nftop*0.29} as={floor((nftop+2)/2)*wdtop/nftop*0.29}
++ pd={2*floor((nftop+1)/2)*(wdtop/nftop+0.29)} ps={2*floor((nftop+2)/2)*(wdtop/nftop+0.29)}
+xtop4 plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
++ ad={floor((nftop+1)/2)*wdtop/nftop*0.29} as={floor((nftop+2)/2)*wdtop/nftop*0.29}
++ pd={2*floor((nftop+1)/2)*(wdtop/nftop+0.29)} ps={2*floor((nftop+2)/2)*(wdtop/nftop+0.29)}
+
+xmid1 s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
++ ad={floor((nfmid+1)/2)*wdmid/nfmid*0.29} as={floor((nfmid+2)/2)*wdmid/nfmid*0.29}
++ pd={2*floor((nfmid+1)/2)*(wdmid/nfmid+0.29)} ps={2*floor((nfmid+2)/2)*(wdmid/nfmid+0.29)}
+xmid2 s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
++ ad={floor((nfmid+1)/2)*wdmid/nfmid*0.29} as={floor((nfmid+2)/2)*wdmid/nfmid*0.29}
++ pd={2*floor((nfmid+1)/2)*(wdmid/nfmid+0.29)} ps={2*floor((nfmid+2)/2)*(wdmid/nfmid+0.29)}
+xmid3 s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
++ ad={floor((nfmid+1)/2)*wdmid/nfmid*0.29} as={floor((nfmid+2)/2)*wdmid/nfmid*0.29}
++ pd={2*floor((nfmid+1)/2)*(wdmid/nfmid+0.29)} ps={2*floor((nfmid+2)/2)*(wdmid/nfmid+0.29)}
+xmid4 s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
++ ad={floor((nfmid+1)/2)*wdmid/nfmid*0.29} as={floor((nfmid+2)/2)*wdmid/nfmid*0.29}
++ pd={2*floor((nfmid+1)/2)*(wdmid/nfmid+0.29)} ps={2*floor((nfmid+2)/2)*(wdmid/nfmid+0.29)}
+
+xlow1 s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
++ ad={floor((nflow+1)/2)*wdlow/nflow*0.29} as={floor((nflow+2)/2)*wdlow/nflow*0.29}
++ pd={2*floor((nflow+1)/2)*(wdlow/nflow+0.29)} ps={2*floor((nflow+2)/2)*(wdlow/nflow+0.29)}
+xlow2 s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
++ ad={floor((nflow+1)/2)*wdlow/nflow*0.29} as={floor((nflow+2)/2)*wdlow/nflow*0.29}
++ pd={2*floor((nflow+1)/2)*(wdlow/nflow+0.29)} ps={2*floor((nflow+2)/2)*(wdlow/nflow+0.29)}
+xlow3 s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
++ ad={floor((nflow+1)/2)*wdlow/nflow*0.29} as={floor((nflow+2)/2)*wdlow/nflow*0.29}
++ pd={2*floor((nflow+1)/2)*(wdlow/nflow+0.29)} ps={2*floor((nflow+2)/2)*(wdlow/nflow+0.29)}
+xlow4 s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
++ ad={floor((nflow+1)/2)*wdlow/nflow*0.29} as={floor((nflow+2)/2)*wdlow/nflow*0.29}
++ pd={2*floor((nflow+1)/2)*(wdlow/nflow+0.29)} ps={2*floor((nflow+2)/2)*(wdlow/nflow+0.29)}
+
+* gate bias; an off gate floats at the midpoint of its device
+xrgtop gtop bit vss sky130_fd_pr__res_high_po_0p35 l={lgtop}
+xrgmid gmid bit vss sky130_fd_pr__res_high_po_0p35 l={lgmid}
+xrglow glow bit vss sky130_fd_pr__res_high_po_0p35 l={lglow}
+
+* drain-source bias, across each device so that each sees only its own share of the swing
+xrdtop plate s1 vss sky130_fd_pr__res_high_po_0p35 l={lds}
+xrdmid s1 s2 vss sky130_fd_pr__res_high_po_0p35 l={lds}
+xrdlow s2 vss vss sky130_fd_pr__res_high_po_0p35 l={lds}
+
+* body bias, each p-well to its own source
+xrbtop ptop s1 vss sky130_fd_pr__res_high_po_0p35 l={lbody}
+xrbmid pmid s2 vss sky130_fd_pr__res_high_po_0p35 l={lbody}
+xrblow plow vss vss sky130_fd_pr__res_high_po_0p35 l={lbody}
+
+* deep n-well of each level, fed from vdd so that it follows its p-well
+xrntop ntop vdd vss sky130_fd_pr__res_high_po_0p35 l={ldnw}
+xrnmid nmid vdd vss sky130_fd_pr__res_high_po_0p35 l={ldnw}
+xrnlow nlow vdd vss sky130_fd_pr__res_high_po_0p35 l={ldnw}
+
+* Well junctions. The kit's well diodes take a series resistance of 900e-12
+* divided by the area, which for an area in um2 is about 1e-12 ohm. Its
+* rounding error shows up as tens of microamps of false current and, at
+* ff_cold, a false operating point. The area is therefore set near zero and
+* carried by the perimeter term, scaled to give the same capacitance at about
+* 1.8 V of reverse bias.
+xjptop ptop ntop sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim={4*sqrt(pwtop)+0.89*pwtop}
+xjpmid pmid nmid sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim={4*sqrt(pwmid)+0.89*pwmid}
+xjplow plow nlow sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim={4*sqrt(pwlow)+0.89*pwlow}
+xjntop vss ntop sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim={4*dntop+0.062*dntop*dntop}
+xjnmid vss nmid sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim={4*dnmid+0.062*dnmid*dnmid}
+xjnlow vss nlow sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim={4*dnlow+0.062*dnlow*dnlow}
+
+.ends bank_c2_cell
