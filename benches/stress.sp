@@ -27,8 +27,8 @@ foreach m 1 2 3 4 5 6 7
   alterparam capmode=$m
   reset
   tran 2p 28.7n 0 4p
-  linearize
-  wrdata stress-m$m all
+  linearize $probes
+  wrdata stress-m$m $probes
   destroy all
 end
 .endc

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -51,8 +52,9 @@ SEQUENCE = [(1, "m1_start"), (7, "m7"), (1, "m1_end")]
 REFERENCE_MODES = (1, 7)
 
 # ngspice exits 0 after a library that fails to load or a transient that gives up, and
-# linearize then pads the run to its stop time, so the log is searched as well
-LOG_ERROR = re.compile(r"error|fatal|fail|abort|too small|cannot|can't", re.IGNORECASE)
+# linearize then pads the run to its stop time, so the log is searched as well. The kit's
+# diodes warn that IKR is too small, which is harmless, so only the timestep message counts.
+LOG_ERROR = re.compile(r"error|fatal|fail|abort|timestep too small|cannot|can't", re.IGNORECASE)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -193,7 +195,7 @@ def window_writes(windows):
     lines = []
     for window in windows:
         first = (window.last_move + PERIOD) // STEP
-        last = -(-(window.stop + 50 * STEP) // STEP)
+        last = window.stop // STEP + 50
         lines.append(f"* {window.name}: moves end at {window.last_move}p, tone from"
                      f" {window.start}p to {window.stop}p")
         lines.append(f"let {window.name}_time = time[{first},{last}]")
@@ -236,7 +238,7 @@ def expected_state(mode, codes):
 
 
 def window_state(waves, window, vdd):
-    """State held by the control nets over the slice, or a list of what is wrong with it."""
+    """State that the control nets hold at the end of the slice, and what is wrong with them over it."""
     bits, problems = {}, []
     for control in CONTROLS:
         values = waves[f"{window.name}_{control}"]
@@ -301,13 +303,8 @@ def reference_gains(folder, output, log_text, vdd, codes):
     return gains, problems
 
 
-def body():
-    header, netlist, folder, vdd = environment()
-    codes = bank_codes()
-    if not COSIM.is_file():
-        raise BenchError(f"{COSIM}: no sequencer library; run 'make -f mk/sequencer.mk cosim' first")
-
-    changes, windows, stop = schedule()
+def simulate(folder, header, netlist, changes, windows, stop):
+    """Run both decks at once, one thread each, and return their logs."""
     (folder / ".spiceinit").write_text(SPICEINIT)
     common = dict(header=header, netlist=netlist, root=ROOT)
     transient = fill(DECKS / "transient.sp", folder / "transient.sp", **common,
@@ -320,7 +317,6 @@ def body():
     reference = fill(DECKS / "reference.sp", folder / "reference.sp", **common, codes=CODES,
                      levels=reference_levels(), waves="reference.txt")
 
-    # Both decks at once, one thread each
     transient_log, reference_log = folder / "transient.log", folder / "reference.log"
     running = [start(transient, transient_log, folder), start(reference, reference_log, folder)]
     try:
@@ -334,10 +330,14 @@ def body():
                 process.returncode = -9
     print(f"whole: CPU time {transient_cpu:.1f} s transient, {reference_cpu:.1f} s reference",
           file=sys.stderr)
+    return transient_text, reference_text
 
+
+def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
+    """Figures of one run, and what is wrong with the states that the control nets held."""
     end = re.search(r"^simulated_end = (\S+)$", transient_text, re.MULTILINE)
     if end is None or float(end.group(1)) < stop * 1e-12 * (1 - 1e-9):
-        raise BenchError(f"the transient stopped short of {stop} ps, see {transient_log}")
+        raise BenchError(f"the transient stopped short of {stop} ps, see {folder / 'transient.log'}")
 
     gains, problems = {}, []
     for window in windows:
@@ -358,9 +358,25 @@ def body():
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    return figures, problems
+
+
+def body():
+    # A parent that ignores SIGCHLD would let the kernel reap ngspice before wait4 sees it
+    signal.signal(signal.SIGCHLD, signal.SIG_DFL)
+
+    header, netlist, folder, vdd = environment()
+    codes = bank_codes()
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM}: no sequencer library; run 'make -f mk/sequencer.mk cosim' first")
+
+    changes, windows, stop = schedule()
+    transient_text, reference_text = simulate(folder, header, netlist, changes, windows, stop)
+    figures, problems = measure(folder, windows, stop, vdd, codes, transient_text, reference_text)
 
     # Figures go out first so that a wrong state still shows what it did to the gain
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     if problems:
         raise BenchError("the control nets do not hold the expected state:\n  " + "\n  ".join(problems))
 

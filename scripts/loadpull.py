@@ -3,7 +3,8 @@
 Runs as a signoff command bench (signoff sim signoff/hoyden_pa.toml loadpull --corner tt), so the
 models, corner and leaf cells are signoff's own. A full compression sweep of all 448 cases would
 take about 11 CPU-hours, so we scan in two passes. The scan runs every (mode, c1, c2) at one drive
-near the mode's expected compression point and ranks the codes by PAE there. The final pass runs
+near the mode's expected compression point for 50 cycles and ranks the codes by PAE over the
+last 20. The final pass runs
 a 13-step staircase (knee points 1.5 dB apart, wider than the benches' sweep because the knee
 moves with the code) on the best FINALISTS codes of each mode and keeps the best PAE at OCP1dB.
 Every step is 30 cycles long and measured over its last 20 cycles.
@@ -29,6 +30,7 @@ STEPS = 13
 SPACING = 1.5
 FINALISTS = 4
 SCAN_OFFSET = 6
+SCAN_CYCLES = 50
 LEVELS = ROOT / "benches" / "include" / "drive_levels.spice"
 
 DECK = """hoyden-pa load-pull, mode {mode}, c1 {c1}, c2 {c2}
@@ -74,9 +76,9 @@ STAIRCASE = ("bemf emf 0 v = (time > tsettle) * sqrt(0.4*pow(10, (floor((time - 
 TONE = "bemf emf 0 v = (time > tsettle) * sqrt(0.4*pow(10, pfirst/10)) * sin(2*pi*f0*(time - tsettle))"
 
 
-def simulate(folder, header, netlist, mode, c1, c2, source, level, steps):
+def simulate(folder, header, netlist, mode, c1, c2, source, level, steps, cycles):
     folder.mkdir(parents=True, exist_ok=True)
-    tstep = CYCLES / F0
+    tstep = cycles / F0
     deck = DECK.format(mode=mode, c1=c1, c2=c2, header=header, netlist=netlist, root=ROOT,
                        f0=F0, tstep=tstep, tsettle=TSETTLE, pfirst=level, spacing=SPACING,
                        source=source, tstop=TSETTLE + steps * tstep + 0.2e-9)
@@ -92,9 +94,9 @@ def scan_case(work, header, netlist, vdd, mode, c1, c2):
     """PAE in percent at one drive near the expected compression point."""
     try:
         waves = simulate(work / f"scan_m{mode}_c1_{c1}_c2_{c2}", header, netlist, mode, c1, c2,
-                         TONE, first_knee(mode) + SCAN_OFFSET, 1)
+                         TONE, first_knee(mode) + SCAN_OFFSET, 1, SCAN_CYCLES)
         t = waves["time"]
-        stop = TSETTLE + CYCLES / F0
+        stop = TSETTLE + SCAN_CYCLES / F0
         start = stop - 20 / F0
         current = -waves["i(vdd)"]
         early = window_mean(t, current, F0, start, start + 10 / F0)
@@ -112,7 +114,7 @@ def scan_case(work, header, netlist, vdd, mode, c1, c2):
 def sweep_case(work, header, netlist, vdd, mode, c1, c2):
     try:
         waves = simulate(work / f"sweep_m{mode}_c1_{c1}_c2_{c2}", header, netlist, mode, c1, c2,
-                         STAIRCASE, first_knee(mode) - 5, STEPS)
+                         STAIRCASE, first_knee(mode) - 5, STEPS, CYCLES)
         powers = staircase_powers(waves["time"], waves["v(emf)"], waves["v(rf_out)"], waves["i(vdd)"],
                                   vdd, steps=STEPS, cycles=CYCLES, t_start=TSETTLE)
         return mode, c1, c2, compression_point(powers.pavs, powers.pout, powers.pdc), ""
