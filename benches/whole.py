@@ -1,4 +1,4 @@
-"""Whole amplifier on transistors with the sequencer in the loop, against its own AC reference."""
+"""Whole amplifier on transistors with the sequencer in the loop, against a reference held by DC levels."""
 
 import math
 import os
@@ -13,7 +13,7 @@ from typing import NamedTuple
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hoyden_measure import MeasurementError, gain_db_at, read_wrdata, tone_gain_db  # noqa: E402
+from hoyden_measure import MeasurementError, read_wrdata, tone_gain_db  # noqa: E402
 
 DECKS = ROOT / "benches" / "whole"
 CODES = ROOT / "build" / "bank_codes.spice"
@@ -23,10 +23,13 @@ COSIM = Path(os.environ.get("HOYDEN_SEQUENCER_COSIM",
                             ROOT / "build" / "cosim" / "hoyden_pa_sequencer_cosim.so"))
 
 F0 = 2.44e9
-WINDOW_CYCLES = 48
+# 122 cycles are exactly 50 ns, so each window and each half of it ends on the 10 ps grid
+WINDOW_CYCLES = 122
 
-# Times are whole picoseconds
-STEP = 4
+# Times are whole picoseconds. A 10 ps step reads the gain about 0.14 dB below a 4 ps step at
+# tt, and the reference runs with the same step, so the two still compare like for like. At
+# 8 ps ngspice stops with a timestep too small at the sequencer's first output edge.
+STEP = 10
 PERIOD = 10_000
 FIRST_EDGE = 5_000
 EDGE = 100
@@ -45,6 +48,11 @@ STEP_CLOCKS = 8
 SETTLE = 250_000
 RAIL_FRACTION = 0.1
 HALF_WINDOW_DRIFT_DB = 0.02
+
+# The reference starts from its operating point with the tone on, and -15 dBm is not small
+# signal for either mode at every corner, so it is compared under the same tone, not by AC
+REFERENCE_START = 100_000
+REFERENCE_STOP = REFERENCE_START + round(WINDOW_CYCLES / F0 * 1e12) + 1_000
 
 CONTROLS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",
             "c1_2", "c1_1", "c1_0", "c2_2", "c2_1", "c2_0"]
@@ -256,20 +264,22 @@ def window_state(waves, window, vdd):
     return state, problems
 
 
+def steady_gain(name, time, emf, output, start, stop):
+    """Gain of a steady tone over a window, which must read the same in both of its halves."""
+    gain = float(tone_gain_db(time, emf, output, F0, [(start, stop)])[0])
+    middle = start + WINDOW_CYCLES // 2 / F0
+    halves = tone_gain_db(time, emf, output, F0, [(start, middle), (middle, stop)])
+    if abs(halves[1] - halves[0]) > HALF_WINDOW_DRIFT_DB:
+        raise MeasurementError(f"{name}: gain moves by {halves[1] - halves[0]:+.3f} dB"
+                               " between the halves of the window")
+    return gain
+
+
 def transient_gain(folder, window, vdd, codes):
     names = [f"{window.name}_{vector}" for vector in ["time", "emf", "rf_out"] + CONTROLS]
     waves = read_wrdata(folder / f"whole_{window.name}.txt", required=names)
     time, emf, output = (waves[name] for name in names[:3])
-    start, stop = window.start * 1e-12, window.stop * 1e-12
-
-    gain = float(tone_gain_db(time, emf, output, F0, [(start, stop)])[0])
-
-    # Each half of the window must read the same gain, or the state was still settling
-    middle = start + WINDOW_CYCLES // 2 / F0
-    halves = tone_gain_db(time, emf, output, F0, [(start, middle), (middle, stop)])
-    if abs(halves[1] - halves[0]) > HALF_WINDOW_DRIFT_DB:
-        raise MeasurementError(f"{window.name}: gain moves by {halves[1] - halves[0]:+.3f} dB"
-                               " between the halves of the window")
+    gain = steady_gain(window.name, time, emf, output, window.start * 1e-12, window.stop * 1e-12)
 
     state, problems = window_state(waves, window, vdd)
     expected = expected_state(window.mode, codes)
@@ -294,11 +304,15 @@ def reference_gains(folder, output, log_text, vdd, codes):
             if abs(float(match.group(1)) - bit * vdd) > 1e-3:
                 problems.append(f"reference: {name} = {match.group(1)}, expected {bit * vdd:g}")
 
-    names = [f"v(m{mode}_out)" for mode in REFERENCE_MODES]
-    waves = read_wrdata(folder / output, required=["frequency"] + names)
+    end = re.search(r"^simulated_end = (\S+)$", log_text, re.MULTILINE)
+    if end is None or float(end.group(1)) < REFERENCE_STOP * 1e-12 * (1 - 1e-9):
+        raise BenchError(f"the reference stopped short of {REFERENCE_STOP} ps, see {folder / 'reference.log'}")
 
-    # S21 is twice the load voltage for a 1 V AC EMF behind 50 ohm
-    gains = {mode: gain_db_at(waves["frequency"], 2 * waves[name], F0)
+    names = [f"v(m{mode}_out)" for mode in REFERENCE_MODES]
+    waves = read_wrdata(folder / output, required=["time", "v(emf)"] + names)
+    start, stop = REFERENCE_START * 1e-12, (REFERENCE_START + round(WINDOW_CYCLES / F0 * 1e12)) * 1e-12
+    gains = {mode: steady_gain(f"reference mode {mode}", waves["time"], waves["v(emf)"], waves[name],
+                               start, stop)
              for mode, name in zip(REFERENCE_MODES, names)}
     return gains, problems
 
@@ -315,7 +329,8 @@ def simulate(folder, header, netlist, changes, windows, stop):
                      mode0_pwl=mode_pwl(changes, 0), step=f"{STEP}p", stop=f"{stop}p",
                      window_writes=window_writes(windows))
     reference = fill(DECKS / "reference.sp", folder / "reference.sp", **common, codes=CODES,
-                     levels=reference_levels(), waves="reference.txt")
+                     levels=reference_levels(), waves="reference.txt",
+                     step=f"{STEP}p", stop=f"{REFERENCE_STOP}p")
 
     transient_log, reference_log = folder / "transient.log", folder / "reference.log"
     running = [start(transient, transient_log, folder), start(reference, reference_log, folder)]

@@ -87,9 +87,9 @@ the run that covers it and its result at the typical corner.
        stale bank-code table, passed every row
      - serious
      - Every bench takes its bank codes from the RTL table (build/bank_codes.spice is made
-       by running the RTL in Icarus). whole runs its own small-signal reference of modes 1
-       and 7 with the core's own cell order and prints the largest difference, which the
-       project row whole_agreement holds to 0.5 dB.
+       by running the RTL in Icarus). whole runs its own reference of modes 1 and 7, held by
+       DC levels in the core's own cell order under the same -15 dBm tone, and the project
+       row whole_agreement holds the largest difference to 0.5 dB.
      - whole gain_error_max_db: R_AGREE
    * - Nothing required the banks to settle within the sequencer's 8-clock wait
      - serious

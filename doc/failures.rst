@@ -35,6 +35,36 @@ Mode 7 compression point short of margin
    to the limit for the slow corner. The units are now 160 um, which gave 16.7 dBm in the same
    run.
 
+Capacitor banks
+---------------
+
+False current in the well diodes
+   The kit's well diodes take a series resistance of 900e-12 divided by the area, about
+   1e-12 ohm for an area in um2. Its rounding error gave tens of microamps of false current and,
+   at ff_cold, a false operating point. The area term is set near zero and the perimeter term
+   is scaled to give the same capacitance near 1.8 V of reverse bias.
+
+Off-state loss in the body resistance
+   One wide switch a level had a low Q when off, because the model gives every instance one
+   fixed body resistance, which a layout tapped along each finger does not have. Each level is
+   now four devices in parallel.
+
+P-well junction forward biased
+   With the three devices of a stack in one p-well, the upper devices' sources swung below
+   their body and the well junction conducted near the top of the swing. Each level now sits in
+   its own p-well over its own deep n-well, with its body tied to its source through a resistor.
+
+Charge injection held the bank off its value
+   After a code edge, charge from the switching gates pulled the inner nodes of the stack away
+   from 0 V, and with the first bias resistors the impedance took longer than the sequencer's
+   8-clock wait to come back within 1%. The drain-source resistors are now 8 kohm pF, the body
+   resistors 5 kohm pF and the gate time constant 22 ns, which settles within 69 ns at ss_hot.
+
+Settling read between samples
+   The first settling measure read the impedance only at the simulator's own time points, which
+   were sparse after the edge and hid a late excursion. It now reads a resampled waveform over
+   every cycle after the edge.
+
 Sequencer and its tools
 -----------------------
 
@@ -64,3 +94,23 @@ Window at the end of the data
 Interpolation loss of linearize
    linearize loses about 4e-4 of a 100 MHz tone's amplitude at a 0.1 ns step. It scales the
    source and the output alike, so gains are unaffected, and the test of the reader allows it.
+
+Load-pull scan unsettled
+   In modes 1 to 3 the scan tone had not settled after 30 cycles, because the supply current
+   still moved by more than 1% over the last 20, so those modes had no code. The scan now runs
+   50 cycles and reads the last 20.
+
+Whole run against an AC reference
+   The whole run first compared its gains with an AC analysis of the same core. At -15 dBm of
+   drive neither mode 1 nor mode 7 is small signal at every corner, so the difference was
+   0.55 dB at tt, 3.2 dB at ss_hot and 3.7 dB at ff_cold with nothing wrong. The reference is
+   now a short transient of the same tone with the controls held by DC levels.
+
+Whole run past its time limit
+   With four separate switch devices in each level of every bank cell, the whole run at tt did
+   not finish within its 40 minutes. The banks held 168 of the core's 317 transistors and about
+   half of its simulation time. Each level is now one instance with m=4 and mult=4, which gave
+   the same gain to eight digits in a 30 ns run, and the run steps at 10 ps instead of 4 ps.
+   An 8 ps step made ngspice stop with a timestep too small at the sequencer's first output
+   edge, at 65 ns, whatever the banks, while 5, 6, 7 and 10 ps ran through it. The 10 ps step
+   reads the gain of mode 7 about 0.14 dB low, and the reference uses the same step.

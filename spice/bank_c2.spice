@@ -60,45 +60,23 @@ xcap plate top sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
 * Each level is four devices because the model gives every instance one fixed
 * body resistance; a single wide device would add a body loss at 2.44 GHz that
-* a layout tapped along every finger does not have.
-xtop1 plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
+* a layout tapped along every finger does not have. The four are one instance
+* with m=4, which divides that resistance as four devices do and costs a quarter
+* of the simulation time, and mult=4 gives the kit's mismatch of four devices.
+xtop plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
 + ad={floor((nftop+1)/2)*wdtop/nftop*0.29} as={floor((nftop+2)/2)*wdtop/nftop*0.29}
 + pd={2*floor((nftop+1)/2)*(wdtop/nftop+0.29)} ps={2*floor((nftop+2)/2)*(wdtop/nftop+0.29)}
-xtop2 plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
-+ ad={floor((nftop+1)/2)*wdtop/nftop*0.29} as={floor((nftop+2)/2)*wdtop/nftop*0.29}
-+ pd={2*floor((nftop+1)/2)*(wdtop/nftop+0.29)} ps={2*floor((nftop+2)/2)*(wdtop/nftop+0.29)}
-xtop3 plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
-+ ad={floor((nftop+1)/2)*wdtop/nftop*0.29} as={floor((nftop+2)/2)*wdtop/nftop*0.29}
-+ pd={2*floor((nftop+1)/2)*(wdtop/nftop+0.29)} ps={2*floor((nftop+2)/2)*(wdtop/nftop+0.29)}
-xtop4 plate gtop s1 ptop sky130_fd_pr__nfet_01v8 l=0.15 w={wdtop} nf={nftop}
-+ ad={floor((nftop+1)/2)*wdtop/nftop*0.29} as={floor((nftop+2)/2)*wdtop/nftop*0.29}
-+ pd={2*floor((nftop+1)/2)*(wdtop/nftop+0.29)} ps={2*floor((nftop+2)/2)*(wdtop/nftop+0.29)}
++ mult=4 m=4
 
-xmid1 s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
+xmid s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
 + ad={floor((nfmid+1)/2)*wdmid/nfmid*0.29} as={floor((nfmid+2)/2)*wdmid/nfmid*0.29}
 + pd={2*floor((nfmid+1)/2)*(wdmid/nfmid+0.29)} ps={2*floor((nfmid+2)/2)*(wdmid/nfmid+0.29)}
-xmid2 s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
-+ ad={floor((nfmid+1)/2)*wdmid/nfmid*0.29} as={floor((nfmid+2)/2)*wdmid/nfmid*0.29}
-+ pd={2*floor((nfmid+1)/2)*(wdmid/nfmid+0.29)} ps={2*floor((nfmid+2)/2)*(wdmid/nfmid+0.29)}
-xmid3 s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
-+ ad={floor((nfmid+1)/2)*wdmid/nfmid*0.29} as={floor((nfmid+2)/2)*wdmid/nfmid*0.29}
-+ pd={2*floor((nfmid+1)/2)*(wdmid/nfmid+0.29)} ps={2*floor((nfmid+2)/2)*(wdmid/nfmid+0.29)}
-xmid4 s1 gmid s2 pmid sky130_fd_pr__nfet_01v8 l=0.15 w={wdmid} nf={nfmid}
-+ ad={floor((nfmid+1)/2)*wdmid/nfmid*0.29} as={floor((nfmid+2)/2)*wdmid/nfmid*0.29}
-+ pd={2*floor((nfmid+1)/2)*(wdmid/nfmid+0.29)} ps={2*floor((nfmid+2)/2)*(wdmid/nfmid+0.29)}
++ mult=4 m=4
 
-xlow1 s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
+xlow s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
 + ad={floor((nflow+1)/2)*wdlow/nflow*0.29} as={floor((nflow+2)/2)*wdlow/nflow*0.29}
 + pd={2*floor((nflow+1)/2)*(wdlow/nflow+0.29)} ps={2*floor((nflow+2)/2)*(wdlow/nflow+0.29)}
-xlow2 s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
-+ ad={floor((nflow+1)/2)*wdlow/nflow*0.29} as={floor((nflow+2)/2)*wdlow/nflow*0.29}
-+ pd={2*floor((nflow+1)/2)*(wdlow/nflow+0.29)} ps={2*floor((nflow+2)/2)*(wdlow/nflow+0.29)}
-xlow3 s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
-+ ad={floor((nflow+1)/2)*wdlow/nflow*0.29} as={floor((nflow+2)/2)*wdlow/nflow*0.29}
-+ pd={2*floor((nflow+1)/2)*(wdlow/nflow+0.29)} ps={2*floor((nflow+2)/2)*(wdlow/nflow+0.29)}
-xlow4 s2 glow vss plow sky130_fd_pr__nfet_01v8 l=0.15 w={wdlow} nf={nflow}
-+ ad={floor((nflow+1)/2)*wdlow/nflow*0.29} as={floor((nflow+2)/2)*wdlow/nflow*0.29}
-+ pd={2*floor((nflow+1)/2)*(wdlow/nflow+0.29)} ps={2*floor((nflow+2)/2)*(wdlow/nflow+0.29)}
++ mult=4 m=4
 
 * gate bias; an off gate floats at the midpoint of its device
 xrgtop gtop bit vss sky130_fd_pr__res_high_po_0p35 l={lgtop}

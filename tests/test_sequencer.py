@@ -182,7 +182,7 @@ def test_bank_codes_follow_the_table():
 
 
 @pytest.mark.parametrize("name, description, original, replacement", [
-    ("unknown", "mode 4 codes are unknown", "3'd4:    return {3'd4, 3'd3};", "3'd4:    return 6'bx;"),
+    ("unknown", "mode 4 codes are unknown", "3'd4:    return {3'd0, 3'd0};", "3'd4:    return 6'bx;"),
     ("unsettled", "the weight never steps up",
      "cell_en    <= cell_en + 3'd1;", "cell_en    <= cell_en;"),
 ])
@@ -293,8 +293,12 @@ def test_cosim_smoke():
         if not moves or moment - moves[-1] > 1e-9:
             moves.append(moment)
 
-    # Reset applies the mode 1 codes with the weight and the bias off
-    assert before.size > 0 and before.max() < clock_edges[0] + 1e-9
+    # Reset applies the mode 1 codes with the weight and the bias off; all-zero codes leave
+    # every output where it started
+    if any(codes[1]):
+        assert before.size > 0 and before.max() < clock_edges[0] + 1e-9
+    else:
+        assert before.size == 0
     assert state_at(columns, mode_change[0], OUTPUTS, threshold) == (0, 0, codes[1])
 
     # Mode 7: bias, 32 clocks, codes, then one weight step every 8 clocks

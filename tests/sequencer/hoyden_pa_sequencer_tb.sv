@@ -241,8 +241,13 @@ module hoyden_pa_sequencer_tb;
         clocks(10);
         mode = 3'd6;
         wait_move(40, at);
-        if ({c1, c2} !== codes_of(6) || at - previous != 32)
-            fail($sformatf("wake: first move %0d clocks after the bias is not the mode 6 codes", at - previous));
+        // Modes 6 and 7 may share codes, and then the code move is silent and the first
+        // visible move is the weight step one wait later
+        if (codes_of(6) !== codes_of(7)) begin
+            if ({c1, c2} !== codes_of(6) || at - previous != 32)
+                fail($sformatf("wake: first move %0d clocks after the bias is not the mode 6 codes", at - previous));
+        end else if (cell_en !== 3'd1 || at - previous != 40)
+            fail($sformatf("wake: first move %0d clocks after the bias is not weight 1 after 40", at - previous));
         settle("change during wake", 6, 6);
         mode = 3'd0;
         settle("shutdown from 6", 0, 6);
