@@ -31,7 +31,10 @@ SPACING = 1.5
 FINALISTS = 4
 SCAN_OFFSET = 6
 SCAN_CYCLES = 50
-LEVELS = ROOT / "benches" / "include" / "drive_levels.spice"
+# Drive reference of each mode in dBm of available power. These are the first knee points that
+# the compression benches used before the table existed, and doc/loadpull.rst was made with them;
+# the benches have since moved their own sweeps to the knees that the table gives.
+KNEES = {1: -3, 2: -4, 3: -5, 4: -6.5, 5: -7.5, 6: -9, 7: -10}
 
 DECK = """hoyden-pa load-pull, mode {mode}, c1 {c1}, c2 {c2}
 .include {header}
@@ -64,11 +67,7 @@ wrdata waves v(emf) v(rf_out) i(vdd)
 
 
 def first_knee(mode):
-    for line in LEVELS.read_text().splitlines():
-        for word in line.split():
-            if word.startswith(f"pfirst_m{mode}="):
-                return float(word.split("=")[1])
-    raise MeasurementError(f"no pfirst_m{mode} in {LEVELS}")
+    return KNEES[mode]
 
 
 STAIRCASE = ("bemf emf 0 v = (time > tsettle) * sqrt(0.4*pow(10, (floor((time - tsettle)/tstep) < 1 ? "
