@@ -50,8 +50,10 @@ RAIL_FRACTION = 0.1
 HALF_WINDOW_DRIFT_DB = 0.02
 
 # The reference starts from its operating point with the tone on, and -15 dBm is not small
-# signal for either mode at every corner, so it is compared under the same tone, not by AC
-REFERENCE_START = 100_000
+# signal for either mode at every corner, so it is compared under the same tone, not by AC.
+# Its window waits as long as the run's own windows, since at ss_hot the bias still drifts
+# by 0.04 dB between the halves of a window that starts at 100 ns.
+REFERENCE_START = SETTLE
 REFERENCE_STOP = REFERENCE_START + round(WINDOW_CYCLES / F0 * 1e12) + 1_000
 
 CONTROLS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",

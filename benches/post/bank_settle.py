@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from table import read_table
+
 FREQ = 2.44e9
 PERIOD = 1 / FREQ
 EDGE = 5e-9
@@ -21,18 +23,9 @@ def fail(message):
 
 def read_waves(folder):
     path = os.path.join(folder, "bank_settle.txt")
-    if not os.path.isfile(path):
-        fail(f"missing {path}")
     names = ["time"] + [f"v({case}top)" for case in CASES]
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            fail(f"unreadable {path}: {error}")
-    if header != names:
-        fail(f"{path} has columns {header}, expected {names}")
-    if data.shape[1] != len(names) or data.shape[0] < 1000 or not np.all(np.isfinite(data)):
+    data = read_table(path, names, fail)
+    if data.shape[0] < 1000:
         fail(f"{path} is garbled")
     time = data[:, 0]
     step = np.diff(time)

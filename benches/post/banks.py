@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from table import read_table
+
 FREQ = 2.44e9
 PERIOD = 1 / FREQ
 STOP = 40 * PERIOD
@@ -24,27 +26,9 @@ def fail(message):
     sys.exit(1)
 
 
-def read_table(path, names):
-    if not os.path.isfile(path):
-        fail(f"missing {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            fail(f"unreadable {path}: {error}")
-    if header != names:
-        wrong = [(k, h, n) for k, (h, n) in enumerate(zip(header, names)) if h != n]
-        where = f"column {wrong[0][0]} is {wrong[0][1]}, expected {wrong[0][2]}" if wrong else "the column count differs"
-        fail(f"{path}: {where}")
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        fail(f"{path} is garbled")
-    return data
-
-
 def admittance(folder, code):
     names = ["frequency", "yc1", "yc1", "yc2", "yc2"]
-    data = read_table(os.path.join(folder, f"banks_ac{code}.txt"), names)
+    data = read_table(os.path.join(folder, f"banks_ac{code}.txt"), names, fail)
     if data.shape[0] != 1 or abs(data[0, 0] - FREQ) > 1:
         fail(f"banks_ac{code}.txt is not one point at 2.44 GHz")
     return {"c1": complex(data[0, 1], data[0, 2]), "c2": complex(data[0, 3], data[0, 4])}
@@ -53,7 +37,7 @@ def admittance(folder, code):
 def stress(folder, code):
     probes = [f"v(x{bank}.{cell}.{net})" for bank in BANKS for cell in CELLS for net in NETS]
     names = ["time", "v(c1top)", "v(c2top)"] + probes
-    data = read_table(os.path.join(folder, f"banks_stress{code}.txt"), names)
+    data = read_table(os.path.join(folder, f"banks_stress{code}.txt"), names, fail)
     time = data[:, 0]
     start = time[-1] - 10 * PERIOD
     if abs(time[-1] - STOP) > 1e-12 or time[0] > start + 1e-13:
