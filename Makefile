@@ -30,6 +30,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 sim: build

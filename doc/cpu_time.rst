@@ -14,8 +14,8 @@ share the machine are slower per core, so these figures are an upper bound for a
      - Simulated
      - CPU time
    * - whole
-     - 2.37 us of the whole amplifier with its sequencer, and a 151 ns reference of modes 1 and 7
-     - 14 min 32 s
+     - 2.37 us of the whole amplifier with its sequencer, and a 301 ns reference of modes 1 and 7
+     - 21 min 0 s
    * - compression_modes
      - seven 13-step staircases of 40 cycles
      - 20 min 12 s
@@ -41,6 +41,8 @@ share the machine are slower per core, so these figures are an upper bound for a
      - AC and stress runs of both banks
      - 12 s
 
+The whole figure is the sum of the two ngspice runs (932 s and 328 s) that the bench itself
+reported in the CI run of 2026-12-22, because its reference was lengthened after the timed runs.
 The compression_modes figure comes from a run whose post-processing stopped, because the first
 knee point of one mode was already past compression with the drive levels of that time. The
 simulation itself ran to its end, and the drive levels have since been moved.

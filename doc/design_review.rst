@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
 the plan. They worked concrete cases through it and reported the faults below, each with its
 failing case. A second reading of the plan and the specification added two more cases (the last
 two rows). The fix of each is in the circuit, logic or bench named, and the last column gives
-the run that covers it and its result at the typical corner, from the schematic, in the runs
-of `make sim CORNER=tt` recorded in the CPU time record.
+the run that covers it and its result at the typical corner, from the schematic, in the run
+of `signoff run signoff/hoyden_pa.toml` that CI made on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +33,12 @@ of `make sim CORNER=tt` recorded in the CPU time record.
      - Each level of each switch stack sits in its own p-well over its own deep n-well, and
        gates, bodies and source/drain nodes are held at 0 V DC through large poly resistors,
        so every terminal follows the swing. The pw2dn and ps2dn diodes are in the netlist.
-     - stress off_switch_v_max and junction_forward_v_max over every mode: 0.64 V (limit 1.98 V) and 0.30 V
+     - stress off_switch_v_max and junction_forward_v_max over every mode: 0.58 V (limit 1.98 V) and 0.28 V
    * - Power devices overstressed with a fixed cascode gate
      - serious
      - The cascode gate is fed through 1.4 kohm and bypassed by a finite MIM with a series
        resistor, so it follows part of the drain swing.
-     - stress power_vds_max, power_vgd_max and power_vgs_max: 2.59 V, 2.38 V and 2.36 V, above 1.98 V, so still open and listed in signoff/pending
+     - stress power_vds_max, power_vgd_max and power_vgs_max: 2.41 V, 2.44 V and 2.48 V, above 1.98 V, so still open and listed in signoff/pending
    * - The sequencer stalls at (weight 1, cap mode 7) when mode 7 is taken and mode 1 returns
        within the wait
      - serious
@@ -50,12 +50,12 @@ of `make sim CORNER=tt` recorded in the CPU time record.
      - serious
      - The series branch is the mode 7 L-match (Lser 1.55 nH behind a 40 pF block), C1 is
        mostly fixed, and the load-pull counts the network's loss.
-     - sparams match_loss per mode and compression_m7: match loss 1.07 to 1.11 dB, mode 7 compression point 15.07 dBm at 35.2% PAE
+     - sparams match_loss per mode and compression_m7: match loss 1.07 to 1.11 dB, mode 7 compression point 15.10 dBm at 35.3% PAE
    * - Mode 1 compression short at ss_hot under the unit current of mode 7's load line
      - serious
      - Mode 1 is set by the unit's current at the driver's largest gate swing, and its
        budget counts the drain-node loss and C2's off residual.
-     - compression_m1: 15.15 dBm at 28.3% PAE
+     - compression_m1: 15.12 dBm at 28.4% PAE
    * - The whole run does not fit in 1.5 us
      - minor
      - The whole run lasts about 2.2 us with a settled window after each state.
@@ -77,7 +77,7 @@ of `make sim CORNER=tt` recorded in the CPU time record.
    * - CI time
      - minor
      - Staircase sweeps, one thread a run, benches side by side.
-     - CPU time of each bench at tt in the CPU time record: 14.5 min for whole, 2.5 min for each compression bench
+     - CPU time of each bench at tt in the CPU time record: 21 min for whole, 2.5 min for each compression bench
    * - The tool notes said cap_mim_m3_1 has no plate resistance
      - minor
      - The notes were corrected. The kit models that signoff loads (the combined library)
@@ -91,7 +91,7 @@ of `make sim CORNER=tt` recorded in the CPU time record.
        by running the RTL in Icarus). whole runs its own reference of modes 1 and 7, held by
        DC levels in the core's own cell order under the same -15 dBm tone, and the project
        row whole_agreement holds the largest difference to 0.5 dB.
-     - whole gain_error_max_db: 0.009 dB
+     - whole gain_error_max_db: 0.008 dB
    * - Nothing required the banks to settle within the sequencer's 8-clock wait
      - serious
      - Gate, body and source/drain bias resistors are sized for about 22 ns on the gates, and

@@ -114,3 +114,19 @@ Whole run past its time limit
    An 8 ps step made ngspice stop with a timestep too small at the sequencer's first output
    edge, at 65 ns, whatever the banks, while 5, 6, 7 and 10 ps ran through it. The 10 ps step
    reads the gain of mode 7 about 0.14 dB low, and the reference uses the same step.
+
+Reference window unsettled at ss_hot
+   The reference's window first started 100 ns after its operating point. At ss_hot its mode 7
+   gain still moved by 0.044 dB between the two halves of the window, above the 0.02 dB that the
+   bench allows. The window now starts 250 ns in, as the run's own windows do.
+
+Drive sweeps placed for the old codes
+   With the load-pull codes, the compression points of modes 3 to 5 moved, and the first knee
+   point of one mode was already 1.4 dB compressed at tt. The first knee point of each mode is
+   now about 6 dB under the input compression point that the load-pull found.
+
+Tests that took distinct codes for granted
+   With the load-pull table, modes 1 and 3 to 5 share one code and modes 2, 6 and 7 another. The
+   sequencer testbench expected a visible code move after a wake into mode 6, and the d_cosim
+   check expected reset to move an output. Both now allow the shared case, where the code move
+   is silent and the weight steps one wait later.

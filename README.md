@@ -26,7 +26,33 @@ kit device.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (kit devices, estimated wire loads, no extracted layout) in
+the run of `signoff run signoff/hoyden_pa.toml` that CI made on 2026-12-22, with the bank codes of
+the load-pull table in doc/loadpull.rst. A dash is a figure that the bench could not measure at
+that corner, for the reason given in signoff/pending. Mismatch is 8 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_hot | ff_cold | Mismatch (worst) |
+|---|---|---|---|---|---|
+| Mode 7 OCP1dB | >= 13 dBm | 15.10 | - | - | 14.80 |
+| Mode 7 PAE at OCP1dB | >= 15 % | 35.3 | - | - | 34.5 |
+| Mode 1 OCP1dB | >= 2 dBm | 15.12 | - | - | 15.05 |
+| Mode 1 PAE at OCP1dB | >= 4 % | 28.4 | - | - | 27.4 |
+| Mode 7 DC power at OCP1dB | <= 250 mW, tt | 91.4 | | | |
+| Least rise of OCP1dB, mode to mode | >= 0 dB | -2.39 (missed) | - | - | |
+| Mode 7 small-signal gain | >= 15 dB | 23.6 | 18.8 | 32.3 | |
+| Mode 1 small-signal gain | >= 6 dB | 9.2 | 3.45 (missed) | 18.4 | |
+| mu, modes 1 to 7 | >= 1 | 1.043 | 1.047 | 1.038 | |
+| mu, intermediate states | >= 1 | 1.043 | 1.047 | 1.038 | |
+| Input reflection (stretch) | <= -10 dB | -4.67 (missed) | -4.51 (missed) | -4.63 (missed) | |
+| Off bank switch, any two terminals | <= 1.98 V | 0.58 | 0.44 | 0.77 | |
+| Whole run, mode 7 gain | >= 15 dB | 23.45 | 20.44 | 29.17 | |
+| Whole run against its reference (project row) | <= 0.5 dB | 0.008 | 0.006 | 0.012 | |
+| Least bank Q (project row) | >= 20 | 26.2 | 29.8 | 21.2 | |
+| Bank settling after a code edge (project row) | <= 80 ns | 45 | 69 | 37 | |
+
+The model rows, the sequencer's signoff benches and flow, the layout and the planted faults are
+not built yet and are listed in signoff/pending. The compression benches use one drive sweep for
+every corner, which misses the knee at ss_hot and ff_cold, so those corners are still open.
 
 ## Running it
 
@@ -39,7 +65,7 @@ the set-up installs Debian packages when a tool is missing):
 | `make test` | builds everything, runs the Python and Icarus tests (`python3 -m pytest -q tests`) and then `signoff run signoff/hoyden_pa.toml` at every corner |
 
 `make sim BENCH=sparams CORNER=ss_hot` runs one bench at one corner while designing, and
-`make loadpull` repeats the load-pull (about half an hour on 5 cores).
+`make loadpull` repeats the load-pull (about 1.5 hours on 5 parallel jobs).
 
 signoff is a tool the project needs, installed on the machine. It runs the benches at the
 typical, slow and fast corners, holds every figure to the specification's limits and prints a
