@@ -25,6 +25,7 @@ COSIM = Path(os.environ.get("HOYDEN_SEQUENCER_COSIM",
 F0 = 2.44e9
 # 122 cycles are exactly 50 ns, so each window and each half of it ends on the 10 ps grid
 WINDOW_CYCLES = 122
+WINDOW = round(WINDOW_CYCLES / F0 * 1e12)
 
 # Times are whole picoseconds. A 10 ps step reads the gain about 0.14 dB below a 4 ps step at
 # tt, and the reference runs with the same step, so the two still compare like for like. At
@@ -54,7 +55,7 @@ HALF_WINDOW_DRIFT_DB = 0.02
 # Its window waits as long as the run's own windows, since at ss_hot the bias still drifts
 # by 0.04 dB between the halves of a window that starts at 100 ns.
 REFERENCE_START = SETTLE
-REFERENCE_STOP = REFERENCE_START + round(WINDOW_CYCLES / F0 * 1e12) + 1_000
+REFERENCE_STOP = REFERENCE_START + WINDOW + 1_000
 
 CONTROLS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",
             "c1_2", "c1_1", "c1_0", "c2_2", "c2_1", "c2_0"]
@@ -62,9 +63,11 @@ SEQUENCE = [(1, "m1_start"), (7, "m7"), (1, "m1_end")]
 REFERENCE_MODES = (1, 7)
 
 # ngspice exits 0 after a library that fails to load or a transient that gives up, and
-# linearize then pads the run to its stop time, so the log is searched as well. The kit's
-# diodes warn that IKR is too small, which is harmless, so only the timestep message counts.
-LOG_ERROR = re.compile(r"error|fatal|fail|abort|timestep too small|cannot|can't", re.IGNORECASE)
+# linearize then pads the run to its stop time, so the log is searched as well. The kit's well
+# diodes warn that their IKR is too small at every load, which is harmless, so that one
+# warning is set aside before the search.
+LOG_ERROR = re.compile(r"error|fatal|fail|abort|too small|cannot|can't", re.IGNORECASE)
+HARMLESS = re.compile(r"^Warning: \S+: IKR too small - model effect disabled!$")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -162,7 +165,7 @@ def schedule():
         bias_en, weight, cap_mode, last_move = 1, mode, mode, times[-1]
 
         start = last_move + SETTLE
-        stop = start + round(WINDOW_CYCLES / F0 * 1e12)
+        stop = start + WINDOW
         changes.append((change, mode))
         windows.append(Window(name, mode, last_move, start, stop))
 
@@ -235,7 +238,8 @@ def finish(process, log):
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode}, see {log}")
-    errors = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
+    errors = [line.strip() for line in text.splitlines()
+              if LOG_ERROR.search(line) and not HARMLESS.match(line.strip())]
     if errors:
         raise BenchError(f"{log}: {errors[0]}")
     return usage.ru_utime + usage.ru_stime, text
@@ -264,6 +268,12 @@ def window_state(waves, window, vdd):
                   4 * bits["c1_2"] + 2 * bits["c1_1"] + bits["c1_0"],
                   4 * bits["c2_2"] + 2 * bits["c2_1"] + bits["c2_0"])
     return state, problems
+
+
+def check_end(log_text, stop, log):
+    end = re.search(r"^simulated_end = (\S+)$", log_text, re.MULTILINE)
+    if end is None or float(end.group(1)) < stop * 1e-12 * (1 - 1e-9):
+        raise BenchError(f"the run stopped short of {stop} ps, see {log}")
 
 
 def steady_gain(name, time, emf, output, start, stop):
@@ -306,13 +316,11 @@ def reference_gains(folder, output, log_text, vdd, codes):
             if abs(float(match.group(1)) - bit * vdd) > 1e-3:
                 problems.append(f"reference: {name} = {match.group(1)}, expected {bit * vdd:g}")
 
-    end = re.search(r"^simulated_end = (\S+)$", log_text, re.MULTILINE)
-    if end is None or float(end.group(1)) < REFERENCE_STOP * 1e-12 * (1 - 1e-9):
-        raise BenchError(f"the reference stopped short of {REFERENCE_STOP} ps, see {folder / 'reference.log'}")
+    check_end(log_text, REFERENCE_STOP, folder / "reference.log")
 
     names = [f"v(m{mode}_out)" for mode in REFERENCE_MODES]
     waves = read_wrdata(folder / output, required=["time", "v(emf)"] + names)
-    start, stop = REFERENCE_START * 1e-12, (REFERENCE_START + round(WINDOW_CYCLES / F0 * 1e12)) * 1e-12
+    start, stop = REFERENCE_START * 1e-12, (REFERENCE_START + WINDOW) * 1e-12
     gains = {mode: steady_gain(f"reference mode {mode}", waves["time"], waves["v(emf)"], waves[name],
                                start, stop)
              for mode, name in zip(REFERENCE_MODES, names)}
@@ -352,9 +360,7 @@ def simulate(folder, header, netlist, changes, windows, stop):
 
 def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
     """Figures of one run, and what is wrong with the states that the control nets held."""
-    end = re.search(r"^simulated_end = (\S+)$", transient_text, re.MULTILINE)
-    if end is None or float(end.group(1)) < stop * 1e-12 * (1 - 1e-9):
-        raise BenchError(f"the transient stopped short of {stop} ps, see {folder / 'transient.log'}")
+    check_end(transient_text, stop, folder / "transient.log")
 
     gains, problems = {}, []
     for window in windows:

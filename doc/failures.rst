@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix now in
-the design.
+the design. Unless an entry says otherwise, its figures come from the single-bench run
+that showed the failure (`signoff sim signoff/hoyden_pa.toml BENCH --corner tt`), made while
+the first cut was built and not kept.
 
 Power stage and bias
 --------------------
@@ -103,17 +105,19 @@ Load-pull scan unsettled
 Whole run against an AC reference
    The whole run first compared its gains with an AC analysis of the same core. At -15 dBm of
    drive neither mode 1 nor mode 7 is small signal at every corner, so the difference was
-   0.55 dB at tt, 3.2 dB at ss_hot and 3.7 dB at ff_cold with nothing wrong. The reference is
+   0.55 dB at tt, 3.2 dB at ss_hot and 3.7 dB at ff_cold (whole at each corner) with nothing wrong. The reference is
    now a short transient of the same tone with the controls held by DC levels.
 
 Whole run past its time limit
    With four separate switch devices in each level of every bank cell, the whole run at tt did
    not finish within its 40 minutes. The banks held 168 of the core's 317 transistors and about
-   half of its simulation time. Each level is now one instance with m=4 and mult=4, which gave
-   the same gain to eight digits in a 30 ns run, and the run steps at 10 ps instead of 4 ps.
+   half of its simulation time (standalone ngspice decks of mode 7 at tt, 20 ns with and without
+   the banks). Each level is now one instance with m=4 and mult=4, which gave the same gain to
+   eight digits in a 30 ns deck of the same kind, and the run steps at 10 ps instead of 4 ps.
    An 8 ps step made ngspice stop with a timestep too small at the sequencer's first output
-   edge, at 65 ns, whatever the banks, while 5, 6, 7 and 10 ps ran through it. The 10 ps step
-   reads the gain of mode 7 about 0.14 dB low, and the reference uses the same step.
+   edge, at 65 ns, whatever the banks, while 5, 6, 7 and 10 ps ran through it (the whole
+   transient deck, stopped at 90 ns). The 10 ps step reads the gain of mode 7 about 0.14 dB low
+   in the 30 ns deck, and the reference uses the same step.
 
 Reference window unsettled at ss_hot
    The reference's window first started 100 ns after its operating point. At ss_hot its mode 7

@@ -1,10 +1,12 @@
 # Settling of the switched banks after a code change, from bank_settle.sp.
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from table import read_table
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from hoyden_measure import MeasurementError, read_wrdata  # noqa: E402
 
 FREQ = 2.44e9
 PERIOD = 1 / FREQ
@@ -24,14 +26,15 @@ def fail(message):
 def read_waves(folder):
     path = os.path.join(folder, "bank_settle.txt")
     names = ["time"] + [f"v({case}top)" for case in CASES]
-    data = read_table(path, names, fail)
-    if data.shape[0] < 1000:
-        fail(f"{path} is garbled")
-    time = data[:, 0]
+    try:
+        waves = read_wrdata(path, required=names, min_points=1000)
+    except MeasurementError as error:
+        fail(str(error))
+    time = waves["time"]
     step = np.diff(time)
     if abs(time[-1] - STOP) > 1e-12 or np.any(step <= 0) or np.ptp(step) > 1e-3 * step.mean():
         fail(f"{path} is not a uniform record to {STOP:.3g} s")
-    return time, {case: data[:, k + 1] for k, case in enumerate(CASES)}
+    return time, {case: waves[f"v({case}top)"] for case in CASES}
 
 
 def fundamentals(time, wave):

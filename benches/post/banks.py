@@ -1,10 +1,12 @@
 # Capacitance, Q and off-switch stress of the switched banks, from banks.sp.
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from table import read_table
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from hoyden_measure import MeasurementError, read_wrdata  # noqa: E402
 
 FREQ = 2.44e9
 PERIOD = 1 / FREQ
@@ -26,26 +28,32 @@ def fail(message):
     sys.exit(1)
 
 
+def read(folder, name, names, min_points):
+    try:
+        return read_wrdata(os.path.join(folder, name), required=names, min_points=min_points)
+    except MeasurementError as error:
+        fail(str(error))
+
+
 def admittance(folder, code):
-    names = ["frequency", "yc1", "yc1", "yc2", "yc2"]
-    data = read_table(os.path.join(folder, f"banks_ac{code}.txt"), names, fail)
-    if data.shape[0] != 1 or abs(data[0, 0] - FREQ) > 1:
+    waves = read(folder, f"banks_ac{code}.txt", ["frequency", "yc1", "yc2"], 1)
+    if len(waves["frequency"]) != 1 or abs(waves["frequency"][0] - FREQ) > 1:
         fail(f"banks_ac{code}.txt is not one point at 2.44 GHz")
-    return {"c1": complex(data[0, 1], data[0, 2]), "c2": complex(data[0, 3], data[0, 4])}
+    return {bank: complex(waves[f"y{bank}"][0]) for bank in BANKS}
 
 
 def stress(folder, code):
     probes = [f"v(x{bank}.{cell}.{net})" for bank in BANKS for cell in CELLS for net in NETS]
     names = ["time", "v(c1top)", "v(c2top)"] + probes
-    data = read_table(os.path.join(folder, f"banks_stress{code}.txt"), names, fail)
-    time = data[:, 0]
+    waves = read(folder, f"banks_stress{code}.txt", names, 3)
+    time = waves["time"]
     start = time[-1] - 10 * PERIOD
     if abs(time[-1] - STOP) > 1e-12 or time[0] > start + 1e-13:
         fail(f"banks_stress{code}.txt spans {time[0]:.5g} to {time[-1]:.5g} s, not the last 10 cycles to {STOP:.5g} s")
     last = time >= start - 1e-13
     if last.sum() < 100:
         fail(f"banks_stress{code}.txt has too few points in its last 10 cycles")
-    volts = {name: data[last, k] for k, name in enumerate(names)}
+    volts = {name: waves[name][last] for name in names}
 
     worst = {}
     for bank in BANKS:
