@@ -10,10 +10,13 @@ from pathlib import Path
 from string import Template
 from typing import NamedTuple
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hoyden_measure import MeasurementError, read_wrdata, tone_gain_db  # noqa: E402
+from hoyden_measure import (MeasurementError, read_wrdata, tone_gain_db, cycle_envelope,  # noqa: E402
+                            step_response)
 
 DECKS = ROOT / "benches" / "whole"
 CODES = ROOT / "build" / "bank_codes.spice"
@@ -83,9 +86,13 @@ class BenchError(Exception):
 class Window(NamedTuple):
     name: str
     mode: int
-    last_move: int
+    moves: tuple
     start: int
     stop: int
+
+    @property
+    def last_move(self):
+        return self.moves[-1]
 
 
 class State(NamedTuple):
@@ -167,7 +174,7 @@ def schedule():
         start = last_move + SETTLE
         stop = start + WINDOW
         changes.append((change, mode))
-        windows.append(Window(name, mode, last_move, start, stop))
+        windows.append(Window(name, mode, tuple(times), start, stop))
 
         # Modes change halfway between clock edges
         change = math.ceil(stop / PERIOD) * PERIOD
@@ -218,6 +225,13 @@ def window_writes(windows):
         lines.append(f"setscale {window.name}_time")
         names = " ".join(f"{window.name}_{vector}" for vector in vectors)
         lines.append(f"wrdata whole_{window.name}.txt {names}")
+
+    first = windows[0].start // STEP
+    lines.append(f"* tone through every later step, from {windows[0].start}p")
+    lines.append(f"let envelope_time = time[{first},{windows[-1].stop // STEP + 50}]")
+    lines.append(f"let envelope_rf_out = v(rf_out)[{first},{windows[-1].stop // STEP + 50}]")
+    lines.append("setscale envelope_time")
+    lines.append("wrdata whole_envelope.txt envelope_rf_out")
     return "\n".join(lines)
 
 
@@ -358,6 +372,27 @@ def simulate(folder, header, netlist, changes, windows, stop):
     return transient_text, reference_text
 
 
+def step_figures(folder, windows):
+    """Largest dip and settling error over every step after the first settled window."""
+    waves = read_wrdata(folder / "whole_envelope.txt", required=["envelope_time", "envelope_rf_out"])
+    times, envelope = cycle_envelope(waves["envelope_time"], waves["envelope_rf_out"], F0,
+                                     windows[0].start * 1e-12, windows[-1].stop * 1e-12)
+
+    def level(window):
+        inside = (times >= window.start * 1e-12) & (times < window.stop * 1e-12)
+        return float(np.mean(20 * np.log10(envelope[inside])))
+
+    steps = []
+    for before, window in zip(windows, windows[1:]):
+        end = (window.moves[-1] + STEP_CLOCKS * PERIOD) * 1e-12
+        steps += step_response(times, envelope, [move * 1e-12 for move in window.moves], end,
+                               level(before), level(window))
+    for step in steps:
+        print(f"whole: step at {step.start * 1e9:.1f} ns, {step.before_db:.2f} to {step.after_db:.2f} dBV,"
+              f" dip {step.dip_db:.3f} dB, settling {step.settle_db:.3f} dB", file=sys.stderr)
+    return max(step.dip_db for step in steps), max(step.settle_db for step in steps)
+
+
 def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
     """Figures of one run, and what is wrong with the states that the control nets held."""
     check_end(transient_text, stop, folder / "transient.log")
@@ -370,6 +405,7 @@ def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
     problems += found
 
     errors = [abs(gains[window.name] - reference[window.mode]) for window in windows]
+    dip, settle = step_figures(folder, windows)
     figures = {
         "gain_m1_start_db": gains["m1_start"],
         "gain_m7_db": gains["m7"],
@@ -377,6 +413,8 @@ def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
         "reference_gain_m1_db": reference[1],
         "reference_gain_m7_db": reference[7],
         "gain_error_max_db": max(errors),
+        "step_dip_db": dip,
+        "step_settle_db": settle,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

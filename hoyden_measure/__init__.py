@@ -20,6 +20,7 @@ from .sparams import (
     s11_max_db,
 )
 from .worst import Worst, worst_case
+from .steps import Step, cycle_envelope, step_response
 
 __all__ = [
     "MeasurementError",
@@ -41,4 +42,7 @@ __all__ = [
     "s11_max_db",
     "Worst",
     "worst_case",
+    "Step",
+    "cycle_envelope",
+    "step_response",
 ]
