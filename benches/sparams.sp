@@ -31,5 +31,16 @@ foreach m 1 2 3 4 5 6 7
   wrdata sparams-rev-m$m v(rf_in) v(rf_out)
   destroy all
 end
+
+* idle current of the power stage in mode 7
+* Read from a transient that runs on from the operating point, so an operating point that
+* failed over to a transient one shows up as a drift.
+alterparam weight=7
+alterparam capmode=7
+reset
+save i(l.xdut.xnet.xlchoke.l1)
+tran 2n 1u 0 2n
+linearize i(l.xdut.xnet.xlchoke.l1)
+wrdata sparams-iq-m7 i(l.xdut.xnet.xlchoke.l1)
 .endc
 .end

@@ -14,6 +14,8 @@ SIGNAL_BAND = (2.40e9, 2.48e9)
 PORTS = ("v(rf_in)", "v(rf_out)")
 LOAD = 50.0
 ALONE_CURRENT = 1e-3
+CHOKE = "i(l.xdut.xnet.xlchoke.l1)"
+IDLE_DRIFT = 0.01
 
 
 def two_port(stem):
@@ -52,6 +54,20 @@ def modes():
 
     report("mu_min", worst_case(mu_values, "min").value)
     report("s11_max_db", worst_case(s11_values, "max").value)
+    report("iq_m7_ma", idle_current_ma())
+
+
+def idle_current_ma():
+    """Mean choke current over the last tenth of the idle transient, which must not drift."""
+    run = read_wrdata(run_folder() / "sparams-iq-m7", required=("time", CHOKE))
+    time, current = run["time"], run[CHOKE]
+    first = current[time >= 0.8 * time[-1]].mean()
+    last = current[time >= 0.9 * time[-1]].mean()
+    if not last > 0:
+        raise MeasurementError(f"mode 7 idle current is {last:.3g} A, so the stage is off")
+    if abs(last - first) > IDLE_DRIFT * last:
+        raise MeasurementError(f"mode 7 idle current drifts from {first:.4g} to {last:.4g} A")
+    return 1e3 * last
 
 
 def steps():
