@@ -2,34 +2,45 @@
 .subckt bias en vbias_pa vbias_drv vcas vdd vss
 
 * enable
+* minimum inverter, it drives only switch gates
 xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference, beta multiplier with K = 4, about 62.5 uA a branch
 * The devices sit in moderate inversion, where the hot corner and the high resistor offset each
 * other, so the current stays within 6% of tt at the corners.
+* 16/1 keeps ng near 0.75 V, so the pfets keep their headroom at 1.62 V
 xref1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* four copies of xref1 for K = 4
 xref2 pg ng rsrc vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* about 80 mV at 62.5 uA
 xrsrc rsrc vss vss sky130_fd_pr__res_high_po_0p69 l=1.6
+* 25/0.5 carries a branch at about 1.15 V and is the mirror unit of every feed below
 xref3 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xref4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * start-up
 * The weak pull-up holds kick high while ng is low, and the kick device then pulls current
 * from pg into ng. Once ng passes threshold the sense device wins and kick falls to vss.
+* long and narrow, so it draws 1 to 2.5 uA once the reference runs
 xsup kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* far stronger than xsup at ng = 0.75 V
 xsense kick ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls pg down within about 40 ns against the feed gates
 xkick pg kick ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference off
+* small switches, they carry no current when on
 xoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn ng en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffk kick en_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
-* replica feed, 16 reference branches make 1 mA
+* replica feed
+* 16 reference units make 1 mA
 xfeed vbias_pa pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=16 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* replica: 16 fingers of 5 um, half a unit, 1 mA sets 2 mA a unit and 60 to 90 ohm at vbias_pa
+* replica
+* 16 fingers of 5 um, half a unit, so 1 mA sets 2 mA a unit and 60 to 90 ohm at vbias_pa
 xrep vbias_pa vbias_pa vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=53.65 ps=59.9
 * 40 pF holds the node while a cell charges its gates
 xcpa0 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -47,14 +58,18 @@ xcdrv vbias_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cascode gate from a replica of the cascode on a replica of the common-source device
 * The units' common-source devices then see the replica's own drain voltage, where a divider
-* from vdd raised it at ff_cold and lifted the idle current 27% over tt.
+* from vdd raised it at ff_cold and lifted the idle current 27% over tt. At 1.62 V the feed
+* runs out of headroom and vcas stays about 60 mV under vdd.
+* four reference units, 250 uA for the density of the replica
 xcfeed vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* four fingers of 5 um each, a scaled copy of the unit's pair
 xccas vcas vcas cmid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=13.4 ps=20.1
 xccs cmid cmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=13.4 ps=20.1
 xccas0 vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xccas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * hold the replicas low when off
+* small, the nodes discharge within a microsecond
 xpdpa vbias_pa en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdcas vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias
