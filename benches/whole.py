@@ -4,19 +4,15 @@ import math
 import os
 import re
 import signal
-import subprocess
 import sys
 from pathlib import Path
-from string import Template
 from typing import NamedTuple
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from hoyden_measure import MeasurementError, read_wrdata, tone_gain_db  # noqa: E402
+import spice_run
+from spice_run import ROOT, CODES, BenchError, bank_codes, environment, fill
+from hoyden_measure import MeasurementError, read_wrdata, tone_gain_db
 
 DECKS = ROOT / "benches" / "whole"
-CODES = ROOT / "build" / "bank_codes.spice"
 
 # HOYDEN_SEQUENCER_COSIM names another d_cosim library for the transient (fault runs on an RTL copy)
 COSIM = Path(os.environ.get("HOYDEN_SEQUENCER_COSIM",
@@ -62,23 +58,6 @@ CONTROLS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",
 SEQUENCE = [(1, "m1_start"), (7, "m7"), (1, "m1_end")]
 REFERENCE_MODES = (1, 7)
 
-# ngspice exits 0 after a library that fails to load or a transient that gives up, and
-# linearize then pads the run to its stop time, so the log is searched as well. The kit's well
-# diodes warn that their IKR is too small at every load, which is harmless, so that one
-# warning is set aside before the search.
-LOG_ERROR = re.compile(r"error|fatal|fail|abort|too small|cannot|can't", re.IGNORECASE)
-HARMLESS = re.compile(r"^Warning: \S+: IKR too small - model effect disabled!$")
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-set norefvalue
-"""
-
-
-class BenchError(Exception):
-    pass
-
 
 class Window(NamedTuple):
     name: str
@@ -93,34 +72,6 @@ class State(NamedTuple):
     weight: int
     c1: int
     c2: int
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run under signoff or set them by hand")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    return header.resolve(), netlist.resolve(), folder.resolve(), float(os.environ["SIGNOFF_VDD"])
-
-
-def bank_codes():
-    if not CODES.is_file():
-        raise BenchError(f"{CODES}: no bank code table; run 'make -f mk/sequencer.mk codes' first")
-    codes = {}
-    for line in CODES.read_text().splitlines():
-        match = re.fullmatch(r"\.param c1_m([1-7])=([0-7]) c2_m\1=([0-7])", line.strip())
-        if match:
-            codes[int(match.group(1))] = (int(match.group(2)), int(match.group(3)))
-    missing = [mode for mode in range(1, 8) if mode not in codes]
-    if missing:
-        raise BenchError(f"{CODES}: no codes for modes {missing}")
-    return codes
 
 
 # Schedule
@@ -195,15 +146,6 @@ def mode_pwl(changes, bit):
 
 # Decks
 
-def fill(template, output, **values):
-    try:
-        text = Template(template.read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"{template}: cannot fill the template ({error})") from error
-    output.write_text(text)
-    return output
-
-
 def window_writes(windows):
     lines = []
     for window in windows:
@@ -223,26 +165,6 @@ def window_writes(windows):
 
 def reference_levels():
     return " ".join(f"v(m{mode}_{control})" for mode in REFERENCE_MODES for control in CONTROLS)
-
-
-def start(deck, log, folder):
-    with open(log, "w") as stream:
-        return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT)
-
-
-def finish(process, log):
-    """Wait for one ngspice run and return its CPU time in seconds."""
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited with {process.returncode}, see {log}")
-    errors = [line.strip() for line in text.splitlines()
-              if LOG_ERROR.search(line) and not HARMLESS.match(line.strip())]
-    if errors:
-        raise BenchError(f"{log}: {errors[0]}")
-    return usage.ru_utime + usage.ru_stime, text
 
 
 # Figures
@@ -271,9 +193,7 @@ def window_state(waves, window, vdd):
 
 
 def check_end(log_text, stop, log):
-    end = re.search(r"^simulated_end = (\S+)$", log_text, re.MULTILINE)
-    if end is None or float(end.group(1)) < stop * 1e-12 * (1 - 1e-9):
-        raise BenchError(f"the run stopped short of {stop} ps, see {log}")
+    spice_run.check_end(log_text, stop * 1e-12, log)
 
 
 def steady_gain(name, time, emf, output, start, stop):
@@ -329,7 +249,6 @@ def reference_gains(folder, output, log_text, vdd, codes):
 
 def simulate(folder, header, netlist, changes, windows, stop):
     """Run both decks at once, one thread each, and return their logs."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
     common = dict(header=header, netlist=netlist, root=ROOT)
     transient = fill(DECKS / "transient.sp", folder / "transient.sp", **common,
                      cosim=COSIM.resolve(), clock_delay=f"{FIRST_EDGE}p",
@@ -343,16 +262,13 @@ def simulate(folder, header, netlist, changes, windows, stop):
                      step=f"{STEP}p", stop=f"{REFERENCE_STOP}p")
 
     transient_log, reference_log = folder / "transient.log", folder / "reference.log"
-    running = [start(transient, transient_log, folder), start(reference, reference_log, folder)]
+    running = [spice_run.start(transient, transient_log, folder),
+               spice_run.start(reference, reference_log, folder)]
     try:
-        transient_cpu, transient_text = finish(running[0], transient_log)
-        reference_cpu, reference_text = finish(running[1], reference_log)
+        transient_cpu, transient_text = spice_run.finish(running[0], transient_log)
+        reference_cpu, reference_text = spice_run.finish(running[1], reference_log)
     finally:
-        for process in running:
-            if process.returncode is None:
-                process.kill()
-                os.waitpid(process.pid, 0)
-                process.returncode = -9
+        spice_run.stop(running)
     print(f"whole: CPU time {transient_cpu:.1f} s transient, {reference_cpu:.1f} s reference",
           file=sys.stderr)
     return transient_text, reference_text
