@@ -9,6 +9,9 @@ from .compression import (
     staircase_powers,
     compression_point,
     staircase_compression,
+    sweep_shift_db,
+    drive_for_output,
+    pae_at_output,
 )
 from .sparams import (
     SParameters,
@@ -32,6 +35,9 @@ __all__ = [
     "staircase_powers",
     "compression_point",
     "staircase_compression",
+    "sweep_shift_db",
+    "drive_for_output",
+    "pae_at_output",
     "SParameters",
     "two_port_sparameters",
     "sparameters_from_runs",

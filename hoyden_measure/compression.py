@@ -52,6 +52,7 @@ def staircase_powers(
     load_resistance=50.0,
     drawn=-1,
     window_cycles=20,
+    settle_tolerance=SETTLE_TOLERANCE,
 ):
     """Pavs, Pout and PDC of each step of a drive staircase.
 
@@ -60,7 +61,8 @@ def staircase_powers(
     voltage behind the source resistance, vout the voltage across the load.
     supply_current is the total supply current and `drawn` its sign while the
     supply delivers power: -1 for ngspice's i(vsource), +1 for a current
-    already counted as drawn.
+    already counted as drawn. A step whose mean supply current differs by more
+    than settle_tolerance between the two halves of its window is an error.
     """
     t, (emf, vout, supply_current) = _checked_time(t, emf, vout, supply_current)
     if drawn not in (-1, 1):
@@ -72,6 +74,8 @@ def staircase_powers(
         raise MeasurementError(f"window_cycles must be even to split in two, not {window_cycles}")
     if not (f0 > 0 and vdd > 0 and source_resistance > 0 and load_resistance > 0):
         raise MeasurementError("f0, vdd and the source and load resistance must be positive")
+    if not 0 < settle_tolerance < 1:
+        raise MeasurementError(f"settle_tolerance must lie between 0 and 1, not {settle_tolerance!r}")
     if not np.isfinite(t_start):
         raise MeasurementError(f"t_start {t_start} is not finite")
 
@@ -92,7 +96,7 @@ def staircase_powers(
         # settling check on the two halves of the window
         early = window_mean(t, current, f0, start, middle)
         late = window_mean(t, current, f0, middle, stop)
-        if abs(early - late) > SETTLE_TOLERANCE * abs(late):
+        if abs(early - late) > settle_tolerance * abs(late):
             raise MeasurementError(
                 f"step {step} has not settled: supply current {early * 1e3:.4g} mA then"
                 f" {late * 1e3:.4g} mA over the two halves of its window"
@@ -179,3 +183,82 @@ def staircase_compression(t, emf, vout, supply_current, vdd, **options):
     """staircase_powers followed by compression_point."""
     powers = staircase_powers(t, emf, vout, supply_current, vdd, **options)
     return compression_point(powers.pavs, powers.pout, powers.pdc)
+
+
+def _checked_steps(*arrays):
+    arrays = [np.asarray(array, dtype=float) for array in arrays]
+    if not all(array.ndim == 1 and array.shape == arrays[0].shape for array in arrays):
+        raise MeasurementError("step powers must be 1-D arrays of one length")
+    if arrays[0].size < 2:
+        raise MeasurementError("need at least two steps")
+    for array in arrays:
+        if not (np.isfinite(array).all() and (array > 0).all()):
+            raise MeasurementError(f"step powers must be positive and finite: {array}")
+    if not (np.diff(arrays[0]) > 0).all():
+        raise MeasurementError(f"available power must rise step by step: {arrays[0]}")
+    return arrays
+
+
+def sweep_shift_db(pavs, pout, compression_db=1.0):
+    """How far to move a sweep's knee steps so that they bracket the compression point.
+
+    Zero when they bracket it. Otherwise half the span of the knee steps, up
+    when the sweep ends short of compression_db and down when the first knee
+    step is already past it.
+    """
+    pavs, pout = _checked_steps(pavs, pout)
+    if pavs.size < 3:
+        raise MeasurementError("need the small-signal step and at least two knee steps")
+    gain = 10 * np.log10(pout / pavs)
+    compression = gain[0] - gain[1:]
+    half_span = 5 * np.log10(pavs[-1] / pavs[1])
+    if compression[0] >= compression_db:
+        return -half_span
+    if compression.max() < compression_db:
+        return half_span
+    return 0.0
+
+
+def drive_for_output(pavs, pout, target_dbm):
+    """Available power in dBm that gives target_dbm at the output, read off a measured sweep.
+
+    Between steps the curve is interpolated in dB, and below the lowest step it
+    is extended at that step's gain. An output above every step is an error,
+    since past the last step the gain is unknown.
+    """
+    pavs, pout = _checked_steps(pavs, pout)
+    if not np.isfinite(target_dbm):
+        raise MeasurementError(f"target output {target_dbm} is not finite")
+    input_dbm, output_dbm = _dbm(pavs), _dbm(pout)
+    if target_dbm <= output_dbm[0]:
+        return float(target_dbm - (output_dbm[0] - input_dbm[0]))
+    for low in range(pavs.size - 1):
+        high = low + 1
+        if output_dbm[low] < target_dbm <= output_dbm[high]:
+            fraction = (target_dbm - output_dbm[low]) / (output_dbm[high] - output_dbm[low])
+            return float(input_dbm[low] + fraction * (input_dbm[high] - input_dbm[low]))
+    raise MeasurementError(
+        f"the sweep never reaches {target_dbm:.3f} dBm at the output (largest {output_dbm.max():.3f} dBm)"
+    )
+
+
+def pae_at_output(pavs, pout, pdc, target_dbm):
+    """PAE in percent at exactly target_dbm of output, interpolated in dBm of output.
+
+    The two steps that bracket the target are the first pair whose output rises
+    through it, and a target outside the sweep's output range is an error.
+    """
+    pavs, pout, pdc = _checked_steps(pavs, pout, pdc)
+    if not np.isfinite(target_dbm):
+        raise MeasurementError(f"target output {target_dbm} is not finite")
+    output_dbm = _dbm(pout)
+    pae = 100 * (pout - pavs) / pdc
+    for low in range(pavs.size - 1):
+        high = low + 1
+        if output_dbm[low] <= target_dbm <= output_dbm[high] and output_dbm[high] > output_dbm[low]:
+            fraction = (target_dbm - output_dbm[low]) / (output_dbm[high] - output_dbm[low])
+            return float(pae[low] + fraction * (pae[high] - pae[low]))
+    raise MeasurementError(
+        f"{target_dbm:.3f} dBm lies outside the output of the steps"
+        f" ({output_dbm.min():.3f} to {output_dbm.max():.3f} dBm)"
+    )

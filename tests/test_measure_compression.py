@@ -9,9 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoyden_measure import (  # noqa: E402
     MeasurementError,
     compression_point,
+    drive_for_output,
+    pae_at_output,
     read_wrdata,
     staircase_compression,
     staircase_powers,
+    sweep_shift_db,
     tone_gain_db,
     tone_phasor,
 )
@@ -292,3 +295,54 @@ def test_tone_phasor_rejects_bad_windows():
     coarse = t[::16]
     with pytest.raises(MeasurementError, match="samples a cycle"):
         tone_phasor(coarse, x[::16], F0, 0.0, 20 / F0)
+
+
+# sweep placement and back-off
+def knee_sweep(first_dbm, compression_at):
+    """Small-signal step 20 dB under first_dbm, then 12 steps 1 dB apart, 10 dB of gain."""
+    input_dbm = np.array([first_dbm - 20] + [first_dbm + step for step in range(12)], dtype=float)
+    compression = np.interp(input_dbm, [first_dbm + compression_at - 1, first_dbm + compression_at + 4],
+                            [0.0, 2.0])
+    output_dbm = input_dbm + 10 - compression
+    return 1e-3 * 10 ** (input_dbm / 10), 1e-3 * 10 ** (output_dbm / 10)
+
+
+def test_sweep_shift_moves_towards_the_knee():
+    assert sweep_shift_db(*knee_sweep(0.0, 6)) == 0.0
+    assert sweep_shift_db(*knee_sweep(0.0, 14)) == pytest.approx(5.5)
+    assert sweep_shift_db(*knee_sweep(0.0, -3)) == pytest.approx(-5.5)
+
+
+def test_sweep_shift_rejects_garbled_steps():
+    pavs, pout = knee_sweep(0.0, 6)
+    with pytest.raises(MeasurementError):
+        sweep_shift_db(pavs, pout[:-1])
+    pout[4] = np.nan
+    with pytest.raises(MeasurementError, match="positive and finite"):
+        sweep_shift_db(pavs, pout)
+
+
+def test_drive_for_output_reads_the_curve():
+    pavs, pout = knee_sweep(0.0, 6)
+    # linear part: 10 dB of gain, also below the sweep
+    assert drive_for_output(pavs, pout, 12.5) == pytest.approx(2.5, abs=1e-9)
+    assert drive_for_output(pavs, pout, -25.0) == pytest.approx(-35.0, abs=1e-9)
+    # 17.4 dBm out at 9 dBm in, 18.0 dBm at 10 dBm in
+    assert drive_for_output(pavs, pout, 17.7) == pytest.approx(9.5, abs=1e-9)
+    with pytest.raises(MeasurementError, match="never reaches"):
+        drive_for_output(pavs, pout, 30.0)
+
+
+def test_pae_at_output_interpolates_between_steps():
+    pavs = 1e-3 * np.array([1.0, 2.0, 4.0])
+    pout = 1e-3 * np.array([10.0, 20.0, 40.0])
+    pdc = np.array([0.1, 0.15, 0.2])
+    # PAE is 9, 12 and 18%, and 30 mW lies log2(1.5) of the way from 20 to 40 mW in dB
+    assert pae_at_output(pavs, pout, pdc, 10 * np.log10(30)) == pytest.approx(12 + 6 * np.log2(1.5))
+    assert pae_at_output(pavs, pout, pdc, 10.0) == pytest.approx(9.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        pae_at_output(pavs, pout, pdc, 17.0)
+    with pytest.raises(MeasurementError, match="positive and finite"):
+        pae_at_output(pavs, pout, np.array([0.1, 0.0, 0.2]), 13.0)
+    with pytest.raises(MeasurementError, match="rise step by step"):
+        pae_at_output(pavs[::-1], pout, pdc, 13.0)
