@@ -1,0 +1,266 @@
+"""Compression benches: a coarse staircase finds each mode's knee, then the 12-point sweep is placed on it."""
+
+import argparse
+import math
+import signal
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from typing import NamedTuple
+
+import spice_run
+from spice_run import ROOT, BenchError, environment, fill
+from hoyden_measure import (MeasurementError, compression_point, drive_for_output, pae_at_output,
+                            read_wrdata, staircase_powers, sweep_shift_db)
+
+DECK = ROOT / "benches" / "compression" / "staircase.sp"
+F0 = 2.44e9
+TSETTLE = 2e-9
+RAMP = 1e-12
+VECTORS = ("time", "v(emf)", "v(rf_out)", "i(vdd)")
+
+# Input compression point of each mode at tt in the load-pull, dBm, where the coarse pass is centred
+KNEE_GUESS = {1: 6.5, 2: 0.5, 3: -6.0, 4: -7.5, 5: -8.0, 6: -7.5, 7: -8.0}
+
+# Coarse pass
+# The coarse steps are 3 dB apart and only place the sweep, so they run at twice the time step
+# and accept 5% of supply drift between the halves of a window. A bias that is still moving
+# shifts the estimate by a fraction of a dB, which the sweep's own check then catches.
+COARSE_STEPS = 10
+COARSE_SPACING_DB = 3.0
+COARSE_BELOW_DB = 16.0
+COARSE_CYCLES = 24
+COARSE_TOLERANCE = 0.05
+
+# Sweep
+SWEEP_POINTS = 12
+SMALL_SIGNAL_DB = 20.0
+KNEE_POINT = 6
+SWEEP_CYCLES = 40
+WINDOW_CYCLES = 20
+RETRIES = 2
+
+# Back-off points for modes 1 and 7. The first level is run twice, so the bias has a whole step
+# to settle from the quiescent state before the first measured step.
+BACKOFF_DB = 10.0
+BACKOFF_POINTS = 4
+BACKOFF_SPACING_DB = 1.5
+
+
+class Pass(NamedTuple):
+    name: str
+    cycles: int
+    window: int
+    step: str
+    max_step: str
+    tolerance: float
+
+
+COARSE = Pass("coarse", COARSE_CYCLES, COARSE_CYCLES // 2, "4p", "8p", COARSE_TOLERANCE)
+SWEEP = Pass("sweep", SWEEP_CYCLES, WINDOW_CYCLES, "2p", "4p", 0.01)
+BACKOFF = Pass("backoff", SWEEP_CYCLES, WINDOW_CYCLES, "2p", "4p", 0.01)
+
+
+def envelope(levels_dbm, cycles):
+    """PWL points of the EMF amplitude: each level for `cycles` cycles after tsettle."""
+    duration = cycles / F0
+    points = [(0.0, 0.0), (TSETTLE, 0.0)]
+    previous = 0.0
+    for index, level in enumerate(levels_dbm):
+        # EMF amplitude of an available power P in dBm behind 50 ohm
+        amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        begin = TSETTLE + index * duration
+        if index:
+            points.append((begin, previous))
+        points.append((begin + RAMP, amplitude))
+        previous = amplitude
+    points.append((TSETTLE + len(levels_dbm) * duration, previous))
+    return " ".join(f"{time:.12e} {value:.9e}" for time, value in points)
+
+
+class Runner:
+    """ngspice runs of one bench, at most `jobs` at once, all stopped when one fails."""
+
+    def __init__(self, header, netlist, folder, vdd, jobs):
+        self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
+        self.jobs = jobs
+        self.cpu = {COARSE.name: 0.0, SWEEP.name: 0.0, BACKOFF.name: 0.0}
+        self.lock = threading.Lock()
+        self.running = set()
+        self.failed = threading.Event()
+
+    def staircase(self, mode, kind, attempt, levels_dbm):
+        """Powers of every step of one staircase run."""
+        if self.failed.is_set():
+            raise BenchError("stopped after another run failed")
+        name = f"m{mode}_{kind.name}_{attempt}"
+        stop = TSETTLE + len(levels_dbm) * kind.cycles / F0
+        deck = fill(DECK, self.folder / f"{name}.sp", header=self.header, netlist=self.netlist,
+                    root=ROOT, mode=mode, name=kind.name, tsettle=f"{TSETTLE:g}",
+                    envelope=envelope(levels_dbm, kind.cycles), step=kind.step,
+                    max_step=kind.max_step, stop=f"{stop + 10e-12:.12e}", waves=f"{name}.txt")
+        log = self.folder / f"{name}.log"
+
+        process = spice_run.start(deck, log, self.folder)
+        with self.lock:
+            self.running.add(process)
+        try:
+            cpu, text = spice_run.finish(process, log)
+        finally:
+            with self.lock:
+                self.running.discard(process)
+            spice_run.stop([process])
+        with self.lock:
+            self.cpu[kind.name] += cpu
+        spice_run.check_end(text, stop, log)
+
+        waves = read_wrdata(self.folder / f"{name}.txt", required=VECTORS)
+        return staircase_powers(waves["time"], waves["v(emf)"], waves["v(rf_out)"], waves["i(vdd)"],
+                                self.vdd, f0=F0, steps=len(levels_dbm), cycles=kind.cycles,
+                                t_start=TSETTLE, drawn=-1, window_cycles=kind.window,
+                                settle_tolerance=kind.tolerance)
+
+    def abort(self):
+        self.failed.set()
+        with self.lock:
+            spice_run.stop(list(self.running))
+
+
+def note(text):
+    print(f"compression: {text}", file=sys.stderr, flush=True)
+
+
+def knee_estimate(runner, mode):
+    """Input compression point in dBm from the coarse pass, moved until it brackets the knee."""
+    first = KNEE_GUESS[mode] - COARSE_BELOW_DB
+    for attempt in range(RETRIES + 1):
+        levels = [first + COARSE_SPACING_DB * step for step in range(COARSE_STEPS)]
+        powers = runner.staircase(mode, COARSE, attempt, levels)
+        shift = sweep_shift_db(powers.pavs, powers.pout)
+        if shift == 0:
+            estimate = compression_point(powers.pavs, powers.pout, powers.pdc).icp1db_dbm
+            note(f"mode {mode}: coarse pass from {first:.1f} dBm puts the knee at {estimate:.2f} dBm")
+            return estimate
+        note(f"mode {mode}: coarse pass from {first:.1f} dBm misses the knee, moving {shift:+.1f} dB")
+        first += shift
+    raise MeasurementError(f"mode {mode}: the coarse pass misses the knee after {RETRIES} moves")
+
+
+def sweep(runner, mode):
+    """Knee found, then the 12-point sweep; returns its powers and compression point."""
+    first = round(knee_estimate(runner, mode) - KNEE_POINT, 2)
+    for attempt in range(RETRIES + 1):
+        levels = [first - SMALL_SIGNAL_DB] + [first + step for step in range(SWEEP_POINTS)]
+        powers = runner.staircase(mode, SWEEP, attempt, levels)
+        shift = sweep_shift_db(powers.pavs, powers.pout)
+        if shift == 0:
+            point = compression_point(powers.pavs, powers.pout, powers.pdc)
+            note(f"mode {mode}: sweep from {first:.2f} dBm, compression at {point.icp1db_dbm:.2f} dBm in,"
+                 f" {point.ocp1db_dbm:.2f} dBm out")
+            return powers, point
+        note(f"mode {mode}: sweep from {first:.2f} dBm misses the knee, moving {shift:+.1f} dB")
+        first += shift
+    raise MeasurementError(f"mode {mode}: the sweep misses 1 dB of compression after {RETRIES} moves")
+
+
+def backoff_pae(runner, mode, powers, target_dbm):
+    """PAE of a mode at exactly target_dbm of output, from points placed around it."""
+    centre = drive_for_output(powers.pavs, powers.pout, target_dbm)
+    span = (BACKOFF_POINTS - 1) * BACKOFF_SPACING_DB
+    for attempt in range(RETRIES + 1):
+        levels = [centre - span / 2 + BACKOFF_SPACING_DB * step for step in range(BACKOFF_POINTS)]
+        steps = runner.staircase(mode, BACKOFF, attempt, levels[:1] + levels)
+        pavs, pout, pdc = steps.pavs[1:], steps.pout[1:], steps.pdc[1:]
+        output_dbm = 10 * math.log10(pout.max()) + 30, 10 * math.log10(pout.min()) + 30
+        if output_dbm[1] <= target_dbm <= output_dbm[0]:
+            pae = pae_at_output(pavs, pout, pdc, target_dbm)
+            note(f"mode {mode}: {pae:.2f}% PAE at {target_dbm:.2f} dBm out")
+            return pae
+        if target_dbm > output_dbm[0]:
+            shift = target_dbm - output_dbm[0] + span / 2
+        else:
+            shift = target_dbm - output_dbm[1] - span / 2
+        note(f"mode {mode}: back-off points from {levels[0]:.2f} dBm miss {target_dbm:.2f} dBm out,"
+             f" moving {shift:+.1f} dB")
+        centre += shift
+    raise MeasurementError(f"mode {mode}: the back-off points miss {target_dbm:.2f} dBm out"
+                           f" after {RETRIES} moves")
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def parallel(runner, work, items):
+    """work(item) for every item, at most runner.jobs at once, in the order given."""
+    with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            runner.abort()
+            raise
+
+
+def body():
+    # A parent that ignores SIGCHLD would let the kernel reap ngspice before wait4 sees it
+    signal.signal(signal.SIGCHLD, signal.SIG_DFL)
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("modes", type=int, nargs="+", choices=range(1, 8))
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    arguments = parser.parse_args()
+    modes = arguments.modes
+    if len(set(modes)) != len(modes):
+        raise BenchError(f"a mode is given twice: {modes}")
+
+    header, netlist, folder, vdd = environment()
+    spice_run.bank_codes()
+    runner = Runner(header, netlist, folder, vdd, min(arguments.jobs, len(modes)))
+    try:
+        results = dict(zip(modes, parallel(runner, lambda mode: sweep(runner, mode), modes)))
+        if len(modes) == 1:
+            point = results[modes[0]][1]
+            report("ocp1db_dbm", point.ocp1db_dbm)
+            report("pae_pct", point.pae_pct)
+            report("pdc_mw", point.pdc_mw)
+            report("gain_ss_db", point.small_signal_gain_db)
+            report("icp1db_dbm", point.icp1db_dbm)
+            return
+
+        if modes != list(range(1, 8)):
+            raise BenchError(f"the modes bench runs modes 1 to 7 in order, not {modes}")
+        points = {mode: results[mode][1] for mode in modes}
+        for mode, point in points.items():
+            report(f"ocp1db_m{mode}_dbm", point.ocp1db_dbm)
+            report(f"pae_m{mode}_pct", point.pae_pct)
+        report("ocp1db_rise_min_db",
+               min(points[mode + 1].ocp1db_dbm - points[mode].ocp1db_dbm for mode in modes[:-1]))
+        report("ocp1db_spread_db", points[7].ocp1db_dbm - points[1].ocp1db_dbm)
+
+        # PAE of modes 1 and 7 at one output power, 10 dB under mode 7's compression point
+        target = points[7].ocp1db_dbm - BACKOFF_DB
+        pae = dict(zip((1, 7), parallel(
+            runner, lambda mode: backoff_pae(runner, mode, results[mode][0], target), (1, 7))))
+        report("backoff_pout_dbm", target)
+        report("backoff_pae_m1_pct", pae[1])
+        report("backoff_pae_m7_pct", pae[7])
+        if pae[7] <= 0:
+            raise MeasurementError(f"mode 7 has {pae[7]:.3g}% PAE at {target:.2f} dBm out")
+        report("backoff_pae_ratio", pae[1] / pae[7])
+    finally:
+        note("CPU time " + ", ".join(f"{seconds:.1f} s {name}" for name, seconds in runner.cpu.items()))
+
+
+def main():
+    try:
+        body()
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"compression: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

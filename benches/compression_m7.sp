@@ -1,22 +1,0 @@
-hoyden-pa compression, mode 7
-.include $ROOT/spice/inductor.spice
-.include $ROOT/spice/power_stage.spice
-.include $ROOT/spice/pi_network.spice
-.include $ROOT/spice/hoyden_pa.spice
-.include $ROOT/build/bank_codes.spice
-.param mode=7 weight=7 capmode=7 biason=1
-.include $ROOT/benches/include/drive_levels.spice
-.include $ROOT/benches/include/state.spice
-.include $ROOT/benches/include/staircase.spice
-.include $ROOT/benches/include/dut.spice
-.options method=gear
-
-.control
-save v(emf) v(rf_out) i(vdd)
-tran 2p 215.2n 0 4p
-linearize v(emf) v(rf_out) i(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata compression_m7.txt v(emf) v(rf_out) i(vdd)
-.endc
-.end
