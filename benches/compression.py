@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import signal
 import sys
 import threading
@@ -10,25 +11,26 @@ from typing import NamedTuple
 
 import spice_run
 from spice_run import ROOT, BenchError, environment, fill
-from hoyden_measure import (MeasurementError, compression_point, drive_for_output, pae_at_output,
-                            read_wrdata, staircase_powers, sweep_shift_db)
+from hoyden_measure import (MeasurementError, SettlingError, compression_point, drive_for_output,
+                            pae_at_output, read_wrdata, staircase_powers, sweep_shift_db)
 
-DECK = ROOT / "benches" / "compression" / "staircase.sp"
+DECKS = ROOT / "benches" / "compression"
 F0 = 2.44e9
 TSETTLE = 2e-9
 RAMP = 1e-12
 VECTORS = ("time", "v(emf)", "v(rf_out)", "i(vdd)")
 
-# Input compression point of each mode at tt in the load-pull, dBm, where the coarse pass is centred
-KNEE_GUESS = {1: 6.5, 2: 0.5, 3: -6.0, 4: -7.5, 5: -8.0, 6: -7.5, 7: -8.0}
-
-# Coarse pass
-# The coarse steps are 3 dB apart and only place the sweep, so they run at twice the time step
-# and accept 5% of supply drift between the halves of a window. A bias that is still moving
-# shifts the estimate by a fraction of a dB, which the sweep's own check then catches.
+# First pass
+# The coarse staircase is centred where the AC gain puts the knee of a mode that compresses at
+# OUTPUT_GUESS_DBM, and it spans 27 dB, since the knee moves by more than 15 dB over the corners
+# in mode 1. Its reference step lies 40 dB under that guess, so it stays small-signal even when
+# a mode compresses near the bottom of the span. The steps only place the sweep, so they run at
+# twice the time step and accept 5% of supply drift between the halves of a window.
+OUTPUT_GUESS_DBM = 13.0
+COARSE_REFERENCE_DB = 40.0
 COARSE_STEPS = 10
 COARSE_SPACING_DB = 3.0
-COARSE_BELOW_DB = 16.0
+COARSE_BELOW_DB = 18.0
 COARSE_CYCLES = 24
 COARSE_TOLERANCE = 0.05
 
@@ -89,36 +91,60 @@ class Runner:
         self.running = set()
         self.failed = threading.Event()
 
+    def simulate(self, deck, log):
+        process = spice_run.start(deck, log, self.folder)
+        with self.lock:
+            self.running.add(process)
+        try:
+            return spice_run.finish(process, log)
+        finally:
+            with self.lock:
+                self.running.discard(process)
+            spice_run.stop([process])
+
+    def gain(self, mode):
+        """Small-signal transducer gain in dB by AC at 2.44 GHz."""
+        if self.failed.is_set():
+            raise BenchError("stopped after another run failed")
+        name = f"m{mode}_gain"
+        deck = fill(DECKS / "gain.sp", self.folder / f"{name}.sp", header=self.header,
+                    netlist=self.netlist, root=ROOT, mode=mode)
+        log = self.folder / f"{name}.log"
+        cpu, text = self.simulate(deck, log)
+        with self.lock:
+            self.cpu[COARSE.name] += cpu
+        match = re.search(r"^ac_gain_db = (\S+)$", text, re.MULTILINE)
+        if match is None:
+            raise BenchError(f"{log}: no ac_gain_db printed")
+        gain = float(match.group(1))
+        if not math.isfinite(gain):
+            raise MeasurementError(f"mode {mode}: AC gain is {gain}")
+        return gain
+
     def staircase(self, mode, kind, attempt, levels_dbm):
         """Powers of every step of one staircase run."""
         if self.failed.is_set():
             raise BenchError("stopped after another run failed")
         name = f"m{mode}_{kind.name}_{attempt}"
         stop = TSETTLE + len(levels_dbm) * kind.cycles / F0
-        deck = fill(DECK, self.folder / f"{name}.sp", header=self.header, netlist=self.netlist,
+        deck = fill(DECKS / "staircase.sp", self.folder / f"{name}.sp", header=self.header, netlist=self.netlist,
                     root=ROOT, mode=mode, name=kind.name, tsettle=f"{TSETTLE:g}",
                     envelope=envelope(levels_dbm, kind.cycles), step=kind.step,
                     max_step=kind.max_step, stop=f"{stop + 10e-12:.12e}", waves=f"{name}.txt")
         log = self.folder / f"{name}.log"
 
-        process = spice_run.start(deck, log, self.folder)
-        with self.lock:
-            self.running.add(process)
-        try:
-            cpu, text = spice_run.finish(process, log)
-        finally:
-            with self.lock:
-                self.running.discard(process)
-            spice_run.stop([process])
+        cpu, text = self.simulate(deck, log)
         with self.lock:
             self.cpu[kind.name] += cpu
         spice_run.check_end(text, stop, log)
+        return self.powers(name, kind, len(levels_dbm))
 
+    def powers(self, name, kind, steps, tolerance=None):
         waves = read_wrdata(self.folder / f"{name}.txt", required=VECTORS)
         return staircase_powers(waves["time"], waves["v(emf)"], waves["v(rf_out)"], waves["i(vdd)"],
-                                self.vdd, f0=F0, steps=len(levels_dbm), cycles=kind.cycles,
-                                t_start=TSETTLE, drawn=-1, window_cycles=kind.window,
-                                settle_tolerance=kind.tolerance)
+                                self.vdd, f0=F0, steps=steps, cycles=kind.cycles, t_start=TSETTLE,
+                                drawn=-1, window_cycles=kind.window,
+                                settle_tolerance=tolerance or kind.tolerance)
 
     def abort(self):
         self.failed.set()
@@ -132,9 +158,13 @@ def note(text):
 
 def knee_estimate(runner, mode):
     """Input compression point in dBm from the coarse pass, moved until it brackets the knee."""
-    first = KNEE_GUESS[mode] - COARSE_BELOW_DB
+    gain = runner.gain(mode)
+    guess = OUTPUT_GUESS_DBM - gain + 1
+    note(f"mode {mode}: {gain:.2f} dB of AC gain, knee guessed at {guess:.1f} dBm")
+    first = guess - COARSE_BELOW_DB
     for attempt in range(RETRIES + 1):
-        levels = [first + COARSE_SPACING_DB * step for step in range(COARSE_STEPS)]
+        levels = [first + COARSE_BELOW_DB - COARSE_REFERENCE_DB]
+        levels += [first + COARSE_SPACING_DB * step for step in range(COARSE_STEPS)]
         powers = runner.staircase(mode, COARSE, attempt, levels)
         shift = sweep_shift_db(powers.pavs, powers.pout)
         if shift == 0:
@@ -146,12 +176,29 @@ def knee_estimate(runner, mode):
     raise MeasurementError(f"mode {mode}: the coarse pass misses the knee after {RETRIES} moves")
 
 
+def unsettled(runner, mode, attempt, steps):
+    """Leave in the log what an unsettled sweep would have read, for the designer only."""
+    try:
+        powers = runner.powers(f"m{mode}_{SWEEP.name}_{attempt}", SWEEP, steps, tolerance=0.99)
+        point = compression_point(powers.pavs, powers.pout, powers.pdc)
+    except MeasurementError as error:
+        note(f"mode {mode}: the unsettled sweep cannot be read either ({error})")
+        return
+    note(f"mode {mode}: read regardless of settling, the sweep gives"
+         f" {point.ocp1db_dbm:.2f} dBm out at {point.pae_pct:.1f}% PAE, {point.pdc_mw:.1f} mW,"
+         f" {point.small_signal_gain_db:.2f} dB small-signal gain, {point.icp1db_dbm:.2f} dBm in")
+
+
 def sweep(runner, mode):
     """Knee found, then the 12-point sweep; returns its powers and compression point."""
     first = round(knee_estimate(runner, mode) - KNEE_POINT, 2)
     for attempt in range(RETRIES + 1):
         levels = [first - SMALL_SIGNAL_DB] + [first + step for step in range(SWEEP_POINTS)]
-        powers = runner.staircase(mode, SWEEP, attempt, levels)
+        try:
+            powers = runner.staircase(mode, SWEEP, attempt, levels)
+        except SettlingError:
+            unsettled(runner, mode, attempt, len(levels))
+            raise
         shift = sweep_shift_db(powers.pavs, powers.pout)
         if shift == 0:
             point = compression_point(powers.pavs, powers.pout, powers.pdc)

@@ -1,6 +1,6 @@
 """Waveform measurements for the hoyden-pa testbenches."""
 
-from .errors import MeasurementError
+from .errors import MeasurementError, SettlingError
 from .wrdata import read_wrdata
 from .tone import tone_phasor, window_mean, tone_gain_db
 from .compression import (
@@ -26,6 +26,7 @@ from .worst import Worst, worst_case
 
 __all__ = [
     "MeasurementError",
+    "SettlingError",
     "read_wrdata",
     "tone_phasor",
     "window_mean",

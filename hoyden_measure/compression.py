@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .errors import MeasurementError
+from .errors import MeasurementError, SettlingError
 from .tone import _checked_time, _covers, tone_phasor, window_mean
 
 SETTLE_TOLERANCE = 0.01
@@ -97,7 +97,7 @@ def staircase_powers(
         early = window_mean(t, current, f0, start, middle)
         late = window_mean(t, current, f0, middle, stop)
         if abs(early - late) > settle_tolerance * abs(late):
-            raise MeasurementError(
+            raise SettlingError(
                 f"step {step} has not settled: supply current {early * 1e3:.4g} mA then"
                 f" {late * 1e3:.4g} mA over the two halves of its window"
             )

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hoyden_measure import (  # noqa: E402
     MeasurementError,
+    SettlingError,
     compression_point,
     drive_for_output,
     pae_at_output,
@@ -221,7 +222,7 @@ def test_wrong_cycles_per_step_raises(rapp_sweep, cycles):
 
 def test_unsettled_step_raises():
     levels = drive_levels(rapp)
-    with pytest.raises(MeasurementError, match="step 7 has not settled"):
+    with pytest.raises(SettlingError, match="step 7 has not settled"):
         measure(*staircase(rapp, levels, drift_step=7))
     with pytest.raises(MeasurementError, match="not settled"):
         measure(*staircase(rapp, levels, settle_cycles=12.0))
