@@ -81,31 +81,23 @@ def envelope(levels_dbm, cycles):
 
 
 class Runner:
-    """ngspice runs of one bench, at most `jobs` at once, all stopped when one fails."""
+    """ngspice runs of one bench and their CPU time."""
 
     def __init__(self, header, netlist, folder, vdd, jobs):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
         self.jobs = jobs
         self.cpu = {COARSE.name: 0.0, SWEEP.name: 0.0, BACKOFF.name: 0.0}
         self.lock = threading.Lock()
-        self.running = set()
-        self.failed = threading.Event()
 
     def simulate(self, deck, log):
         process = spice_run.start(deck, log, self.folder)
-        with self.lock:
-            self.running.add(process)
         try:
             return spice_run.finish(process, log)
         finally:
-            with self.lock:
-                self.running.discard(process)
             spice_run.stop([process])
 
     def gain(self, mode):
         """Small-signal transducer gain in dB by AC at 2.44 GHz."""
-        if self.failed.is_set():
-            raise BenchError("stopped after another run failed")
         name = f"m{mode}_gain"
         deck = fill(DECKS / "gain.sp", self.folder / f"{name}.sp", header=self.header,
                     netlist=self.netlist, root=ROOT, mode=mode)
@@ -123,8 +115,6 @@ class Runner:
 
     def staircase(self, mode, kind, attempt, levels_dbm):
         """Powers of every step of one staircase run."""
-        if self.failed.is_set():
-            raise BenchError("stopped after another run failed")
         name = f"m{mode}_{kind.name}_{attempt}"
         stop = TSETTLE + len(levels_dbm) * kind.cycles / F0
         deck = fill(DECKS / "staircase.sp", self.folder / f"{name}.sp", header=self.header, netlist=self.netlist,
@@ -145,11 +135,6 @@ class Runner:
                                 self.vdd, f0=F0, steps=steps, cycles=kind.cycles, t_start=TSETTLE,
                                 drawn=-1, window_cycles=kind.window,
                                 settle_tolerance=tolerance or kind.tolerance)
-
-    def abort(self):
-        self.failed.set()
-        with self.lock:
-            spice_run.stop(list(self.running))
 
 
 def note(text):
@@ -196,9 +181,9 @@ def sweep(runner, mode):
         levels = [first - SMALL_SIGNAL_DB] + [first + step for step in range(SWEEP_POINTS)]
         try:
             powers = runner.staircase(mode, SWEEP, attempt, levels)
-        except SettlingError:
+        except SettlingError as error:
             unsettled(runner, mode, attempt, len(levels))
-            raise
+            raise SettlingError(f"mode {mode}: {error}") from error
         shift = sweep_shift_db(powers.pavs, powers.pout)
         if shift == 0:
             point = compression_point(powers.pavs, powers.pout, powers.pdc)
@@ -241,14 +226,42 @@ def report(name, value):
 
 
 def parallel(runner, work, items):
-    """work(item) for every item, at most runner.jobs at once, in the order given."""
-    with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
-        futures = [pool.submit(work, item) for item in items]
+    """work(item) for every item, at most runner.jobs at once, with an error in place of its result."""
+    def guarded(item):
         try:
-            return [future.result() for future in futures]
-        except BaseException:
-            runner.abort()
-            raise
+            return work(item)
+        except (BenchError, MeasurementError, OSError) as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
+        return dict(zip(items, pool.map(guarded, items)))
+
+
+def modes_figures(runner, results):
+    points = {mode: result[1] for mode, result in results.items() if not isinstance(result, Exception)}
+    for mode, point in points.items():
+        report(f"ocp1db_m{mode}_dbm", point.ocp1db_dbm)
+        report(f"pae_m{mode}_pct", point.pae_pct)
+    if len(points) == 7:
+        report("ocp1db_rise_min_db",
+               min(points[mode + 1].ocp1db_dbm - points[mode].ocp1db_dbm for mode in range(1, 7)))
+    if 1 not in points or 7 not in points:
+        return []
+    report("ocp1db_spread_db", points[7].ocp1db_dbm - points[1].ocp1db_dbm)
+
+    # PAE of modes 1 and 7 at one output power, 10 dB under mode 7's compression point
+    target = points[7].ocp1db_dbm - BACKOFF_DB
+    pae = parallel(runner, lambda mode: backoff_pae(runner, mode, results[mode][0], target), (1, 7))
+    errors = [error for error in pae.values() if isinstance(error, Exception)]
+    if errors:
+        return errors
+    report("backoff_pout_dbm", target)
+    report("backoff_pae_m1_pct", pae[1])
+    report("backoff_pae_m7_pct", pae[7])
+    if pae[7] <= 0:
+        raise MeasurementError(f"mode 7 has {pae[7]:.3g}% PAE at {target:.2f} dBm out")
+    report("backoff_pae_ratio", pae[1] / pae[7])
+    return []
 
 
 def body():
@@ -260,15 +273,19 @@ def body():
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     arguments = parser.parse_args()
     modes = arguments.modes
-    if len(set(modes)) != len(modes):
-        raise BenchError(f"a mode is given twice: {modes}")
+    if len(modes) > 1 and modes != list(range(1, 8)):
+        raise BenchError(f"the bench runs one mode or modes 1 to 7 in order, not {modes}")
 
     header, netlist, folder, vdd = environment()
     spice_run.bank_codes()
     runner = Runner(header, netlist, folder, vdd, min(arguments.jobs, len(modes)))
     try:
-        results = dict(zip(modes, parallel(runner, lambda mode: sweep(runner, mode), modes)))
+        # Every mode runs to its end, so the figures of the others still reach the log
+        results = parallel(runner, lambda mode: sweep(runner, mode), modes)
+        errors = [result for result in results.values() if isinstance(result, Exception)]
         if len(modes) == 1:
+            if errors:
+                raise errors[0]
             point = results[modes[0]][1]
             report("ocp1db_dbm", point.ocp1db_dbm)
             report("pae_pct", point.pae_pct)
@@ -276,27 +293,11 @@ def body():
             report("gain_ss_db", point.small_signal_gain_db)
             report("icp1db_dbm", point.icp1db_dbm)
             return
-
-        if modes != list(range(1, 8)):
-            raise BenchError(f"the modes bench runs modes 1 to 7 in order, not {modes}")
-        points = {mode: results[mode][1] for mode in modes}
-        for mode, point in points.items():
-            report(f"ocp1db_m{mode}_dbm", point.ocp1db_dbm)
-            report(f"pae_m{mode}_pct", point.pae_pct)
-        report("ocp1db_rise_min_db",
-               min(points[mode + 1].ocp1db_dbm - points[mode].ocp1db_dbm for mode in modes[:-1]))
-        report("ocp1db_spread_db", points[7].ocp1db_dbm - points[1].ocp1db_dbm)
-
-        # PAE of modes 1 and 7 at one output power, 10 dB under mode 7's compression point
-        target = points[7].ocp1db_dbm - BACKOFF_DB
-        pae = dict(zip((1, 7), parallel(
-            runner, lambda mode: backoff_pae(runner, mode, results[mode][0], target), (1, 7))))
-        report("backoff_pout_dbm", target)
-        report("backoff_pae_m1_pct", pae[1])
-        report("backoff_pae_m7_pct", pae[7])
-        if pae[7] <= 0:
-            raise MeasurementError(f"mode 7 has {pae[7]:.3g}% PAE at {target:.2f} dBm out")
-        report("backoff_pae_ratio", pae[1] / pae[7])
+        errors += modes_figures(runner, results)
+        for error in errors[1:]:
+            note(f"{error}")
+        if errors:
+            raise errors[0]
     finally:
         note("CPU time " + ", ".join(f"{seconds:.1f} s {name}" for name, seconds in runner.cpu.items()))
 

@@ -51,8 +51,11 @@ that corner, for the reason given in signoff/pending. Mismatch is 8 fixed-seed s
 | Bank settling after a code edge (project row) | <= 80 ns | 45 | 69 | 37 | |
 
 The model rows, the sequencer's signoff benches and flow, the layout and the planted faults are
-not built yet and are listed in signoff/pending. The compression benches use one drive sweep for
-every corner, which misses the knee at ss_hot and ff_cold, so those corners are still open.
+not built yet and are listed in signoff/pending. The compression benches find each mode's knee
+with a short first pass (AC gain, then a coarse staircase 3 dB a step) and place the 12-point
+sweep so that the knee falls near its seventh point. At ss_hot the supply current of the sweep
+still moves by more than 1% within a step in modes 1 and 7, so those figures stay open until the
+bias settles faster.
 
 ## Running it
 
