@@ -17,14 +17,15 @@ share the machine are slower per core, so these figures are an upper bound for a
      - 2.37 us of the whole amplifier with its sequencer, and a 301 ns reference of modes 1 and 7
      - 21 min 0 s
    * - compression_modes
-     - seven 13-step staircases of 40 cycles
-     - 20 min 12 s
+     - in each of the seven modes an AC point, an 11-step coarse staircase of 24 cycles and a
+       13-step staircase of 40 cycles, then 5 back-off steps in modes 1 and 7
+     - 11 min 18 s
    * - compression_m7
-     - one 13-step staircase
-     - 2 min 24 s
+     - an AC point, an 11-step coarse staircase and one 13-step staircase
+     - 1 min 35 s
    * - compression_m1
-     - one 13-step staircase
-     - 2 min 37 s
+     - an AC point, an 11-step coarse staircase and one 13-step staircase
+     - 1 min 44 s
    * - stress
      - 28.7 ns past compression in each of the seven modes
      - 2 min 43 s
@@ -43,9 +44,10 @@ share the machine are slower per core, so these figures are an upper bound for a
 
 The whole figure is the sum of the two ngspice runs (932 s and 328 s) that the bench itself
 reported in the CI run of 2026-12-22, because its reference was lengthened after the timed runs.
-The compression_modes figure comes from a run whose post-processing stopped, because the first
-knee point of one mode was already past compression with the drive levels of that time. The
-simulation itself ran to its end, and the drive levels have since been moved.
+The three compression figures come from later runs with the placed sweeps, with at most two
+simulations at once. The ngspice runs of compression_modes took 138 s for the first passes,
+480 s for the sweeps and 61 s for the back-off steps. In compression_m7 the first pass took 25 s
+against 69 s for the sweep.
 
 The load-pull (`make loadpull`) is a make target only. Its last run, which made the committed
 table, took 1 h 31 min of wall time on 5 parallel jobs on 2026-12-22; its CPU time was not
