@@ -1,6 +1,6 @@
 """Waveform measurements for the hoyden-pa testbenches."""
 
-from .errors import MeasurementError
+from .errors import MeasurementError, SettlingError
 from .wrdata import read_wrdata
 from .tone import tone_phasor, window_mean, tone_gain_db
 from .compression import (
@@ -9,6 +9,9 @@ from .compression import (
     staircase_powers,
     compression_point,
     staircase_compression,
+    sweep_shift_db,
+    drive_for_output,
+    pae_at_output,
 )
 from .sparams import (
     SParameters,
@@ -24,6 +27,7 @@ from .steps import Step, cycle_envelope, step_response
 
 __all__ = [
     "MeasurementError",
+    "SettlingError",
     "read_wrdata",
     "tone_phasor",
     "window_mean",
@@ -33,6 +37,9 @@ __all__ = [
     "staircase_powers",
     "compression_point",
     "staircase_compression",
+    "sweep_shift_db",
+    "drive_for_output",
+    "pae_at_output",
     "SParameters",
     "two_port_sparameters",
     "sparameters_from_runs",
