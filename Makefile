@@ -1,13 +1,14 @@
 # hoyden-pa build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/hoyden_pa.toml
 BENCH ?= compression_m7
 CORNER ?= tt
 
 include mk/sequencer.mk
 
-.PHONY: all deps build probes test pytest signoff sim whole loadpull clean
+.PHONY: all deps build layout probes test pytest signoff sim whole loadpull clean
 
 all: build
 
@@ -15,7 +16,10 @@ deps:
 	bash scripts/setup.sh
 
 build: deps
-	$(MAKE) cosim codes probes
+	$(MAKE) cosim codes probes layout
+
+layout:
+	$(PYTHON_EXE) layout/hoyden_pa_core.py build/layout
 
 probes: build/stress_probes.spice
 

@@ -32,19 +32,19 @@ let high = vhigh
 
 * One cell of every unit is probed; the other cells of a unit are identical
 * instances in parallel.
-set probes = ( v(c1top) v(c2top)
+set probes = ( v(c1top) v(c2top) v(xc1.dnw) v(xc2.dnw)
 + v(xc1.xb0.plate) v(xc1.xb0.s1) v(xc1.xb0.s2) v(xc1.xb0.gtop) v(xc1.xb0.gmid) v(xc1.xb0.glow)
-+ v(xc1.xb0.ptop) v(xc1.xb0.pmid) v(xc1.xb0.plow) v(xc1.xb0.ntop) v(xc1.xb0.nmid) v(xc1.xb0.nlow)
++ v(xc1.xb0.ptop) v(xc1.xb0.pmid) v(xc1.xb0.plow)
 + v(xc1.xb1a.plate) v(xc1.xb1a.s1) v(xc1.xb1a.s2) v(xc1.xb1a.gtop) v(xc1.xb1a.gmid) v(xc1.xb1a.glow)
-+ v(xc1.xb1a.ptop) v(xc1.xb1a.pmid) v(xc1.xb1a.plow) v(xc1.xb1a.ntop) v(xc1.xb1a.nmid) v(xc1.xb1a.nlow)
++ v(xc1.xb1a.ptop) v(xc1.xb1a.pmid) v(xc1.xb1a.plow)
 + v(xc1.xb2a.plate) v(xc1.xb2a.s1) v(xc1.xb2a.s2) v(xc1.xb2a.gtop) v(xc1.xb2a.gmid) v(xc1.xb2a.glow)
-+ v(xc1.xb2a.ptop) v(xc1.xb2a.pmid) v(xc1.xb2a.plow) v(xc1.xb2a.ntop) v(xc1.xb2a.nmid) v(xc1.xb2a.nlow)
++ v(xc1.xb2a.ptop) v(xc1.xb2a.pmid) v(xc1.xb2a.plow)
 + v(xc2.xb0.plate) v(xc2.xb0.s1) v(xc2.xb0.s2) v(xc2.xb0.gtop) v(xc2.xb0.gmid) v(xc2.xb0.glow)
-+ v(xc2.xb0.ptop) v(xc2.xb0.pmid) v(xc2.xb0.plow) v(xc2.xb0.ntop) v(xc2.xb0.nmid) v(xc2.xb0.nlow)
++ v(xc2.xb0.ptop) v(xc2.xb0.pmid) v(xc2.xb0.plow)
 + v(xc2.xb1a.plate) v(xc2.xb1a.s1) v(xc2.xb1a.s2) v(xc2.xb1a.gtop) v(xc2.xb1a.gmid) v(xc2.xb1a.glow)
-+ v(xc2.xb1a.ptop) v(xc2.xb1a.pmid) v(xc2.xb1a.plow) v(xc2.xb1a.ntop) v(xc2.xb1a.nmid) v(xc2.xb1a.nlow)
++ v(xc2.xb1a.ptop) v(xc2.xb1a.pmid) v(xc2.xb1a.plow)
 + v(xc2.xb2a.plate) v(xc2.xb2a.s1) v(xc2.xb2a.s2) v(xc2.xb2a.gtop) v(xc2.xb2a.gmid) v(xc2.xb2a.glow)
-+ v(xc2.xb2a.ptop) v(xc2.xb2a.pmid) v(xc2.xb2a.plow) v(xc2.xb2a.ntop) v(xc2.xb2a.nmid) v(xc2.xb2a.nlow) )
++ v(xc2.xb2a.ptop) v(xc2.xb2a.pmid) v(xc2.xb2a.plow) )
 save $probes i(vc1src) i(vc2src)
 
 * every code on both banks: admittance, then 40 cycles of stress with the last 10 kept

@@ -3,16 +3,19 @@
 .subckt bank_c1 top vdd vss b2 b1 b0
 
 * fixed part, 2.0 pF, bottom plate (c1) on vss
-xfixed top vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+.param fixed = 31.47
+xfixed top vss sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
 
-* binary units from identical cells
-xb0 top vdd vss b0 bank_c1_cell
-xb1a top vdd vss b1 bank_c1_cell
-xb1b top vdd vss b1 bank_c1_cell
-xb2a top vdd vss b2 bank_c1_cell
-xb2b top vdd vss b2 bank_c1_cell
-xb2c top vdd vss b2 bank_c1_cell
-xb2d top vdd vss b2 bank_c1_cell
+* Binary units from identical cells. Their p-wells, and those of the two
+* dummies at the ends of the row, share one deep n-well (dnw) split by n-well
+* fences.
+xb0 top vdd vss b0 dnw bank_c1_cell
+xb1a top vdd vss b1 dnw bank_c1_cell
+xb1b top vdd vss b1 dnw bank_c1_cell
+xb2a top vdd vss b2 dnw bank_c1_cell
+xb2b top vdd vss b2 dnw bank_c1_cell
+xb2c top vdd vss b2 dnw bank_c1_cell
+xb2d top vdd vss b2 dnw bank_c1_cell
 
 .ends bank_c1
 
@@ -20,9 +23,9 @@ xb2d top vdd vss b2 bank_c1_cell
 * One switched cell: a MIM capacitor in series with a three-high NMOS stack.
 * Every size follows the cell capacitance, so a retuned unit changes only
 * cell (pF) and the number of cells in each unit. Three devices keep each off
-* device near 0.5 V at 1.8 V on top; each sits in its own p-well and deep
-* n-well so that its body follows its own share of the swing.
-.subckt bank_c1_cell top vdd vss bit
+* device near 0.5 V at 1.8 V on top; each sits in its own p-well so that its
+* body follows its own share of the swing.
+.subckt bank_c1_cell top vdd vss bit dnw
 .param cell = 0.25
 
 * MIM side, 2 fF/um2 on a side that the model widens by 0.15 um
@@ -47,14 +50,10 @@ xb2d top vdd vss b2 bank_c1_cell
 .param lgtop = {(22e-9/(1.5e-15*wtop) - rheads)/rperum}
 .param lgmid = {(22e-9/(1.5e-15*wmid) - rheads)/rperum}
 .param lglow = {(22e-9/(1.5e-15*wlow) - rheads)/rperum}
-* drain-source 8 kohm pF, body 5 kohm pF, deep n-well 50 kohm pF
+* drain-source 8 kohm pF, body 5 kohm pF, deep n-well 50 kohm pF a p-well
 .param lds = {(8e3/cell - rheads)/rperum}
 .param lbody = {(5e3/cell - rheads)/rperum}
-.param ldnw = {(50e3/cell - rheads)/rperum}
-
-* p-well of each level, active plus tap ring; deep n-well 3 um beyond it
-.param pwtop = {0.6*wtop} pwmid = {0.6*wmid} pwlow = {0.6*wlow}
-.param dntop = {sqrt(pwtop) + 6} dnmid = {sqrt(pwmid) + 6} dnlow = {sqrt(pwlow) + 6}
+.param ldnw = {(50e3/(3*cell) - rheads)/rperum}
 
 * Bottom plate (c1) on top, so that its substrate parasitic lands on the driven
 * node. The kit's MIM model is a pure capacitor with no plate or via
@@ -96,22 +95,12 @@ xrbtop ptop s1 vss sky130_fd_pr__res_high_po_0p35 l={lbody}
 xrbmid pmid s2 vss sky130_fd_pr__res_high_po_0p35 l={lbody}
 xrblow plow vss vss sky130_fd_pr__res_high_po_0p35 l={lbody}
 
-* deep n-well of each level, fed from vdd so that it follows its p-well
-xrntop ntop vdd vss sky130_fd_pr__res_high_po_0p35 l={ldnw}
-xrnmid nmid vdd vss sky130_fd_pr__res_high_po_0p35 l={ldnw}
-xrnlow nlow vdd vss sky130_fd_pr__res_high_po_0p35 l={ldnw}
+* the bank's deep n-well, fed from vdd: one resistor a cell in place of one
+* a level, so three times the conductance
+xrdnw dnw vdd vss sky130_fd_pr__res_high_po_0p35 l={ldnw}
 
-* Well junctions. The kit's well diodes take a series resistance of 900e-12
-* divided by the area, which for an area in um2 is about 1e-12 ohm. Its
-* rounding error shows up as tens of microamps of false current and, at
-* ff_cold, a false operating point. The area is therefore set near zero and
-* carried by the perimeter term, scaled to give the same capacitance at about
-* 1.8 V of reverse bias.
-xjptop ptop ntop sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim={4*sqrt(pwtop)+0.89*pwtop}
-xjpmid pmid nmid sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim={4*sqrt(pwmid)+0.89*pwmid}
-xjplow plow nlow sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim={4*sqrt(pwlow)+0.89*pwlow}
-xjntop vss ntop sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim={4*dntop+0.062*dntop*dntop}
-xjnmid vss nmid sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim={4*dnmid+0.062*dnmid*dnmid}
-xjnlow vss nlow sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim={4*dnlow+0.062*dnlow*dnlow}
+* Well junctions. Magic extracts the junctions of the p-wells and of the deep
+* n-well as capacitance and the kit's diodes are no device that it draws, so
+* they are left to the extracted netlist rather than written here.
 
 .ends bank_c1_cell

@@ -13,13 +13,13 @@ PERIOD = 1 / FREQ
 STOP = 40 * PERIOD
 BANKS = ("c1", "c2")
 CELLS = ("xb0", "xb1a", "xb2a")
-NETS = ("plate", "s1", "s2", "gtop", "gmid", "glow", "ptop", "pmid", "plow", "ntop", "nmid", "nlow")
+NETS = ("plate", "s1", "s2", "gtop", "gmid", "glow", "ptop", "pmid", "plow")
 
-# stack levels: drain, gate, source, p-well, deep n-well
+# stack levels: drain, gate, source, p-well; the deep n-well is the bank's own
 LEVELS = (
-    ("plate", "gtop", "s1", "ptop", "ntop"),
-    ("s1", "gmid", "s2", "pmid", "nmid"),
-    ("s2", "glow", None, "plow", "nlow"),
+    ("plate", "gtop", "s1", "ptop"),
+    ("s1", "gmid", "s2", "pmid"),
+    ("s2", "glow", None, "plow"),
 )
 
 
@@ -44,7 +44,7 @@ def admittance(folder, code):
 
 def stress(folder, code):
     probes = [f"v(x{bank}.{cell}.{net})" for bank in BANKS for cell in CELLS for net in NETS]
-    names = ["time", "v(c1top)", "v(c2top)"] + probes
+    names = ["time", "v(c1top)", "v(c2top)", "v(xc1.dnw)", "v(xc2.dnw)"] + probes
     waves = read(folder, f"banks_stress{code}.txt", names, 3)
     time = waves["time"]
     start = time[-1] - 10 * PERIOD
@@ -63,7 +63,8 @@ def stress(folder, code):
                 continue
             node = {net: volts[f"v(x{bank}.{cell}.{net})"] for net in NETS}
             ground = np.zeros(last.sum())
-            for drain, gate, source, well, deep in LEVELS:
+            deep = volts[f"v(x{bank}.dnw)"]
+            for drain, gate, source, well in LEVELS:
                 terminals = [node[drain], node[gate], ground if source is None else node[source], node[well]]
                 pairs = max(
                     np.max(np.abs(terminals[a] - terminals[b])) for a in range(4) for b in range(a + 1, 4)
@@ -71,8 +72,8 @@ def stress(folder, code):
                 junctions = max(
                     np.max(node[well] - terminals[0]),
                     np.max(node[well] - terminals[2]),
-                    np.max(node[well] - node[deep]),
-                    np.max(ground - node[deep]),
+                    np.max(node[well] - deep),
+                    np.max(ground - deep),
                 )
                 pair_max = pairs if pair_max is None else max(pair_max, pairs)
                 forward_max = junctions if forward_max is None else max(forward_max, junctions)

@@ -1,0 +1,417 @@
+"""Draws the switched banks and the power stage of hoyden-pa from SKY130 layers with klayout.db."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# nfet fingers
+SOURCE_DRAIN = 0.29
+GATE_LENGTH = 0.15
+FINGER_PITCH = SOURCE_DRAIN + GATE_LENGTH
+DEVICE_GAP = 0.6
+
+# resistor and trunk columns
+COLUMN = 1.5
+TRUNK = 0.5
+HEAD = 2.0
+
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
+class Sheet:
+    """Boxes on named layers of one cell, in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.shapes = {key: self.cell.shapes(layout.layer(*pair)) for key, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.shapes[layer].insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, snap(x), snap(y)))
+        self.box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """An array of square cuts centred in a box."""
+        pitch = size + space
+        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def via1(self, x, y):
+        """met1 to met2 at a trunk crossing, two cuts along y."""
+        self.box("met1", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.cuts("via", x - 0.1, y - 0.2, x + 0.1, y + 0.2, 0.15, 0.17)
+        self.box("met2", x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
+
+    def via2(self, x, y):
+        self.box("met2", x - TRUNK / 2, y - 0.3, x + TRUNK / 2, y + 0.3)
+        self.cuts("via2", x - 0.12, y - 0.24, x + 0.12, y + 0.24, 0.2, 0.2)
+        self.box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+    def via3(self, x, y):
+        self.box("met3", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+        self.cuts("via3", x - 0.25, y - 0.25, x + 0.25, y + 0.25, 0.2, 0.2)
+        self.box("met4", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+
+
+# Netlist parameters
+
+def subckt_params(path, name):
+    """The .param values of one subcircuit, evaluated in order as ngspice does."""
+    text = Path(path).read_text()
+    body = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SystemExit(f"{path}: no subcircuit {name}")
+    values = {}
+    functions = {"sqrt": math.sqrt, "floor": math.floor, "max": max, "min": min, "abs": abs}
+    for line in body[0].splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for key, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+            values[key] = float(eval(expression.strip("{}"), {"__builtins__": {}}, functions | values))
+    return values
+
+
+def bank_sizes(path, name):
+    """Finger counts and widths of one bank cell and its resistor lengths, from its netlist."""
+    p = subckt_params(path, f"{name}_cell")
+    levels = {}
+    for level in ("top", "mid", "low"):
+        fingers = int(p[f"nf{level}"])
+        levels[level] = {"nf": fingers, "wf": snap(p[f"wd{level}"] / fingers)}
+    resistors = {
+        "rgtop": p["lgtop"], "rgmid": p["lgmid"], "rglow": p["lglow"],
+        "rbtop": p["lbody"], "rbmid": p["lbody"], "rblow": p["lbody"],
+        "rdtop": p["lds"], "rdmid": p["lds"], "rdlow": p["lds"], "rdnw": p["ldnw"],
+    }
+    bank = subckt_params(path, name)
+    return {"side": snap(p["side"]), "levels": levels, "resistors": {k: snap(v) for k, v in resistors.items()},
+            "fixed": snap(bank["fixed"]) if "fixed" in bank else 0}
+
+
+# Devices
+
+def nfet(sheet, x, y, nf, wf, gate_to, drain_to, source_to):
+    """Fingers along x, drains up to a met1 bus above, sources down to one below, gate strap below
+    the channel taken left on met1. Returns the bus centre lines (drain, source, gate)."""
+    width = nf * FINGER_PITCH + SOURCE_DRAIN
+    sheet.box("diff", x, y, x + width, y + wf)
+    sheet.box("nsdm", x - 0.125, y - 0.125, x + width + 0.125, y + wf + 0.125)
+
+    # gates and strap
+    last = x + width - SOURCE_DRAIN
+    for finger in range(nf):
+        gx = x + SOURCE_DRAIN + finger * FINGER_PITCH
+        sheet.box("poly", gx, y - 0.6, gx + GATE_LENGTH, y + wf + 0.13)
+    sheet.box("poly", x - 1.0, y - 0.6, last, y - 0.13)
+    count = int((last - 0.05 - (x - 0.95) - 0.17) / 0.34) + 1
+    for step in range(count):
+        cx = x - 0.95 + step * 0.34
+        sheet.box("licon", cx, y - 0.45, cx + 0.17, y - 0.28)
+    sheet.box("npc", x - 1.05, y - 0.55, last + 0.05, y - 0.18)
+    sheet.box("li", x - 1.03, y - 0.45, x - 0.95 + (count - 1) * 0.34 + 0.25, y - 0.28)
+    sheet.box("mcon", x - 0.95, y - 0.45, x - 0.78, y - 0.28)
+    sheet.box("met1", gate_to - 0.25, y - 0.51, x - 0.72, y - 0.22)
+
+    # source and drain strips
+    rows = int((wf - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+    cuts = int((wf - 0.2 - 0.17) / 0.36 + 1e-6) + 1
+    li_top = max(0.06 + (rows - 1) * 0.34 + 0.25, 0.27 + (cuts - 1) * 0.36)
+    for strip in range(nf + 1):
+        sx = x + strip * FINGER_PITCH
+        for row in range(rows):
+            sheet.box("licon", sx + 0.06, y + 0.06 + row * 0.34, sx + 0.23, y + 0.23 + row * 0.34)
+        sheet.box("li", sx + 0.06, y - 0.02, sx + 0.23, y + li_top)
+        for row in range(cuts):
+            sheet.box("mcon", sx + 0.06, y + 0.1 + row * 0.36, sx + 0.23, y + 0.27 + row * 0.36)
+        top = y + 0.27 + (cuts - 1) * 0.36 + 0.06
+        if strip % 2:
+            sheet.box("met1", sx + 0.015, y + 0.04, sx + 0.275, y + wf + 0.8)
+        else:
+            sheet.box("met1", sx + 0.015, y - 1.35, sx + 0.275, top)
+    sheet.box("met1", x, y + wf + 0.3, drain_to + 0.25, y + wf + 0.8)
+    sheet.box("met1", x, y - 1.35, source_to + 0.25, y - 0.85)
+    return y + wf + 0.55, y - 1.1, y - 0.365
+
+
+def nfet_height(wf):
+    return wf + 2.15 + DEVICE_GAP
+
+
+def tap_ring(sheet, x0, y0, x1, y1, kind):
+    """A ring of p or n tap, 0.29 um wide, its inner edge on the box."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = [(x0 - 0.29, y0 - 0.29, x1 + 0.29, y0), (x0 - 0.29, y1, x1 + 0.29, y1 + 0.29),
+             (x0 - 0.29, y0, x0, y1), (x1, y0, x1 + 0.29, y1)]
+    for side in sides:
+        tap_strip(sheet, *side, implant)
+    for x in (x0 - 0.23, x1 + 0.06):
+        sheet.box("li", x, y0 - 0.06, x + 0.17, y0 + 0.02)
+        sheet.box("li", x, y1 - 0.02, x + 0.17, y1 + 0.06)
+
+
+def tap_strip(sheet, x0, y0, x1, y1, implant):
+    sheet.box("tap", x0, y0, x1, y1)
+    sheet.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horizontal = x1 - x0 > y1 - y0
+    if horizontal:
+        cy = (y0 + y1) / 2
+        sheet.cuts("licon", x0 + 0.1, cy - 0.085, x1 - 0.1, cy + 0.085, 0.17, 0.33)
+        sheet.box("li", x0 + 0.02, cy - 0.085, x1 - 0.02, cy + 0.085)
+    else:
+        cx = (x0 + x1) / 2
+        sheet.cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.33)
+        sheet.box("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
+
+
+def resistor(sheet, cx, top, length):
+    """A res_high_po_0p35 hanging down from its top contact; returns the bottom contact's lower edge.
+    Magic reports l as the distance between the inner edges of the two contact slots."""
+    inner = top - HEAD
+    sheet.box("poly", cx - 0.175, inner - length - 2.08, cx + 0.175, top + 0.08)
+    sheet.box("polyres", cx - 0.175, inner - length, cx + 0.175, inner)
+    for edge in (inner, inner - length - HEAD):
+        sheet.box("licon", cx - 0.095, edge, cx + 0.095, edge + HEAD)
+        sheet.box("li", cx - 0.175, edge - 0.08, cx + 0.175, edge + HEAD + 0.08)
+        for step in range(5):
+            sheet.box("mcon", cx - 0.085, edge + 0.05 + step * 0.36, cx + 0.085, edge + 0.22 + step * 0.36)
+        sheet.box("met1", cx - 0.205, edge - 0.08, cx + 0.205, edge + HEAD + 0.08)
+    return inner - length - HEAD
+
+
+def resistor_implants(sheet, x0, x1, y0, y1):
+    """Implant, marker and nitride cut over a group of resistors whose poly lies in the box."""
+    sheet.box("rpm", x0 - 0.46, y0 - 0.2, x1 + 0.46, y1 + 0.2)
+    sheet.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    sheet.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+
+
+def mim(sheet, x, y, side):
+    """cap_mim_m3_1 with its lower left corner at (x, y); top plate on met4 over the whole cap."""
+    sheet.box("capm", x, y, x + side, y + side)
+    sheet.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+    sheet.box("met4", x, y, x + side, y + side)
+    sheet.cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2)
+
+
+# Banks
+
+def level_height(wf):
+    return 4 * nfet_height(wf) - DEVICE_GAP
+
+
+def bank(layout, name, sizes):
+    """Seven identical switched cells in code order between two dummies, over one deep n-well.
+
+    Each cell is a column: its MIM on top, the p-wells of the top, middle and low switches in the
+    deep n-well below, then its bias resistors, each under the met2 trunk that feeds it, and the
+    bank's met3 lines at the bottom."""
+    sheet = Sheet(layout, name)
+    levels, resistors = sizes["levels"], sizes["resistors"]
+    order = ["dummy", "b0", "b1", "b1", "b2", "b2", "b2", "b2", "dummy"]
+
+    # column plan of one cell
+    trunks_left = [1.0 + COLUMN * j for j in range(6)]
+    widths = {key: level["nf"] * FINGER_PITCH + SOURCE_DRAIN for key, level in levels.items()}
+    device_x = trunks_left[-1] + 3.25
+    ring_right = device_x + max(widths.values()) + 0.89
+    trunks_right = [ring_right + 2.0 + COLUMN * j for j in range(7)]
+    cell_width = snap(trunks_right[-1] + 1.5)
+
+    # heights
+    longest = max(resistors.values())
+    head_top = 0.0
+    lines_top = head_top - longest - 2 * HEAD - 3.0
+    names = ["s1", "s2", "vss", "b0", "b1", "b2", "vdd"]
+    lines = {net: lines_top - 1.6 * k for k, net in enumerate(names)}
+    substrate_y = lines["vdd"] - 2.0
+    dnw_bottom = head_top + 3.5
+    level_y = {}
+    y = dnw_bottom + 3.0 + 1.39
+    for key in ("low", "mid", "top"):
+        level_y[key] = y
+        y += level_height(levels[key]["wf"]) + 1.39 + 2.0 + 1.39
+    dnw_top = y - 2.0 - 1.39 + 3.0
+    landing = dnw_top + 2.0
+    cap_bottom = landing + 2.2
+    tallest = max(sizes["side"], sizes["fixed"])
+    top_bus = cap_bottom + tallest + 1.5
+
+    left_edge = -(sizes["fixed"] + 4.0) if sizes["fixed"] else 0.0
+    right_edge = len(order) * cell_width
+    holes = db.Region()
+    dbu = layout.dbu
+
+    def hole(x0, y0, x1, y1):
+        holes.insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(dbu))
+
+    for index, role in enumerate(order):
+        x0 = index * cell_width
+        c = [x0 + x for x in trunks_left + trunks_right]
+        dummy = role == "dummy"
+        top_source = {}
+
+        # switches, one p-well a level
+        for j, key in enumerate(("top", "mid", "low")):
+            nf, wf = levels[key]["nf"], levels[key]["wf"]
+            xd, y0 = x0 + device_x, level_y[key]
+            drain_to, source_to = {"top": (c[6], c[7]), "mid": (c[7], c[9]), "low": (c[9], c[11])}[key]
+            for k in range(4):
+                drain, source, gate = nfet(sheet, xd, y0 + 1.35 + k * nfet_height(wf), nf, wf,
+                                           c[j], drain_to, source_to)
+                sheet.via1(drain_to, drain)
+                sheet.via1(source_to, source)
+                sheet.via1(c[j], gate)
+                top_source[key] = source
+            inner = (xd - 1.63, y0 - 0.6, xd + widths[key] + 0.6, y0 + level_height(wf) + 0.6)
+            tap_ring(sheet, *inner, "p")
+            hole(inner[0] - 0.79, inner[1] - 0.79, inner[2] + 0.79, inner[3] + 0.79)
+            body_y = y0 + 2 * nfet_height(wf) - 0.3
+            ring_x = inner[0] - 0.145
+            sheet.box("mcon", ring_x - 0.085, body_y - 0.085, ring_x + 0.085, body_y + 0.085)
+            sheet.box("met1", c[3 + j], body_y - 0.25, ring_x + 0.145, body_y + 0.25)
+            sheet.via1(c[3 + j], body_y)
+
+        # capacitor and its top-plate drop to the plate trunk
+        side = sizes["side"]
+        cap_x = c[6] + 0.35 - side
+        mim(sheet, cap_x, cap_bottom, side)
+        sheet.box("met4", c[6] - 0.35, landing - 0.35, c[6] + 0.35, cap_bottom + 0.5)
+        sheet.via3(c[6], landing)
+        sheet.via2(c[6], landing)
+        if dummy:
+            sheet.box("met3", cap_x - 0.14, landing - 0.35, cap_x + side + 0.14, cap_bottom)
+        else:
+            sheet.box("met3", cap_x - 0.14, cap_bottom + side, cap_x + side + 0.14, top_bus)
+
+        # the low level's sources reach the substrate tap row through the vss line
+        sheet.box("met2", c[11] - TRUNK / 2, substrate_y, c[11] + TRUNK / 2, top_source["low"])
+        sheet.via2(c[11], lines["vss"])
+        sheet.via1(c[11], substrate_y + 0.145)
+
+        if dummy:
+            # every node of a dummy on vss
+            top_gate = level_y["top"] + 1.35 + 3 * nfet_height(levels["top"]["wf"])
+            sheet.box("met2", c[0] - 0.25, lines["vss"], c[5] + 0.25, top_gate)
+            sheet.box("met2", c[6] - 0.25, lines["vss"], c[11] + 0.25, landing)
+            for x in (c[0], c[5], c[6], c[10]):
+                sheet.via2(x, lines["vss"])
+            continue
+
+        # trunks down to the resistor heads
+        head = head_top - HEAD / 2
+        sheet.box("met2", c[6] - 0.25, head, c[6] + 0.25, landing)
+        sheet.box("met2", c[7] - 0.25, lines["s1"], c[7] + 0.25, top_source["top"])
+        sheet.box("met2", c[9] - 0.25, lines["s2"], c[9] + 0.25, top_source["mid"])
+        sheet.via2(c[7], lines["s1"])
+        sheet.via2(c[9], lines["s2"])
+        for j, key in enumerate(("top", "mid", "low")):
+            wf = levels[key]["wf"]
+            gate_top = level_y[key] + 1.35 + 3 * nfet_height(wf) - 0.365
+            body_y = level_y[key] + 2 * nfet_height(wf) - 0.3
+            sheet.box("met2", c[j] - 0.25, head, c[j] + 0.25, gate_top)
+            sheet.box("met2", c[3 + j] - 0.25, head, c[3 + j] + 0.25, body_y)
+
+        # bias resistors: column, resistor, net at the bottom
+        plan = [(0, "rgtop", role), (1, "rgmid", role), (2, "rglow", role), (3, "rbtop", "s1"),
+                (4, "rbmid", "s2"), (5, "rblow", "vss"), (6, "rdtop", "s1"), (8, "rdmid", "s2"),
+                (10, "rdlow", "vss"), (12, "rdnw", "vdd")]
+        for column, key, net in plan:
+            bottom = resistor(sheet, c[column], head_top, resistors[key])
+            sheet.box("met1", c[column] - 0.205, lines[net], c[column] + 0.205, bottom)
+            sheet.via1(c[column], lines[net] + 0.35)
+            sheet.via2(c[column], lines[net] - 0.1)
+            if column in (0, 1, 2, 3, 4, 5, 6):
+                sheet.via1(c[column], head)
+        for column, trunk in ((8, 7), (10, 9)):
+            sheet.box("met1", c[trunk] - 0.25, head - 0.25, c[column], head + 0.25)
+            sheet.via1(c[trunk], head)
+        sheet.box("met1", c[12] - 0.205, head_top, c[12] + 0.205, dnw_bottom + 1.29)
+        for group in ((0, 5), (6, 12)):
+            low = head_top - max(resistors[key] for column, key, _ in plan if group[0] <= column <= group[1])
+            resistor_implants(sheet, c[group[0]] - 0.175, c[group[1]] + 0.175, low - 2 * HEAD - 0.08,
+                              head_top + 0.08)
+
+        # this cell's own pieces of the s1 and s2 lines
+        sheet.box("met3", c[3] - 0.4, lines["s1"] - 0.4, c[7] + 0.4, lines["s1"] + 0.4)
+        sheet.box("met3", c[4] - 0.4, lines["s2"] - 0.4, c[9] + 0.4, lines["s2"] + 0.4)
+
+    # deep n-well, its n-well ring with the fences between p-wells, and its tap row
+    box = holes.bbox().to_dtype(dbu)
+    dnw = db.DBox(box.left - 3.0, dnw_bottom, box.right + 3.0, dnw_top)
+    sheet.box("dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
+    well = db.Region(dnw.enlarged(0.4, 0.4).to_itype(dbu)) - holes
+    sheet.shapes["nwell"].insert(well)
+    tap_ring(sheet, dnw.left + 1.29, dnw.bottom + 1.29, dnw.right - 1.29, dnw.top - 1.29, "n")
+    metal_strip(sheet, dnw.left + 1.0, dnw.bottom + 1.0, dnw.right - 1.0, dnw.bottom + 1.29)
+
+    # fixed capacitor, top plate to vss
+    if sizes["fixed"]:
+        side = sizes["fixed"]
+        x = -2.0
+        mim(sheet, x - side, cap_bottom, side)
+        sheet.box("met3", x - side - 0.14, cap_bottom + side, x + 0.14, top_bus)
+        sheet.box("met4", x - 1.0, landing - 0.35, x - 0.3, cap_bottom + 0.5)
+        sheet.via3(x - 0.65, landing)
+        sheet.via2(x - 0.65, landing)
+        sheet.box("met2", x - 0.9, lines["vss"], x - 0.4, landing)
+        sheet.via2(x - 0.65, lines["vss"])
+
+    # substrate tap row and the bank's lines
+    tap_strip(sheet, left_edge + 1.0, substrate_y, right_edge - 1.0, substrate_y + 0.29, "psdm")
+    metal_strip(sheet, left_edge + 1.0, substrate_y, right_edge - 1.0, substrate_y + 0.29)
+    for net in ("vss", "b0", "b1", "b2", "vdd"):
+        sheet.box("met3", left_edge, lines[net] - 0.4, right_edge, lines[net] + 0.4)
+        sheet.label("met3", net, left_edge + 0.5, lines[net])
+    sheet.box("met3", left_edge, top_bus, right_edge, top_bus + 2.0)
+    sheet.label("met3", "top", left_edge + 1.0, top_bus + 1.0)
+    return sheet.cell
+
+
+def metal_strip(sheet, x0, y0, x1, y1):
+    """mcon and met1 along the li of a tap strip."""
+    cy = (y0 + y1) / 2
+    sheet.cuts("mcon", x0 + 0.1, cy - 0.085, x1 - 0.1, cy + 0.085, 0.17, 0.19)
+    sheet.box("met1", x0, cy - 0.2, x1, cy + 0.2)
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("bank_c1", "bank_c2"):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = bank(layout, name, bank_sizes(ROOT / "spice" / f"{name}.spice", name))
+        layout.write(str(folder / f"{name}.gds"))
+        box = top.dbbox()
+        print(f"{name}: {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
