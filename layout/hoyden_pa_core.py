@@ -371,14 +371,14 @@ def bank(layout, name, sizes):
     tap_ring(sheet, dnw.left + 1.29, dnw.bottom + 1.29, dnw.right - 1.29, dnw.top - 1.29, "n")
     metal_strip(sheet, dnw.left + 1.0, dnw.bottom + 1.0, dnw.right - 1.0, dnw.bottom + 1.29)
 
-    # fixed capacitor, top plate to vss
+    # fixed capacitor: top plate up to the top line, bottom plate down to vss
     if sizes["fixed"]:
         side = sizes["fixed"]
         x = -2.0
         mim(sheet, x - side, cap_bottom, side)
-        sheet.box("met3", x - side - 0.14, cap_bottom + side, x + 0.14, top_bus)
-        sheet.box("met4", x - 1.0, landing - 0.35, x - 0.3, cap_bottom + 0.5)
-        sheet.via3(x - 0.65, landing)
+        sheet.box("met4", x - side, cap_bottom + side, x, top_bus + 2.0)
+        sheet.cuts("via3", x - side + 0.3, top_bus + 0.3, x - 0.3, top_bus + 1.7, 0.2, 0.2)
+        sheet.box("met3", x - side - 0.14, landing - 0.35, x + 0.14, cap_bottom)
         sheet.via2(x - 0.65, landing)
         sheet.box("met2", x - 0.9, lines["vss"], x - 0.4, landing)
         sheet.via2(x - 0.65, lines["vss"])
