@@ -110,9 +110,9 @@ def bank_sizes(path, name):
         "rbtop": p["lbody"], "rbmid": p["lbody"], "rblow": p["lbody"],
         "rdtop": p["lds"], "rdmid": p["lds"], "rdlow": p["lds"], "rdnw": p["ldnw"],
     }
-    bank = subckt_params(path, name)
+    fixed = re.search(r"^xfixed\s.*\bw=([\d.]+)", Path(path).read_text(), re.M | re.I)
     return {"side": snap(p["side"]), "levels": levels, "resistors": {k: snap(v) for k, v in resistors.items()},
-            "fixed": snap(bank["fixed"]) if "fixed" in bank else 0}
+            "fixed": snap(float(fixed[1])) if fixed else 0}
 
 
 # Devices

@@ -3,8 +3,7 @@
 .subckt bank_c1 top vdd vss b2 b1 b0
 
 * fixed part, 2.0 pF, bottom plate (c1) on vss
-.param fixed = 31.47
-xfixed top vss sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
+xfixed top vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Binary units from identical cells. Their p-wells, and those of the two
 * dummies at the ends of the row, share one deep n-well (dnw) split by n-well
