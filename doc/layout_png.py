@@ -1,4 +1,4 @@
-# Generates doc/layout_banks.png from build/layout/bank_c1.gds and bank_c2.gds.
+# Generates doc/layout_core.png from build/layout/bank_c1.gds, bank_c2.gds and power_stage.gds.
 # Run from the project root: klayout -zz -r doc/layout_png.py
 import pya
 
@@ -8,21 +8,20 @@ SHOWN = {
     (70, 20): ("#20b0b0", 0), (71, 20): ("#c040a0", 1), (89, 44): ("#404040", 2),
 }
 
-# both banks side by side in one top cell
+# the three cells side by side in one top cell
 layout = pya.Layout()
-layout.read("build/layout/bank_c1.gds")
-layout.read("build/layout/bank_c2.gds")
-top = layout.create_cell("banks")
-left = layout.cell("bank_c1")
-right = layout.cell("bank_c2")
-top.insert(pya.DCellInstArray(left.cell_index(), pya.DTrans(0, 0)))
-offset = left.dbbox().right - right.dbbox().left + 40
-top.insert(pya.DCellInstArray(right.cell_index(), pya.DTrans(offset, 0)))
-layout.write("build/layout/banks_view.gds")
+top = layout.create_cell("core")
+offset = 0.0
+for name in ("power_stage", "bank_c1", "bank_c2"):
+    layout.read(f"build/layout/{name}.gds")
+    cell = layout.cell(name)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(offset - cell.dbbox().left, -cell.dbbox().bottom)))
+    offset += cell.dbbox().width() + 40
+layout.write("build/layout/core_view.gds")
 
 view = pya.LayoutView()
-view.load_layout("build/layout/banks_view.gds", False)
-view.active_cellview().cell_name = "banks"
+view.load_layout("build/layout/core_view.gds", False)
+view.active_cellview().cell_name = "core"
 view.max_hier()
 view.clear_layers()
 for (layer, datatype), (color, pattern) in SHOWN.items():
@@ -35,4 +34,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image_with_options("doc/layout_banks.png", 1200, 340, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options("doc/layout_core.png", 1400, 300, 0, 0, 0, pya.DBox(), False)

@@ -117,12 +117,12 @@ def bank_sizes(path, name):
 
 # Devices
 
-def nfet(sheet, x, y, nf, wf, gate_to, drain_to, source_to):
+def nfet(sheet, x, y, nf, wf, gate_to, drain_to, source_to, implant="nsdm"):
     """Fingers along x, drains up to a met1 bus above, sources down to one below, gate strap below
     the channel taken left on met1. Returns the bus centre lines (drain, source, gate)."""
     width = nf * FINGER_PITCH + SOURCE_DRAIN
     sheet.box("diff", x, y, x + width, y + wf)
-    sheet.box("nsdm", x - 0.125, y - 0.125, x + width + 0.125, y + wf + 0.125)
+    sheet.box(implant, x - 0.125, y - 0.125, x + width + 0.125, y + wf + 0.125)
 
     # gates and strap
     last = x + width - SOURCE_DRAIN
@@ -190,15 +190,16 @@ def tap_strip(sheet, x0, y0, x1, y1, implant):
         sheet.box("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
 
 
-def resistor(sheet, cx, top, length):
-    """A res_high_po_0p35 hanging down from its top contact; returns the bottom contact's lower edge.
-    Magic reports l as the distance between the inner edges of the two contact slots."""
-    inner = top - HEAD
-    sheet.box("poly", cx - 0.175, inner - length - 2.08, cx + 0.175, top + 0.08)
-    sheet.box("polyres", cx - 0.175, inner - length, cx + 0.175, inner)
+def resistor(sheet, cx, top, length, width=0.35):
+    """A res_high_po of 0.35 or 0.69 um hanging down from its top contact; returns the bottom
+    contact's lower edge. Magic reports l as the distance between the inner edges of the two
+    contact slots."""
+    inner, half = top - HEAD, width / 2
+    sheet.box("poly", cx - half, inner - length - 2.08, cx + half, top + 0.08)
+    sheet.box("polyres", cx - half, inner - length, cx + half, inner)
     for edge in (inner, inner - length - HEAD):
         sheet.box("licon", cx - 0.095, edge, cx + 0.095, edge + HEAD)
-        sheet.box("li", cx - 0.175, edge - 0.08, cx + 0.175, edge + HEAD + 0.08)
+        sheet.box("li", cx - max(half, 0.175), edge - 0.08, cx + max(half, 0.175), edge + HEAD + 0.08)
         for step in range(5):
             sheet.box("mcon", cx - 0.085, edge + 0.05 + step * 0.36, cx + 0.085, edge + 0.22 + step * 0.36)
         sheet.box("met1", cx - 0.205, edge - 0.08, cx + 0.205, edge + HEAD + 0.08)
@@ -401,6 +402,249 @@ def metal_strip(sheet, x0, y0, x1, y1):
     sheet.box("met1", x0, cy - 0.2, x1, cy + 0.2)
 
 
+# Power stage
+
+def subckt_instances(path, name):
+    """Instance name -> (nets, model, numeric values) for one subcircuit."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    body = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SystemExit(f"{path}: no subcircuit {name}")
+    found = {}
+    for line in body[0].splitlines()[1:]:
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        values = {key: float(value) for key, value in re.findall(r"(\w+)=([\d.e+-]+)\b", line)}
+        found[words[0].lower()] = (nets[:-1], nets[-1], values)
+    return found
+
+
+def unit_sizes(path):
+    parts = subckt_instances(path, "pa_unit")
+    fets = {}
+    for name in ("xcs", "xcas", "xsw", "xinvn", "xinvp", "xpup", "xpdn"):
+        values = parts[name][2]
+        fingers = int(values.get("nf", 1))
+        fets[name] = {"nf": fingers, "wf": snap(values["w"] / fingers)}
+    return {
+        "fets": fets,
+        "res": {name: snap(parts[name][2]["l"]) for name in ("xroff", "xrg", "xrcas")},
+        "cascode_supply": parts["xrcas"][0][0],
+        "mim": {name: snap(parts[name][2]["w"]) for name in ("xcc", "xcsw", "xcbyp")},
+        "stab": (snap(parts["xrstab"][2]["w"]), snap(parts["xrstab"][2]["l"])),
+    }
+
+
+def poly_resistor(sheet, cx, bottom, width, length):
+    """res_generic_po with the current along y; returns the centres of its bottom and top pads."""
+    x0, x1 = cx - width / 2, cx + width / 2
+    sheet.box("poly", x0, bottom - 0.6, x1, bottom + length + 0.6)
+    sheet.box("polyres", x0, bottom, x1, bottom + length)
+    pads = []
+    for y in (bottom - 0.4, bottom + length + 0.23):
+        sheet.cuts("licon", x0 + 0.1, y, x1 - 0.1, y + 0.17, 0.17, 0.25)
+        sheet.box("npc", x0 - 0.1, y - 0.1, x1 + 0.1, y + 0.27)
+        sheet.box("li", x0 + 0.05, y, x1 - 0.05, y + 0.17)
+        sheet.cuts("mcon", x0 + 0.1, y, x1 - 0.1, y + 0.17, 0.17, 0.25)
+        sheet.box("met1", x0, y - 0.06, x1, y + 0.23)
+        pads.append(y + 0.085)
+    return pads
+
+
+UNIT_COLUMNS = {"gcas": 1.0, "gate": 2.5, "gsw": 4.0, "en": 5.0, "enb": 6.0, "enb_r": 11.0, "vdd": 12.5,
+                "slow": 14.0, "gsw_r": 15.5, "stab": 17.5, "drain": 31.5, "mid": 33.0, "src": 34.5, "vss": 36.0}
+UNIT_WIDTH = 44.0
+
+
+def power_stage(layout, sizes):
+    """Seven units in the order 4 2 4 1 4 2 4 between two dummies, under the drain and drive buses.
+
+    Each unit is a column: bias lines at the bottom, then the enable inverter, the source-switch
+    drive and the bias resistors, the switch and bypass MIMs, the cascode, power and switch rows,
+    the coupling MIM, and the drive and drain buses along the top."""
+    sheet = Sheet(layout, "power_stage")
+    fets, res, mims = sizes["fets"], sizes["res"], sizes["mim"]
+    order = ["dummy", "en2", "en1", "en2", "en0", "en2", "en1", "en2", "dummy"]
+    device_x = 7.5
+    right_edge = len(order) * UNIT_WIDTH
+
+    # heights
+    names = ["vss", "vdd", "vcas", "vbias", "en0", "en1", "en2"]
+    lines = {net: 1.6 * k for k, net in enumerate(names)}
+    small = [("xpdn", fets["xpdn"]), ("xinvn", fets["xinvn"]), ("xinvp", fets["xinvp"]), ("xpup", fets["xpup"])]
+    logic_bottom = lines["en2"] + 3.5
+    logic_height = sum(nfet_height(f["wf"]) for _, f in small) + 3.0
+    head_top = logic_bottom + max(logic_height, max(res.values()) + 2 * HEAD + 1.0) + 1.0
+    band = head_top + 2.5
+    mim_row = band + 3.0
+    rows = [("xsw", "src", "vss", "gsw")] * 2 + [("xcs", "mid", "src", "gate")] * 2 \
+        + [("xcas", "drain", "mid", "gcas")] * 2
+    block = mim_row + max(mims["xcsw"], mims["xcbyp"]) + 2.0
+    row_y, y = [], block + 1.35
+    for name, *_ in rows:
+        row_y.append(y)
+        y += nfet_height(fets[name]["wf"])
+    block_top = y - 1.35 - DEVICE_GAP
+    coupling = block_top + 3.0
+    drive = coupling + mims["xcc"] + 1.0
+    drain = drive + 5.0
+
+    for index, role in enumerate(order):
+        x0 = index * UNIT_WIDTH
+        c = {key: x0 + x for key, x in UNIT_COLUMNS.items()}
+        dummy = role == "dummy"
+
+        # cascode, power and switch rows in one tap ring
+        reach = {}
+        widest = 0.0
+        for (name, d, s, g), y in zip(rows, row_y):
+            nf, wf = fets[name]["nf"] // 2, fets[name]["wf"]
+            widest = max(widest, nf * FINGER_PITCH + SOURCE_DRAIN)
+            dy, sy, gy = nfet(sheet, x0 + device_x, y, nf, wf, c[g], c[d], c[s])
+            for net, at in ((d, dy), (s, sy), (g, gy)):
+                sheet.via1(c[net], at)
+                low, high = reach.get(net, (at, at))
+                reach[net] = (min(low, at), max(high, at))
+        inner = (x0 + device_x - 1.63, block + 0.75 - 0.6 - 0.75, x0 + device_x + widest + 0.6, block_top + 0.6)
+        tap_ring(sheet, *inner, "p")
+        stub = inner[1] - 0.145
+        sheet.box("mcon", inner[2] - 0.6, stub - 0.085, inner[2] - 0.43, stub + 0.085)
+        sheet.box("met1", inner[2] - 0.66, stub - 0.2, c["vss"] + 0.25, stub + 0.2)
+        sheet.via1(c["vss"], stub)
+
+        # vss trunk down to the line and the substrate tap row
+        sheet.box("met2", c["vss"] - 0.25, lines["vss"] - 2.0, c["vss"] + 0.25, reach["vss"][1])
+        sheet.via2(c["vss"], lines["vss"])
+        sheet.via1(c["vss"], lines["vss"] - 1.855)
+
+        if dummy:
+            sheet.box("met2", c["gcas"] - 0.25, lines["vss"], c["gsw"] + 0.25, reach["gcas"][1])
+            sheet.box("met2", c["drain"] - 0.25, reach["vss"][0], c["vss"] + 0.25, reach["drain"][1])
+            for x in (c["gcas"], c["gsw"]):
+                sheet.via2(x, lines["vss"])
+            continue
+
+        for net in ("drain", "mid", "src"):
+            sheet.box("met2", c[net] - 0.25, reach[net][0], c[net] + 0.25, reach[net][1])
+
+        # coupling capacitor: top plate up to the drive bus, bottom plate to the gate trunk
+        side = mims["xcc"]
+        mim(sheet, x0 + 3.0, coupling, side)
+        sheet.box("met4", x0 + 3.0, coupling + side, x0 + 3.0 + side, drive)
+        sheet.box("met3", c["gate"] - 0.4, coupling, x0 + 3.0, coupling + 1.0)
+        sheet.via2(c["gate"], coupling + 0.5)
+        sheet.box("met2", c["drain"] - 0.25, reach["drain"][0], c["drain"] + 0.25, drain + 2.0)
+        sheet.via2(c["drain"], drain + 2.0)
+
+        # switch capacitor (gsw over vss) and cascode bypass (gcas over stab)
+        bypass = mims["xcbyp"]
+        mim(sheet, x0 + 3.0, mim_row, bypass)
+        sheet.box("met4", c["gcas"] - 0.35, mim_row + bypass / 2 - 0.35, x0 + 3.0, mim_row + bypass / 2 + 0.35)
+        sheet.via3(c["gcas"], mim_row + bypass / 2)
+        sheet.via2(c["gcas"], mim_row + bypass / 2)
+        sheet.box("met3", c["stab"] - 0.4, mim_row - 1.2, c["stab"] + 0.4, mim_row)
+        sheet.via2(c["stab"], mim_row - 0.7)
+        switch = mims["xcsw"]
+        sx = x0 + UNIT_WIDTH - 2.0 - switch
+        mim(sheet, sx, mim_row, switch)
+        sheet.box("met3", c["vss"] - 0.4, mim_row - 1.2, c["vss"] + 0.4, mim_row)
+        sheet.via2(c["vss"], mim_row - 0.7)
+        sheet.box("met4", sx + 1.0, band - 0.35, sx + 1.7, mim_row + 0.5)
+        sheet.box("met4", c["gsw"] - 0.35, band - 0.35, sx + 1.7, band + 0.35)
+        sheet.via3(c["gsw"], band)
+        sheet.via2(c["gsw"], band)
+
+        # gate trunks: cascode and switch gates down to their resistors, power gate up to its MIM too
+        head = head_top - HEAD / 2
+        sheet.box("met2", c["gcas"] - 0.25, head, c["gcas"] + 0.25, reach["gcas"][1])
+        sheet.box("met2", c["gate"] - 0.25, head, c["gate"] + 0.25, coupling + 0.5)
+        sheet.box("met2", c["gsw"] - 0.25, head, c["gsw"] + 0.25, reach["gsw"][1])
+
+        # bias resistors under their trunks
+        supply = sizes["cascode_supply"]
+        for net, key, line in (("gcas", "xrcas", supply), ("gate", "xrg", "vbias"), ("gsw", "xroff", None)):
+            bottom = resistor(sheet, c[net], head_top, res[key], 0.69)
+            sheet.via1(c[net], head)
+            if line:
+                sheet.box("met1", c[net] - 0.205, lines[line], c[net] + 0.205, bottom)
+                sheet.via1(c[net], lines[line] + 0.35)
+                sheet.via2(c[net], lines[line] - 0.1)
+            else:
+                slow = bottom + HEAD / 2
+                sheet.via1(c[net], slow + 0.35)
+                sheet.via2(c[net], slow - 0.15)
+                sheet.box("met3", c[net], slow - 0.45, c["slow"], slow + 0.15)
+                sheet.via2(c["slow"], slow - 0.15)
+        low = head_top - max(res.values()) - 2 * HEAD - 0.08
+        resistor_implants(sheet, c["gcas"] - 0.345, c["gsw"] + 0.345, low, head_top + 0.08)
+
+        # enable inverter and switch drive: pull-down, inverter n and p, pull-up
+        y = logic_bottom + 1.35
+        tap_strip(sheet, x0 + device_x - 1.0, logic_bottom - 0.9, x0 + device_x + 3.0, logic_bottom - 0.61, "psdm")
+        metal_strip(sheet, x0 + device_x - 1.0, logic_bottom - 0.9, x0 + device_x + 3.0, logic_bottom - 0.61)
+        sheet.box("met1", x0 + device_x + 3.0, logic_bottom - 0.955, c["vss"] + 0.25, logic_bottom - 0.555)
+        sheet.via1(c["vss"], logic_bottom - 0.755)
+        plan = {"xpdn": ("enb", "slow", "vss"), "xinvn": ("en", "enb_r", "vss"),
+                "xinvp": ("en", "enb_r", "vdd"), "xpup": ("enb", "gsw_r", "vdd")}
+        reach = {}
+        for name, fet in small:
+            if name == "xinvp":
+                y += 1.5
+                well_bottom = y - 1.0
+            g, d, s = plan[name]
+            implant = "psdm" if name in ("xinvp", "xpup") else "nsdm"
+            dy, sy, gy = nfet(sheet, x0 + device_x, y, fet["nf"], fet["wf"], c[g], c[d], c[s], implant)
+            for net, at in ((d, dy), (s, sy), (g, gy)):
+                sheet.via1(c[net], at)
+                lowest, highest = reach.get(net, (at, at))
+                reach[net] = (min(lowest, at), max(highest, at))
+            top = y + fet["wf"]
+            y += nfet_height(fet["wf"])
+        width = max(f["nf"] * FINGER_PITCH + SOURCE_DRAIN for _, f in small)
+        tap_x = x0 + device_x + width + 0.8
+        tap_strip(sheet, tap_x, well_bottom + 0.5, tap_x + 0.29, top, "nsdm")
+        sheet.box("mcon", tap_x + 0.06, well_bottom + 0.665, tap_x + 0.23, well_bottom + 0.835)
+        sheet.box("met1", tap_x - 0.03, well_bottom + 0.5, c["vdd"] + 0.25, well_bottom + 1.0)
+        sheet.via1(c["vdd"], well_bottom + 0.75)
+        sheet.box("nwell", x0 + device_x - 1.2, well_bottom, tap_x + 0.7, top + 1.0)
+        bar = well_bottom - 0.9
+        for net in ("enb", "enb_r"):
+            sheet.via2(c[net], bar)
+        sheet.box("met3", c["enb"], bar - 0.3, c["enb_r"], bar + 0.3)
+        sheet.via2(c["gsw"], head_top + 1.0)
+        sheet.via2(c["gsw_r"], head_top + 1.0)
+        sheet.box("met3", c["gsw"], head_top + 0.7, c["gsw_r"], head_top + 1.3)
+        sheet.box("met2", c["gsw"] - 0.25, head, c["gsw"] + 0.25, head_top + 1.0)
+        spans = {"enb": (bar,), "enb_r": (bar,), "gsw_r": (head_top + 1.0,), "slow": (slow - 0.15,),
+                 "en": (lines[role] - 0.1,), "vdd": (lines["vdd"] - 0.1, well_bottom + 0.75)}
+        for net, extra in spans.items():
+            points = [*reach.get(net, ()), *extra]
+            sheet.box("met2", c[net] - 0.25, min(points), c[net] + 0.25, max(points))
+        sheet.via2(c["en"], lines[role] - 0.1)
+        sheet.via2(c["vdd"], lines["vdd"] - 0.1)
+
+        # bypass damping resistor from stab to vss
+        bottom_pad, top_pad = poly_resistor(sheet, c["stab"] + 0.5, head_top - 4.0, *sizes["stab"])
+        sheet.box("met2", c["stab"] - 0.25, top_pad, c["stab"] + 0.25, mim_row - 0.7)
+        sheet.via1(c["stab"], top_pad)
+        sheet.box("met1", c["stab"] + 0.5, bottom_pad - 0.2, c["vss"] + 0.25, bottom_pad + 0.2)
+        sheet.via1(c["vss"], bottom_pad)
+
+    # buses and lines along the row
+    tap_strip(sheet, 1.0, lines["vss"] - 2.0, right_edge - 1.0, lines["vss"] - 1.71, "psdm")
+    metal_strip(sheet, 1.0, lines["vss"] - 2.0, right_edge - 1.0, lines["vss"] - 1.71)
+    for net in names:
+        sheet.box("met3", 0, lines[net] - 0.4, right_edge, lines[net] + 0.4)
+        sheet.label("met3", net, 0.5, lines[net])
+    sheet.box("met4", 0, drive, right_edge, drive + 3.0)
+    sheet.label("met4", "drive", 0.5, drive + 1.5)
+    sheet.box("met3", 0, drain, right_edge, drain + 4.0)
+    sheet.label("met3", "drain", 0.5, drain + 2.0)
+    return sheet.cell
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -411,6 +655,12 @@ def main(folder):
         layout.write(str(folder / f"{name}.gds"))
         box = top.dbbox()
         print(f"{name}: {box.width():.1f} x {box.height():.1f} um")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = power_stage(layout, unit_sizes(ROOT / "spice" / "pa_unit.spice"))
+    layout.write(str(folder / "power_stage.gds"))
+    box = top.dbbox()
+    print(f"power_stage: {box.width():.1f} x {box.height():.1f} um")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ xcc drive gate sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xrg vbias gate vss sky130_fd_pr__res_high_po_0p69 l=0.8
 
 * cascode gate: fed through 1.4 kohm, finite bypass so it follows part of the drain swing
-xrcas vdd gcas vss sky130_fd_pr__res_high_po_0p69 l=2
+xrcas vcas gcas vss sky130_fd_pr__res_high_po_0p69 l=2
 xcbyp gcas stab sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * series damping of the bypass, about 10 ohm of plain poly
 xrstab stab vss sky130_fd_pr__res_generic_po w=2 l=0.42

@@ -14,7 +14,4 @@ xu5 drain drive vbias vcas en1 vdd vss pa_unit
 * cell of weight 1
 xu6 drain drive vbias vcas en0 vdd vss pa_unit
 
-* estimated wire loads of the drain and drive buses
-cwdrain drain vss 150f
-cwdrive drive vss 100f
 .ends power_stage
