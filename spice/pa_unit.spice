@@ -3,7 +3,7 @@
 
 * power pair, 32 fingers of 5 um: the knee stays near 0.45 V at the mode 7 peak current
 xcs mid gate src vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=107.3 ps=113.1
-xcas drain gcas mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=160.9 ps=166.7
+xcas drain gcas mid mid sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=160.9 ps=166.7
 
 * An off unit keeps its gate biased and AC-coupled, so the driver sees the same load in
 * every mode, and the source switch blocks its current. 400 um is about 2.8 ohm at ss_hot,

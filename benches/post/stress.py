@@ -1,6 +1,8 @@
-"""Voltage stress of the bank switches and the power devices at the top drive of each mode."""
+"""Voltage stress of the bank switches and the power devices at each mode's compression point and
+5 dB past it, and the share of the stage's current that the off cells carry."""
 
 import itertools
+import re
 import sys
 
 import numpy as np
@@ -10,25 +12,31 @@ from netlist import read_subcircuits, devices, amplifier_nets, probe
 from hoyden_measure import read_wrdata, MeasurementError
 
 MODES = range(1, 8)
-WINDOW_CYCLES = 40
 F0 = 2.44e9
+TSETTLE = 2e-9
+STEP_CYCLES = 40
+WINDOW_CYCLES = 20
+STEPS = ("knee", "past")
 MOS = r"__[np]fet_"
-DIODE = r"__diode_p[sw]2dn"
+LIMIT = 1.98
+
+# One unit of each cell and one bank cell of each unit are probed; the others are identical
+# instances in parallel. Every unit's switch current is probed for the off cells' share.
+PROBED = re.compile(r"\.xstage\.xu[046]\.|\.xnet\.xc[12]\.xb(0|1a|2a)\.")
+UNITS = [f"xu{index}" for index in range(7)]
+UNIT_WEIGHT = {"xu0": 2, "xu1": 2, "xu2": 2, "xu3": 2, "xu4": 1, "xu5": 1, "xu6": 0}
+SWITCH = "@m.xdut.xstage.{unit}.xsw.msky130_fd_pr__nfet_01v8[id]"
 
 
 def groups():
     subcircuits = read_subcircuits()
     nets = amplifier_nets()
-    banks = [(name, model, terminals) for name, model, terminals in
-             devices(subcircuits, "hoyden_pa", "xdut", nets, MOS) if ".xnet.xc" in name]
-    diodes = [(name, model, terminals) for name, model, terminals in
-              devices(subcircuits, "hoyden_pa", "xdut", nets, DIODE) if ".xnet.xc" in name]
-    power = [(name, model, terminals) for name, model, terminals in
-             devices(subcircuits, "hoyden_pa", "xdut", nets, MOS)
-             if ".xstage." in name and name.rsplit(".", 1)[1] in ("xcs", "xcas")]
+    mos = [entry for entry in devices(subcircuits, "hoyden_pa", "xdut", nets, MOS) if PROBED.search(entry[0])]
+    banks = [entry for entry in mos if ".xnet.xc" in entry[0]]
+    power = [entry for entry in mos if ".xstage." in entry[0] and entry[0].rsplit(".", 1)[1] in ("xcs", "xcas")]
     if not banks or not power:
         raise MeasurementError("no bank switch or power device found in the netlists")
-    return banks, diodes, power
+    return banks, power
 
 
 def probes():
@@ -36,7 +44,7 @@ def probes():
     for group in groups():
         for _, _, terminals in group:
             names.update(filter(None, (probe(net) for net in terminals)))
-    return sorted(names)
+    return sorted(names) + [SWITCH.format(unit=unit) for unit in UNITS]
 
 
 def voltage(waves, net):
@@ -46,6 +54,42 @@ def voltage(waves, net):
     if name not in waves:
         raise MeasurementError(f"{name} was not saved; rebuild the probe list (make probes)")
     return waves[name]
+
+
+def knee_levels():
+    """Input power of each mode's compression point, from the deck's coarse pass."""
+    log = (run_folder() / "run.log").read_text(errors="replace")
+    levels = {int(mode): float(value) for mode, value in re.findall(r"^stress_icp_m(\d) = (\S+)$", log, re.M)}
+    missing = [mode for mode in MODES if mode not in levels]
+    if missing:
+        raise MeasurementError(f"no compression point printed for modes {missing}")
+    lost = [mode for mode, level in levels.items() if not -60 < level < 30]
+    if lost:
+        raise MeasurementError(f"the coarse pass found no knee in modes {lost}")
+    return levels
+
+
+def window(time, step):
+    stop = TSETTLE + (STEPS.index(step) + 1) * STEP_CYCLES / F0
+    inside = (time >= stop - WINDOW_CYCLES / F0) & (time < stop)
+    if inside.sum() < 8 * WINDOW_CYCLES:
+        raise MeasurementError(f"the {step} step holds too few samples")
+    return inside
+
+
+def off_share(waves, inside, mode):
+    """Off cells' share of the stage's current, the switch currents averaged over the window."""
+    currents = {}
+    for unit in UNITS:
+        name = SWITCH.format(unit=unit)
+        if name not in waves:
+            raise MeasurementError(f"{name} was not saved; rebuild the probe list (make probes)")
+        currents[unit] = abs(float(np.mean(waves[name][inside])))
+    off = sum(value for unit, value in currents.items() if not (mode >> UNIT_WEIGHT[unit]) & 1)
+    total = sum(currents.values())
+    if not total > 0:
+        raise MeasurementError(f"mode {mode}: the stage carries no current")
+    return off / total
 
 
 def body():
@@ -62,38 +106,59 @@ def body():
         print(".endc")
         return
 
-    banks, diodes, power = groups()
+    banks, power = groups()
+    levels = knee_levels()
     half_vdd = corner_vdd() / 2
-    off_worst, junction_worst = 0.0, -np.inf
-    vds_worst = vgd_worst = vgs_worst = 0.0
+    worst = {step: {"off": 0.0, "junction": -np.inf, "vds": 0.0, "vgd": 0.0, "vgs": 0.0, "share": 0.0}
+             for step in STEPS}
     for mode in MODES:
         waves = read_wrdata(run_folder() / f"stress-m{mode}", required=("time",))
-        time = waves["time"]
-        window = time >= time[-1] - WINDOW_CYCLES / F0
+        peaks = {}
+        for step in STEPS:
+            inside = window(waves["time"], step)
+            figures = worst[step]
 
-        def v(net):
-            return voltage(waves, net)[window]
+            def v(net):
+                return voltage(waves, net)[inside]
 
-        for name, model, (drain, gate, source, body_net) in banks:
-            nodes = [v(net) for net in (drain, gate, source, body_net)]
-            if nodes[1].mean() < half_vdd:
-                for first, second in itertools.combinations(nodes, 2):
-                    off_worst = max(off_worst, np.abs(first - second).max())
-            junction_worst = max(junction_worst, (nodes[3] - nodes[0]).max(),
-                                 (nodes[3] - nodes[2]).max())
-        for name, model, (anode, cathode) in diodes:
-            junction_worst = max(junction_worst, (v(anode) - v(cathode)).max())
-        for name, model, (drain, gate, source, body_net) in power:
-            d, g, s = v(drain), v(gate), v(source)
-            vds_worst = max(vds_worst, np.abs(d - s).max())
-            vgd_worst = max(vgd_worst, np.abs(g - d).max())
-            vgs_worst = max(vgs_worst, np.abs(g - s).max())
+            for name, model, (drain, gate, source, body_net) in banks:
+                nodes = [v(net) for net in (drain, gate, source, body_net)]
+                if nodes[1].mean() < half_vdd:
+                    for first, second in itertools.combinations(nodes, 2):
+                        figures["off"] = max(figures["off"], np.abs(first - second).max())
+                figures["junction"] = max(figures["junction"], (nodes[3] - nodes[0]).max(),
+                                          (nodes[3] - nodes[2]).max())
+            peak = 0.0
+            for name, model, (drain, gate, source, body_net) in power:
+                d, g, s = v(drain), v(gate), v(source)
+                for key, value in (("vds", d - s), ("vgd", g - d), ("vgs", g - s)):
+                    figures[key] = max(figures[key], np.abs(value).max())
+                    peak = max(peak, np.abs(value).max())
+            peaks[step] = peak
+            figures["share"] = max(figures["share"], off_share(waves, inside, mode))
 
-    report("off_switch_v_max", off_worst)
-    report("junction_forward_v_max", junction_worst)
-    report("power_vds_max", vds_worst)
-    report("power_vgd_max", vgd_worst)
-    report("power_vgs_max", vgs_worst)
+        # Largest drive within the device limit, on a line between the two steps
+        knee, past = peaks["knee"], peaks["past"]
+        if knee > LIMIT:
+            safe = levels[mode] - 5 * (knee - LIMIT) / max(past - knee, 1e-3)
+        elif past <= LIMIT:
+            safe = levels[mode] + 5
+        else:
+            safe = levels[mode] + 5 * (LIMIT - knee) / (past - knee)
+        report(f"pin_safe_m{mode}_dbm", safe)
+        report(f"power_peak_m{mode}_v", knee)
+
+    knee, past = worst["knee"], worst["past"]
+    report("off_switch_v_max", max(knee["off"], past["off"]))
+    report("junction_forward_v_max", max(knee["junction"], past["junction"]))
+    report("power_vds_max", knee["vds"])
+    report("power_vgd_max", knee["vgd"])
+    report("power_vgs_max", knee["vgs"])
+    report("power_v_max", max(knee["vds"], knee["vgd"], knee["vgs"]))
+    report("power_vds_past_max", past["vds"])
+    report("power_vgd_past_max", past["vgd"])
+    report("power_vgs_past_max", past["vgs"])
+    report("off_share_pct", 100 * max(knee["share"], past["share"]))
 
 
 main(body)
