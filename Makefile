@@ -20,6 +20,7 @@ build: deps
 
 layout:
 	$(PYTHON_EXE) layout/hoyden_pa_core.py build/layout
+	$(PYTHON_EXE) layout/extract.py build/layout build/extracted
 
 probes: build/stress_probes.spice
 
