@@ -3,6 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/hoyden_pa.toml
+CORE_CONFIG := signoff/hoyden_pa_core.toml
 BENCH ?= compression_m7
 CORNER ?= tt
 
@@ -37,7 +38,10 @@ pytest:
 signoff: build
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
