@@ -272,6 +272,7 @@ def bank(layout, name, sizes):
     def hole(x0, y0, x1, y1):
         holes.insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(dbu))
 
+    instances = instance_names(order, {"b0": ["xb0"], "b1": ["xb1a", "xb1b"], "b2": ["xb2a", "xb2b", "xb2c", "xb2d"]})
     for index, role in enumerate(order):
         x0 = index * cell_width
         c = [x0 + x for x in trunks_left + trunks_right]
@@ -363,6 +364,12 @@ def bank(layout, name, sizes):
         sheet.box("met3", c[3] - 0.4, lines["s1"] - 0.4, c[7] + 0.4, lines["s1"] + 0.4)
         sheet.box("met3", c[4] - 0.4, lines["s2"] - 0.4, c[9] + 0.4, lines["s2"] + 0.4)
 
+        # inner nets named as in the schematic, for probes on the extracted netlist
+        for column, net in enumerate(("gtop", "gmid", "glow", "ptop", "pmid", "plow", "plate")):
+            sheet.label("met2", f"{instances[index]}_{net}", c[column], head)
+        sheet.label("met2", f"{instances[index]}_s1", c[7], lines["s1"])
+        sheet.label("met2", f"{instances[index]}_s2", c[9], lines["s2"])
+
     # deep n-well, its n-well ring with the fences between p-wells, and its tap row
     box = holes.bbox().to_dtype(dbu)
     dnw = db.DBox(box.left - 3.0, dnw_bottom, box.right + 3.0, dnw_top)
@@ -371,6 +378,7 @@ def bank(layout, name, sizes):
     sheet.shapes["nwell"].insert(well)
     tap_ring(sheet, dnw.left + 1.29, dnw.bottom + 1.29, dnw.right - 1.29, dnw.top - 1.29, "n")
     metal_strip(sheet, dnw.left + 1.0, dnw.bottom + 1.0, dnw.right - 1.0, dnw.bottom + 1.29)
+    sheet.label("met1", "dnw", dnw.left + 2.0, dnw.bottom + 1.145)
 
     # fixed capacitor: top plate up to the top line, bottom plate down to vss
     if sizes["fixed"]:
@@ -393,6 +401,12 @@ def bank(layout, name, sizes):
     sheet.box("met3", left_edge, top_bus, right_edge, top_bus + 2.0)
     sheet.label("met3", "top", left_edge + 1.0, top_bus + 1.0)
     return sheet.cell
+
+
+def instance_names(order, names):
+    """The schematic's instance for each drawn cell or unit, taken in turn for each role."""
+    left = {role: list(each) for role, each in names.items()}
+    return [left[role].pop(0) if role in left else None for role in order]
 
 
 def metal_strip(sheet, x0, y0, x1, y1):
@@ -491,6 +505,7 @@ def power_stage(layout, sizes):
     drive = coupling + mims["xcc"] + 1.0
     drain = drive + 5.0
 
+    instances = instance_names(order, {"en2": ["xu0", "xu1", "xu2", "xu3"], "en1": ["xu4", "xu5"], "en0": ["xu6"]})
     for index, role in enumerate(order):
         x0 = index * UNIT_WIDTH
         c = {key: x0 + x for key, x in UNIT_COLUMNS.items()}
@@ -528,6 +543,7 @@ def power_stage(layout, sizes):
 
         for net in ("drain", "mid", "src"):
             sheet.box("met2", c[net] - 0.25, reach[net][0], c[net] + 0.25, reach[net][1])
+        named = {"mid": (c["mid"], reach["mid"][0]), "src": (c["src"], reach["src"][0])}
 
         # coupling capacitor: top plate up to the drive bus, bottom plate to the gate trunk
         side = mims["xcc"]
@@ -631,6 +647,12 @@ def power_stage(layout, sizes):
         sheet.via1(c["stab"], top_pad)
         sheet.box("met1", c["stab"] + 0.5, bottom_pad - 0.2, c["vss"] + 0.25, bottom_pad + 0.2)
         sheet.via1(c["vss"], bottom_pad)
+
+        # inner nets named as in the schematic, for probes on the extracted netlist
+        named |= {"gcas": (c["gcas"], mim_row + bypass / 2), "gate": (c["gate"], coupling + 0.5), "gsw": (c["gsw"], band),
+                  "stab": (c["stab"], mim_row - 0.7), "en_b": (c["enb"], bar), "slow": (c["slow"], slow - 0.15)}
+        for net, (x, y) in named.items():
+            sheet.label("met2", f"{instances[index]}_{net}", x, y)
 
     # buses and lines along the row
     tap_strip(sheet, 1.0, lines["vss"] - 2.0, right_edge - 1.0, lines["vss"] - 1.71, "psdm")
