@@ -43,7 +43,14 @@ def admittance(folder, code):
 
 
 def stress(folder, code):
-    probes = [f"v(x{bank}.{cell}.{net})" for bank in BANKS for cell in CELLS for net in NETS]
+    # signoff flattens xc1.xb0.plate to xc1.xb0_plate when the banks are extracted
+    with open(os.path.join(folder, f"banks_stress{code}.txt")) as file:
+        joint = "_" if f"x{BANKS[0]}.{CELLS[0]}_{NETS[0]}" in file.readline() else "."
+
+    def probe(bank, cell, net):
+        return f"v(x{bank}.{cell}{joint}{net})"
+
+    probes = [probe(bank, cell, net) for bank in BANKS for cell in CELLS for net in NETS]
     names = ["time", "v(c1top)", "v(c2top)", "v(xc1.dnw)", "v(xc2.dnw)"] + probes
     waves = read(folder, f"banks_stress{code}.txt", names, 3)
     time = waves["time"]
@@ -61,7 +68,7 @@ def stress(folder, code):
         for unit, cell in enumerate(CELLS):
             if (code >> unit) & 1:
                 continue
-            node = {net: volts[f"v(x{bank}.{cell}.{net})"] for net in NETS}
+            node = {net: volts[probe(bank, cell, net)] for net in NETS}
             ground = np.zeros(last.sum())
             deep = volts[f"v(x{bank}.dnw)"]
             for drain, gate, source, well in LEVELS:
