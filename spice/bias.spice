@@ -36,12 +36,20 @@ xoffn ng en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xoffk kick en_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * replica feed
-* 16 reference units make 1 mA
-xfeed vbias_pa pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=16 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 22 reference units, 1.37 mA: about 0.98 mA for the replica and 0.39 mA for the divider
+xfeed vrep pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=22 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * replica
-* 16 fingers of 5 um, half a unit, so 1 mA sets 2 mA a unit and 60 to 90 ohm at vbias_pa
-xrep vbias_pa vbias_pa vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=53.65 ps=59.9
+* We run the replica at about three times the units' current density and take a sixth off its
+* gate voltage. At that density the gate voltage falls 70 mV more than the units need at
+* ff_cold, so the idle current drops to about 0.77 of tt there and holds at ss_hot, where the
+* gain then stays flat to the knee. A replica at the units' own density held the current
+* constant and let ff_cold droop 2.3 dB before compression.
+* three fingers of 5 um, about 330 uA a finger
+xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=13.4 ps=13.4
+* about 400 ohm over 1.94 kohm, both high-po so the ratio holds over the resistor corners
+xrtop vrep vbias_pa vss sky130_fd_pr__res_high_po_5p73 l=6.6
+xrbot vbias_pa vss vss sky130_fd_pr__res_high_po_0p69 l=3
 * 40 pF holds the node while a cell charges its gates
 xcpa0 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcpa1 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
