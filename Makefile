@@ -17,18 +17,17 @@ deps:
 	bash scripts/setup.sh
 
 build: deps
-	$(MAKE) cosim codes probes layout
+	$(MAKE) cosim codes layout probes
 
 layout:
 	$(PYTHON_EXE) layout/hoyden_pa_core.py build/layout
 	$(PYTHON_EXE) layout/extract.py build/layout build/extracted
 
-probes: build/stress_probes.spice
-
-build/stress_probes.spice: benches/post/stress.py benches/post/netlist.py $(wildcard spice/*.spice)
+# The probe names follow the drawn cells' extraction, so the list is made after the layout.
+probes:
 	mkdir -p build
-	$(PYTHON) benches/post/stress.py probes > $@.tmp
-	mv $@.tmp $@
+	$(PYTHON) benches/post/stress.py probes > build/stress_probes.spice.tmp
+	mv build/stress_probes.spice.tmp build/stress_probes.spice
 
 test: build pytest signoff
 

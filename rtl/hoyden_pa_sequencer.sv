@@ -19,18 +19,18 @@ module hoyden_pa_sequencer (
     localparam logic [4:0] WAKE_WAIT = 5'd31;
 
     // Bank codes {c1, c2} of each mode
-    // Best PAE at each mode's compression point, from the tt load-pull of doc/loadpull.rst
-    // (make loadpull). The SPICE benches read the table from this function through
-    // scripts/bank_codes.py, so it is kept only here.
+    // Best PAE at each mode's compression point among codes that keep the compression points
+    // rising, from the tt load-pull of doc/loadpull.rst (make loadpull). The SPICE benches read
+    // the table from this function through scripts/bank_codes.py, so it is kept only here.
     function automatic logic [5:0] bank_codes(input logic [2:0] cap_mode);
         case (cap_mode)
             3'd1:    return {3'd0, 3'd0};
             3'd2:    return {3'd0, 3'd1};
-            3'd3:    return {3'd0, 3'd0};
-            3'd4:    return {3'd0, 3'd0};
-            3'd5:    return {3'd0, 3'd0};
-            3'd6:    return {3'd0, 3'd1};
-            3'd7:    return {3'd0, 3'd1};
+            3'd3:    return {3'd0, 3'd2};
+            3'd4:    return {3'd0, 3'd4};
+            3'd5:    return {3'd0, 3'd4};
+            3'd6:    return {3'd2, 3'd5};
+            3'd7:    return {3'd4, 3'd7};
             default: return {3'd0, 3'd0};
         endcase
     endfunction

@@ -68,5 +68,45 @@ def amplifier_nets():
     return nets
 
 
-def probe(net):
-    return None if net == "0" else f"v({net})"
+# Instances of the drawn cells in the amplifier. Once a cell simulates its extraction, the nets
+# inside it are flat: xdut.xstage.xu0.gate becomes xdut.xstage.xu0_gate.
+DRAWN = {"power_stage": "xdut.xstage.", "bank_c1": "xdut.xnet.xc1.", "bank_c2": "xdut.xnet.xc2."}
+CONFIG = ROOT / "signoff" / "hoyden_pa.toml"
+
+
+def extracted_cells():
+    """Drawn cells that the models configuration simulates from their extraction."""
+    text = CONFIG.read_text()
+    cells = set()
+    for block in re.split(r"^\[\[cell\]\]\s*$", text, flags=re.MULTILINE)[1:]:
+        body = re.split(r"^\[", block, maxsplit=1, flags=re.MULTILINE)[0]
+        name = re.search(r'^name\s*=\s*"(\w+)"', body, re.MULTILINE)
+        if name and re.search(r"^(layout|extracted)\s*=", body, re.MULTILINE):
+            cells.add(name.group(1))
+    return cells
+
+
+def flat(net, cells):
+    for cell in cells:
+        prefix = DRAWN[cell]
+        if net.startswith(prefix):
+            return prefix + net[len(prefix):].replace(".", "_")
+    return net
+
+
+def probe(net, cells=frozenset()):
+    return None if net == "0" else f"v({flat(net, cells)})"
+
+
+def extracted_device(cell, gate, other):
+    """Instance name of the device in a cell's extraction whose gate and one diffusion are given."""
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing; run make layout")
+    for line in _logical_lines(path):
+        words = line.split()
+        if words[0].lower().startswith("x") and len(words) > 5:
+            drain, gate_net, source = (word.lower() for word in words[1:4])
+            if gate_net == gate and other in (drain, source):
+                return words[0].lower()
+    raise MeasurementError(f"{path}: no device with gate {gate} on {other}")

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from common import main, report, run_folder, corner_vdd
-from netlist import read_subcircuits, devices, amplifier_nets, probe
+from netlist import read_subcircuits, devices, amplifier_nets, probe, extracted_cells, extracted_device
 from hoyden_measure import read_wrdata, MeasurementError
 
 MODES = range(1, 8)
@@ -25,7 +25,16 @@ LIMIT = 1.98
 PROBED = re.compile(r"\.xstage\.xu[046]\.|\.xnet\.xc[12]\.xb(0|1a|2a)\.")
 UNITS = [f"xu{index}" for index in range(7)]
 UNIT_WEIGHT = {"xu0": 2, "xu1": 2, "xu2": 2, "xu3": 2, "xu4": 1, "xu5": 1, "xu6": 0}
-SWITCH = "@m.xdut.xstage.{unit}.xsw.msky130_fd_pr__nfet_01v8[id]"
+CELLS = extracted_cells()
+
+
+def switch(unit):
+    """Current probe of a unit's source switch, in the schematic or in the stage's extraction."""
+    if "power_stage" in CELLS:
+        unit = extracted_device("power_stage", f"{unit}_gsw", f"{unit}_src")
+    else:
+        unit = f"{unit}.xsw"
+    return f"@m.xdut.xstage.{unit}.msky130_fd_pr__nfet_01v8[id]"
 
 
 def groups():
@@ -43,14 +52,14 @@ def probes():
     names = set()
     for group in groups():
         for _, _, terminals in group:
-            names.update(filter(None, (probe(net) for net in terminals)))
-    return sorted(names) + [SWITCH.format(unit=unit) for unit in UNITS]
+            names.update(filter(None, (probe(net, CELLS) for net in terminals)))
+    return sorted(names) + [switch(unit) for unit in UNITS]
 
 
 def voltage(waves, net):
     if net == "0":
         return np.zeros_like(waves["time"])
-    name = probe(net)
+    name = probe(net, CELLS)
     if name not in waves:
         raise MeasurementError(f"{name} was not saved; rebuild the probe list (make probes)")
     return waves[name]
@@ -81,7 +90,7 @@ def off_share(waves, inside, mode):
     """Off cells' share of the stage's current, the switch currents averaged over the window."""
     currents = {}
     for unit in UNITS:
-        name = SWITCH.format(unit=unit)
+        name = switch(unit)
         if name not in waves:
             raise MeasurementError(f"{name} was not saved; rebuild the probe list (make probes)")
         currents[unit] = abs(float(np.mean(waves[name][inside])))
