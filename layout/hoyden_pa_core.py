@@ -442,6 +442,11 @@ def unit_sizes(path):
         values = parts[name][2]
         fingers = int(values.get("nf", 1))
         fets[name] = {"nf": fingers, "wf": snap(values["w"] / fingers)}
+        if name in ("xcs", "xcas", "xsw") and fingers % 2:
+            raise SystemExit(f"{path}: {name} is drawn in two rows and needs an even nf")
+    for name in ("xcc", "xcsw", "xcbyp"):
+        if parts[name][2]["w"] != parts[name][2]["l"]:
+            raise SystemExit(f"{path}: {name} is drawn square and needs w equal to l")
     return {
         "fets": fets,
         "res": {name: snap(parts[name][2]["l"]) for name in ("xroff", "xrg", "xrcas")},
@@ -471,13 +476,20 @@ UNIT_COLUMNS = {"gcas": 1.0, "gate": 2.5, "gsw": 4.0, "en": 5.0, "enb": 6.0, "en
                 "slow": 14.0, "gsw_r": 15.5, "stab": 17.5, "drain": 31.5, "mid": 33.0, "src": 34.5, "vss": 36.0}
 UNIT_WIDTH = 44.0
 
+# isolated p-well rules
+TAP_TO_NWELL = 0.13
+NWELL_OVERLAP = 0.4
+DNWELL_ENCLOSURE = 1.03
+PWELL_MARGIN = 0.42
+
 
 def power_stage(layout, sizes):
     """Seven units in the order 4 2 4 1 4 2 4 between two dummies, under the drain and drive buses.
 
     Each unit is a column: bias lines at the bottom, then the enable inverter, the source-switch
-    drive and the bias resistors, the switch and bypass MIMs, the cascode, power and switch rows,
-    the coupling MIM, and the drive and drain buses along the top."""
+    drive and the bias resistors, the switch and bypass MIMs, the switch and power rows in the
+    substrate, the cascode rows in the unit's own p-well over the row's deep n-well, the coupling
+    MIM, and the drive and drain buses along the top."""
     sheet = Sheet(layout, "power_stage")
     fets, res, mims = sizes["fets"], sizes["res"], sizes["mim"]
     order = ["dummy", "en2", "en1", "en2", "en0", "en2", "en1", "en2", "dummy"]
@@ -493,15 +505,29 @@ def power_stage(layout, sizes):
     head_top = logic_bottom + max(logic_height, max(res.values()) + 2 * HEAD + 1.0) + 1.0
     band = head_top + 2.5
     mim_row = band + 3.0
-    rows = [("xsw", "src", "vss", "gsw")] * 2 + [("xcs", "mid", "src", "gate")] * 2 \
-        + [("xcas", "drain", "mid", "gcas")] * 2
+    substrate_rows = [("xsw", "src", "vss", "gsw")] * 2 + [("xcs", "mid", "src", "gate")] * 2
+    cascode_rows = [("xcas", "drain", "mid", "gcas")] * 2
+    rows = substrate_rows + cascode_rows
     block = mim_row + max(mims["xcsw"], mims["xcbyp"]) + 2.0
     row_y, y = [], block + 1.35
-    for name, *_ in rows:
+    for name, *_ in substrate_rows:
+        row_y.append(y)
+        y += nfet_height(fets[name]["wf"])
+    substrate_top = y - 1.35 - DEVICE_GAP + 0.6
+
+    # deep n-well band: p-tap to n-well, n-well over the deep n-well edge, deep n-well around the p-wells
+    dnwell_bottom = substrate_top + 0.29 + TAP_TO_NWELL + NWELL_OVERLAP
+    pwell_bottom = dnwell_bottom + DNWELL_ENCLOSURE
+    y = pwell_bottom + PWELL_MARGIN + 1.95
+    for name, *_ in cascode_rows:
         row_y.append(y)
         y += nfet_height(fets[name]["wf"])
     block_top = y - 1.35 - DEVICE_GAP
+    pwell_top = block_top + 0.6 + PWELL_MARGIN
+    dnwell_top = pwell_top + DNWELL_ENCLOSURE
+    well_tie = pwell_top + 0.18
     coupling = block_top + 3.0
+    holes = db.Region()
     drive = coupling + mims["xcc"] + 1.0
     drain = drive + 5.0
 
@@ -511,23 +537,29 @@ def power_stage(layout, sizes):
         c = {key: x0 + x for key, x in UNIT_COLUMNS.items()}
         dummy = role == "dummy"
 
-        # cascode, power and switch rows in one tap ring
+        # switch and power rows in the substrate, cascode rows in the unit's own p-well
         reach = {}
-        widest = 0.0
+        widest = {"xsw": 0.0, "xcas": 0.0}
         for (name, d, s, g), y in zip(rows, row_y):
             nf, wf = fets[name]["nf"] // 2, fets[name]["wf"]
-            widest = max(widest, nf * FINGER_PITCH + SOURCE_DRAIN)
+            group = "xcas" if name == "xcas" else "xsw"
+            widest[group] = max(widest[group], nf * FINGER_PITCH + SOURCE_DRAIN)
             dy, sy, gy = nfet(sheet, x0 + device_x, y, nf, wf, c[g], c[d], c[s])
             for net, at in ((d, dy), (s, sy), (g, gy)):
                 sheet.via1(c[net], at)
                 low, high = reach.get(net, (at, at))
                 reach[net] = (min(low, at), max(high, at))
-        inner = (x0 + device_x - 1.63, block + 0.75 - 0.6 - 0.75, x0 + device_x + widest + 0.6, block_top + 0.6)
-        tap_ring(sheet, *inner, "p")
-        stub = inner[1] - 0.145
-        sheet.box("mcon", inner[2] - 0.6, stub - 0.085, inner[2] - 0.43, stub + 0.085)
-        sheet.box("met1", inner[2] - 0.66, stub - 0.2, c["vss"] + 0.25, stub + 0.2)
-        sheet.via1(c["vss"], stub)
+        if device_x + max(widest.values()) + 0.6 + 0.29 + 0.5 > UNIT_COLUMNS["drain"] - 0.25:
+            raise SystemExit("pa_unit: the power devices no longer fit beside the drain trunk")
+        inner = (x0 + device_x - 1.63, block - 0.6, x0 + device_x + widest["xsw"] + 0.6, substrate_top)
+        pwell = (inner[0], pwell_bottom + PWELL_MARGIN, x0 + device_x + widest["xcas"] + 0.6, pwell_top - PWELL_MARGIN)
+        holes.insert(db.DBox(*pwell).enlarged(PWELL_MARGIN, PWELL_MARGIN).to_itype(layout.dbu))
+        for ring, net in ((inner, "vss"), (pwell, "mid")):
+            tap_ring(sheet, *ring, "p")
+            stub = ring[1] - 0.145
+            sheet.box("mcon", ring[2] - 0.6, stub - 0.085, ring[2] - 0.43, stub + 0.085)
+            sheet.box("met1", ring[2] - 0.66, stub - 0.2, c[net] + 0.25, stub + 0.2)
+            sheet.via1(c[net], stub)
 
         # vss trunk down to the line and the substrate tap row
         sheet.box("met2", c["vss"] - 0.25, lines["vss"] - 2.0, c["vss"] + 0.25, reach["vss"][1])
@@ -535,6 +567,10 @@ def power_stage(layout, sizes):
         sheet.via1(c["vss"], lines["vss"] - 1.855)
 
         if dummy:
+            # the row's n-well tie reaches vdd at both ends
+            sheet.box("met2", c["vdd"] - 0.25, lines["vdd"] - 0.1, c["vdd"] + 0.25, well_tie + 0.145)
+            sheet.via2(c["vdd"], lines["vdd"] - 0.1)
+            sheet.via1(c["vdd"], well_tie + 0.145)
             sheet.box("met2", c["gcas"] - 0.25, lines["vss"], c["gsw"] + 0.25, reach["gcas"][1])
             sheet.box("met2", c["drain"] - 0.25, reach["vss"][0], c["vss"] + 0.25, reach["drain"][1])
             for x in (c["gcas"], c["gsw"]):
@@ -653,6 +689,14 @@ def power_stage(layout, sizes):
                   "stab": (c["stab"], mim_row - 0.7), "en_b": (c["enb"], bar), "slow": (c["slow"], slow - 0.15)}
         for net, (x, y) in named.items():
             sheet.label("met2", f"{instances[index]}_{net}", x, y)
+
+    # one deep n-well under the cascode p-wells, its n-well fences and the tie row above them
+    box = holes.bbox().to_dtype(layout.dbu)
+    dnwell = db.DBox(box.left - DNWELL_ENCLOSURE, dnwell_bottom, box.right + DNWELL_ENCLOSURE, dnwell_top)
+    sheet.box("dnwell", dnwell.left, dnwell.bottom, dnwell.right, dnwell.top)
+    sheet.shapes["nwell"].insert(db.Region(dnwell.enlarged(NWELL_OVERLAP, NWELL_OVERLAP).to_itype(layout.dbu)) - holes)
+    tap_strip(sheet, dnwell.left, well_tie, dnwell.right, well_tie + 0.29, "nsdm")
+    metal_strip(sheet, dnwell.left, well_tie, dnwell.right, well_tie + 0.29)
 
     # buses and lines along the row
     tap_strip(sheet, 1.0, lines["vss"] - 2.0, right_edge - 1.0, lines["vss"] - 1.71, "psdm")
