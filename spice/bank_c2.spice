@@ -27,13 +27,13 @@ xb2d top vdd vss b2 dnw bank_c2_cell
 * MIM side, 2 fF/um2 on a side that the model widens by 0.15 um
 .param side = {sqrt(cell/2e-3) - 0.15}
 
-* 1200 um per pF of cell at every level, for an on-state Q near 22 at ss_hot.
-* Wider devices would raise the off residual of the bank, which sets the
-* highest load that mode 1 can see. Equal levels give less residual for the
-* same on-state Q than a stack that widens towards the top.
-.param wlow = {1200*cell}
-.param wmid = {wlow}
-.param wtop = {wlow}
+* Bottom device 1000 um per pF of cell, for an on-state Q near 25 at ss_hot.
+* Each level above is 1.5x wider, so that an off stack divides its voltage
+* evenly against the parasitics of the inner nodes. With equal levels the off
+* top device's body went 0.44 V forward in mode 6, for a little less residual.
+.param wlow = {1000*cell}
+.param wmid = {1.5*wlow}
+.param wtop = {1.5*wmid}
 
 * four devices a level, 5 um fingers
 .param wdlow = {wlow/4} nflow = {max(2, floor(wdlow/5 + 0.5))}
