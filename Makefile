@@ -9,7 +9,7 @@ CORNER ?= tt
 
 include mk/sequencer.mk
 
-.PHONY: all deps build layout probes test pytest signoff sim whole loadpull clean
+.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads clean
 
 all: build
 
@@ -50,6 +50,9 @@ whole: build
 
 loadpull: build
 	signoff sim $(CONFIG) loadpull --corner tt --samples 0
+
+loads: build
+	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) loads --corner $$corner --samples 0 || exit 1; done
 
 clean:
 	rm -rf build

@@ -2,8 +2,8 @@
 
 .subckt bank_c1 top vdd vss b2 b1 b0
 
-* fixed part, 1.73 pF, bottom plate (c1) on vss
-xfixed top vss sky130_fd_pr__cap_mim_m3_1 w=29.26 l=29.26
+* fixed part, 0.62 pF, bottom plate (c1) on vss
+xfixed top vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
 
 * Binary units from identical cells. Their p-wells, and those of the two
 * dummies at the ends of the row, share one deep n-well (dnw) split by n-well
@@ -25,7 +25,7 @@ xb2d top vdd vss b2 dnw bank_c1_cell
 * device near 0.5 V at 1.8 V on top; each sits in its own p-well so that its
 * body follows its own share of the swing.
 .subckt bank_c1_cell top vdd vss bit dnw
-.param cell = 0.2
+.param cell = 0.3
 
 * MIM side, 2 fF/um2 on a side that the model widens by 0.15 um
 .param side = {sqrt(cell/2e-3) - 0.15}
