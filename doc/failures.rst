@@ -134,3 +134,103 @@ Tests that took distinct codes for granted
    sequencer testbench expected a visible code move after a wake into mode 6, and the d_cosim
    check expected reset to move an output. Both now allow the shared case, where the code move
    is silent and the weight steps one wait later.
+
+Corners, off cells and the drawn core
+-------------------------------------
+
+The entries below were met while the corners were closed and the core was drawn. Their figures
+come from single runs of the bench named (`signoff sim signoff/hoyden_pa.toml BENCH --corner
+C`, or one compression staircase of the same deck), made then and not kept, unless an entry
+names another run.
+
+Off cells conducted in class C
+   With only the DC end of an off unit's gate resistor moved to vss, its gate still swung with
+   the drive, and from about -5 dBm of drive mode 1 ran as a seven-unit class-C stage. Each
+   unit now has a 400 um source switch, and every gate keeps its bias in every mode, so the
+   driver's load does not change. In the stress bench the off cells carry about 1e-5 % of the
+   stage's current at 5 dB past compression (tt).
+
+Both cells starved at a swap
+   The first switch drive was one 5 kohm resistor from the cell enable, the same both ways. At
+   a swap both switch gates crossed near 0.65 V together, neither switch could carry its
+   cell's current, and the output fell 22 dB at weight 3 to 4 (a 300 ns swap deck at tt). The
+   switch now turns on through a PMOS pull-up in about 1 ns and off through 7 kohm, so the
+   incoming cell conducts before the outgoing one fades.
+
+Enable net loaded by the switch capacitors
+   A diode-connected device from the enable net to each switch gate was tried first for the
+   fast turn-on. It put four 1.7 pF gate nodes on the inv_4 output of the weight-4 cell, whose
+   edge then took tens of nanoseconds, and the swap still dipped 9 dB. Each unit now has its
+   own small inverter ahead of the pull-up.
+
+Mode 1 limited by the cascode
+   With a 160 um cascode and vcas near 1.62 V, the single unit of mode 1 saturated near
+   5 dBm of output. At the current peak the cascode's gate drive was the limit, while the
+   drain stayed above 1 V. The cascode is now 240 um, which gave 7.9 dBm at tt. Mode 1 is still
+   set by its current, not by its load, which is why its compression point lies about 10 dB
+   under mode 7's.
+
+Gain droop at ff_cold
+   With an idle current held within a few percent over the corners, the mode 7 gain at
+   ff_cold fell about 2.3 dB from small signal before the knee, so the 1 dB point read near
+   6 dBm. Cutting the idle current to 75% made it flat (15.6 dBm), while tt at 75% expanded
+   1.9 dB and lost gain. The replica now runs at about three times the units' current density
+   with a divider below it, so the idle current falls to about 0.77 of tt at ff_cold and holds
+   at ss_hot. Two earlier trials that moved the reference toward weak inversion made ff_cold
+   rise instead (+25% and +47%), because the low resistor corner at ff_cold outweighs the
+   temperature term.
+
+Idle current raised by the cascode divider
+   With vcas at 0.9 of vdd, the units' common-source drains sat at 0.95 V at ff_cold against
+   0.74 V on the replica, and the idle current rose 27% over tt. vcas now comes from a
+   cascode-on-CS replica stack, so the units' drains sit at the replica's own voltage.
+
+Slow first start of the bias
+   The first reference fed 62 copies of a small pfet, about 4.5 pF on its gate node, and the
+   kick device took 150 ns to pull it down (403 ns to settle at ss_hot). The reference now runs
+   at 62.5 uA a branch with 25/0.5 pfets and settles within 260 ns.
+
+Cascode over 1.98 V at compression
+   The cascode's drain to source reached 2.01 V at mode 7's compression point at tt, because
+   its body effect kept its source low while the drain peaked. A smaller bypass (0.2 pF) or a
+   0.15 pF MIM from drain to cascode gate cut the stress but cost 1.6 dB of compression point
+   at tt and made ff_cold droop. The cascode's body is now tied to its source in an isolated
+   p-well, which gave 1.81 V on the extracted core with no loss of output.
+
+Bank junction forward at mode 6
+   With equal widths at every level of bank_c2's stacks, chosen for a lower off residual, the
+   top device's body went 0.44 V forward in mode 6, 5 dB past compression. Raising or lowering
+   the body resistor did not help (0.46 to 0.60 V in the banks bench). The stack widens 1.5 times
+   a level again, from 1000 um per pF at the bottom.
+
+Loads moved by the drawn drain
+   Extraction added about 0.9 pF at the drain, so even c1 = 0 left every code capacitive and the
+   usable loads spanned only 11 to 16 ohm at tt (make loads). bank_c1's fixed part is now 0.62 pF
+   with 0.3 pF cells, which reaches 11 to 27.5 ohm.
+
+Well diodes that Magic does not extract
+   LVS reported 21 pw2dn diodes in the schematic and none in the layout. Magic extracts the well
+   junctions as linear capacitance only, so the diodes are out of the bank netlists and the
+   extracted netlist carries that capacitance. The bank p-wells share one deep n-well fed from
+   vdd.
+
+Extracted banks too slow to simulate
+   Magic's extraction gives one device a finger, about 2,600 in each bank, and sparams took
+   8 minutes instead of 7 seconds. layout/extract.py merges fingers that share all four
+   terminals into one kit instance with m and mult, adding up their real junction areas (Magic's
+   own merge keeps the first finger's areas). sparams now takes 25 s.
+
+Stress probes lost in the extracted cells
+   The stress deck saved the schematic's dotted names, which do not exist once a cell is
+   simulated from its extraction. The layout labels the inner nets with their schematic names,
+   and the probe list joins the path below a drawn cell with underscores.
+
+Coarse pass misplaced at ff_cold
+   The compression benches' first coarse pass put its reference step at a fixed offset under a
+   tt guess, which was already compressed at ff_cold. The knee is now guessed from an AC gain
+   point, with the reference 40 dB under the guess.
+
+Unsettled steps at ss_hot
+   With the first bias, mode 7's supply current still climbed 0.5% every 4 cycles through each
+   step at ss_hot (41.79 mA, then 42.33 mA), and the benches rightly refused the sweep. The new
+   bias settles the steps.

@@ -182,7 +182,7 @@ def test_bank_codes_follow_the_table():
 
 
 @pytest.mark.parametrize("name, description, original, replacement", [
-    ("unknown", "mode 4 codes are unknown", "3'd4:    return {3'd0, 3'd4};", "3'd4:    return 6'bx;"),
+    ("unknown", "mode 4 codes are unknown", "3'd4:    return {3'd1, 3'd3};", "3'd4:    return 6'bx;"),
     ("unsettled", "the weight never steps up",
      "cell_en    <= cell_en + 3'd1;", "cell_en    <= cell_en;"),
 ])
