@@ -6,10 +6,11 @@ CONFIG := signoff/hoyden_pa.toml
 CORE_CONFIG := signoff/hoyden_pa_core.toml
 BENCH ?= compression_m7
 CORNER ?= tt
+CROSSINGS_SCHEMATIC ?=
 
 include mk/sequencer.mk
 
-.PHONY: all deps build layout probes test pytest signoff sim whole loadpull clean
+.PHONY: all deps build layout probes test pytest signoff sim whole loadpull crossings clean
 
 all: build
 
@@ -50,6 +51,11 @@ whole: build
 
 loadpull: build
 	signoff sim $(CONFIG) loadpull --corner tt --samples 0
+
+# Outside CI: the shortest benches where the corners cross, recorded in doc/crossings.rst.
+# CROSSINGS_SCHEMATIC=power_stage simulates that drawn cell from its schematic.
+crossings: build
+	$(PYTHON) scripts/crossings.py --schematic "$(CROSSINGS_SCHEMATIC)"
 
 clean:
 	rm -rf build
