@@ -106,7 +106,8 @@ def read(output, returncode, bench, corner):
 
 
 def run_all(config, names):
-    jobs = [(bench, corner) for bench in BENCHES for corner in names]
+    longest = ["compression_m7", "compression_m1", "sparams", "banks", "bias_startup"]
+    jobs = [(bench, corner) for bench in longest for corner in names]
     results = {}
     busy = set()
     lock = threading.Condition()
