@@ -30,7 +30,7 @@ BORROWED = {"banks.off_switch_v_max": "stress.off_switch_v_max"}
 
 JOBS = 2
 TIMEOUT_S = 45 * 60
-NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf)"
+NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf|none)"
 FIGURE = re.compile(rf"(\w+)=({NUMBER})$")
 
 
@@ -91,18 +91,41 @@ def read(output, returncode, bench, corner):
     for line in output.splitlines():
         if not line.startswith(prefix):
             continue
-        items = line[len(prefix):].split(", ")
+        text = line[len(prefix):]
+        more = re.search(r" and (\d+) more$", text)
+        items = text[:more.start() if more else None].split(", ")
         parsed = [FIGURE.match(item) for item in items]
-        if all(parsed):
-            figures.update({match[1]: float(match[2]) for match in parsed})
-        else:
-            errors.append(line[len(prefix):])
+        if not all(parsed):
+            errors.append(text)
+            continue
+        figures.update({match[1]: number(match[2]) for match in parsed})
+        if more:
+            rest = logged(bench, corner, figures)
+            if len(rest) != int(more[1]):
+                errors.append(f"signoff sim left {more[1]} figures out and its logs hold {len(rest)} others")
+            figures.update(rest)
     if returncode != 0 and not errors:
         errors.append(f"signoff sim exited with {returncode}: "
                       + (output.strip().splitlines() or ["no output"])[-1])
     if not figures and not errors:
         errors.append("signoff sim printed no figures")
     return {"figures": figures, "error": "; ".join(errors)}
+
+
+# signoff sim prints at most 30 figures of a run, so the rest are read from the
+# run's own logs, which are read before the bench runs again.
+def logged(bench, corner, known):
+    folder = ROOT / "build/signoff" / f"{CONFIG.stem}.sim.{bench}" / "spec" / bench / corner
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+            if match and match[1] not in known:
+                found[match[1]] = number(match[2])
+    return found
 
 
 def run_all(config, names):
@@ -141,6 +164,10 @@ def run_all(config, names):
     for thread in threads:
         thread.join()
     return results
+
+
+def number(text):
+    return math.nan if text == "none" else float(text)
 
 
 def limit_text(row):
@@ -182,6 +209,10 @@ def table(bench, names, results, limits):
                     if not result["error"]:
                         result["error"] = f"the bench printed no {figure.split('.', 1)[1]}"
                     continue
+                if math.isnan(value):
+                    lines.append("     - not a number")
+                    missed.append((name, row["name"], value))
+                    continue
                 verdict = "met" if judge(value, row) else "missed"
                 if verdict == "missed":
                     missed.append((name, row["name"], value))
@@ -205,15 +236,16 @@ def write(names, corner_rows, results, limits, command, schematic, elapsed):
         "the specification sets at tt alone and the mismatch rows are left out. The banks bench's",
         "off-switch stress is held to the limit of switch_stress, which CI reads from the stress bench.",
         "",
-        f"Made by ``{command}`` on {today}, in {elapsed / 60:.0f} minutes of wall time with at most",
-        f"{JOBS} simulations at once. Every run is one sample with no mismatch.",
+        f"This record was made by ``{command}`` on {today}. It took {elapsed / 60:.0f} minutes",
+        f"of wall time with at most {JOBS} simulations at once. Every run is one sample with no",
+        "mismatch.",
         "",
     ]
     if schematic:
         text += [
-            f"The {', '.join(schematic)} cell was simulated from its schematic, because its extraction in",
-            "build/extracted/ did not match the schematic when these runs were made. The banks are",
-            "extracted.",
+            f"The {', '.join(schematic)} cell was simulated from its schematic, because signoff found that",
+            "its extraction in build/extracted/ did not match the schematic when these runs were made",
+            "(the body ties of the cascode devices differ). The banks are extracted.",
             "",
         ]
     else:
