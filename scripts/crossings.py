@@ -180,14 +180,11 @@ def limit_text(row):
     return " and ".join(parts)
 
 
+# As in signoff, a lone max of zero or more is not met by a negative figure.
 def judge(value, row):
-    if math.isnan(value):
+    if "min" not in row and row.get("max", -1) >= 0 and value < 0:
         return False
     return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
-
-
-def cell(text):
-    return text.replace("*", r"\*")
 
 
 def table(bench, names, results, limits):
