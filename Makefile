@@ -6,10 +6,11 @@ CONFIG := signoff/hoyden_pa.toml
 CORE_CONFIG := signoff/hoyden_pa_core.toml
 BENCH ?= compression_m7
 CORNER ?= tt
+CROSSINGS_SCHEMATIC ?=
 
 include mk/sequencer.mk
 
-.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads clean
+.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings clean
 
 all: build
 
@@ -53,6 +54,11 @@ loadpull: build
 
 loads: build
 	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) loads --corner $$corner --samples 0 || exit 1; done
+
+# Outside CI: the shortest benches where the corners cross, recorded in doc/crossings.rst.
+# CROSSINGS_SCHEMATIC=power_stage simulates that drawn cell from its schematic.
+crossings: build
+	$(PYTHON) scripts/crossings.py --schematic "$(CROSSINGS_SCHEMATIC)"
 
 clean:
 	rm -rf build
