@@ -27,11 +27,11 @@ xb2d top vdd vss b2 dnw bank_c2_cell
 * MIM side, 2 fF/um2 on a side that the model widens by 0.15 um
 .param side = {sqrt(cell/2e-3) - 0.15}
 
-* Bottom device 1000 um per pF of cell, for an on-state Q near 25 at ss_hot.
+* Bottom device 1050 um per pF of cell, for an on-state Q near 25 at ss_hot.
 * Each level above is 1.5x wider, so that an off stack divides its voltage
 * evenly against the parasitics of the inner nodes. With equal levels the off
 * top device's body went 0.44 V forward in mode 6, for a little less residual.
-.param wlow = {1000*cell}
+.param wlow = {1050*cell}
 .param wmid = {1.5*wlow}
 .param wtop = {1.5*wmid}
 
