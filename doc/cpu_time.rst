@@ -1,54 +1,38 @@
 CPU time of the benches
 =======================
 
-Each bench was run once at the typical corner with `time signoff sim signoff/hoyden_pa.toml
-BENCH --corner tt --samples 0` on 2026-12-22, all nine side by side on an 8-core machine, with
-the bank codes of the load-pull table. The figure is the user time of the command, which
-includes signoff's own work and the kit's model files. Every ngspice run is one thread. Runs that
-share the machine are slower per core, so these figures are an upper bound for a quiet machine.
+The command benches report the CPU time of their own ngspice runs in their logs. The figures
+below are those reports at the typical corner from the clean-clone CI run of commit 0e17452 on
+2026-12-23, with the drawn core simulated from its merged extraction. The decks without such a
+report were timed once by hand with `time signoff sim signoff/hoyden_pa.toml BENCH --corner tt
+--samples 0` while the design was closed, and those runs were not kept. Every ngspice run is one
+thread.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - CPU time
+     - CPU time at tt
+   * - compression_modes
+     - in each of the seven modes an AC point, an 11-step coarse staircase and the 13-step sweep,
+       then back-off points in modes 1 and 7
+     - 18 min 50 s (226 s coarse, 819 s sweep, 85 s back-off; CI run)
    * - whole
      - 2.37 us of the whole amplifier with its sequencer, and a 301 ns reference of modes 1 and 7
-     - 21 min 0 s
-   * - compression_modes
-     - in each of the seven modes an AC point, an 11-step coarse staircase of 24 cycles and a
-       13-step staircase of 40 cycles, then 5 back-off steps in modes 1 and 7
-     - 11 min 18 s
-   * - compression_m7
-     - an AC point, an 11-step coarse staircase and one 13-step staircase
-     - 1 min 35 s
-   * - compression_m1
-     - an AC point, an 11-step coarse staircase and one 13-step staircase
-     - 1 min 44 s
+     - 11 min 47 s (521 s transient, 186 s reference; CI run)
    * - stress
-     - 28.7 ns past compression in each of the seven modes
-     - 2 min 43 s
-   * - bank_settle
-     - code edges of both banks, on and off
-     - 42 s
-   * - steps
-     - S-parameters of every intermediate state of the sequencer
-     - 30 s
-   * - sparams
-     - S-parameters of the seven modes
-     - 14 s
-   * - banks
-     - AC and stress runs of both banks
-     - 12 s
+     - in each of the seven modes an 11-step coarse staircase, then 40 cycles at the compression
+       point and 40 cycles 5 dB past it with every stress probe saved
+     - about 4 min (by hand, power stage from its schematic)
+   * - compression_m7, compression_m1
+     - an AC point, the coarse staircase and the 13-step sweep of one mode
+     - 2 min 23 s and 2 min 21 s (CI run)
+   * - sparams, steps, banks, bias_startup, bank_settle
+     - AC runs of the modes and states, the banks, and the bias ramps
+     - under a minute each (by hand)
 
-The whole figure is the sum of the two ngspice runs (932 s and 328 s) that the bench itself
-reported in the CI run of 2026-12-22, because its reference was lengthened after the timed runs.
-The three compression figures come from later runs with the placed sweeps, with at most two
-simulations at once. The ngspice runs of compression_modes took 138 s for the first passes,
-480 s for the sweeps and 61 s for the back-off steps. In compression_m7 the first pass took 25 s
-against 69 s for the sweep.
-
-The load-pull (`make loadpull`) is a make target only. Its last run, which made the committed
-table, took 1 h 31 min of wall time on 5 parallel jobs on 2026-12-22; its CPU time was not
-recorded.
+The whole CI run took less than 23 minutes of wall time on 8 cores, of which the models
+configuration's rows took 21 minutes. The load-pull (`make loadpull`) ran 28 compression
+staircases on 4 parallel jobs in about 15 minutes of wall time on 2026-12-23, and
+doc/loadpull.rst gives its CPU time.

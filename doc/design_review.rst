@@ -97,3 +97,122 @@ of `signoff run signoff/hoyden_pa.toml` that CI made on 2026-12-22.
      - Gate, body and source/drain bias resistors are sized for about 22 ns on the gates, and
        the project row bank_settle holds the settling time to 80 ns at every corner.
      - bank_settle settle_ns_max: 45 ns (limit 80 ns)
+
+Review after the first build
+----------------------------
+
+The first build was read as a designer reads it, through its netlists, its CI run and the
+per-cycle envelope of its whole run. The results column gives each case's figure in the
+clean-clone CI run of commit 0e17452 (2026-12-23), at the corner named, with the drawn core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - The modes share one load near 26 to 30 ohm, so mode 1 compresses at mode 7's power
+     - serious
+     - The banks were recentred for the drawn drain (11 to 27.5 ohm at tt), and the load-pull
+       runs AC over the 64 codes, then compression sweeps near each mode's target, keeping the
+       compression points rising.
+     - compression_modes: rise 0.62 dB at worst (ss_hot), spread 9.7 to 11.1 dB; back-off PAE
+       ratio 0.83 to 1.08 against 1.5, open in signoff/pending
+   * - Off cells conduct in class C from about -5 dBm of drive
+     - serious
+     - A source switch under each unit blocks an off cell's current, and every gate keeps its
+       bias so the driver's load does not change.
+     - stress off_share_pct at 5 dB past compression: 1.3e-4 % at worst (ss_hot)
+   * - The bias follows supply and resistor, so the gain spans 13.6 dB over the corners
+     - serious
+     - A beta-multiplier reference mirrored into a replica at three times the units' density,
+       with a divider, so the idle current falls at cold where the units' gain-flat point lies.
+     - sparams iq_m7: 12.06, 11.52 and 9.94 mA; gain_m7 19.33 to 23.96 dB; bias_startup met
+   * - Weight steps that swap cells drop the output 41 to 55 dB
+     - serious
+     - The gate bias is never switched, and each unit's source switch turns on in about 1 ns
+       and off over about 15 ns, so the incoming cell conducts before the outgoing one fades.
+     - whole step_dip_db 0.70 dB and step_settle_db 0.042 dB at worst (ss_hot)
+   * - Power devices overstressed at compression
+     - serious
+     - The cascode's body is tied to its source in an isolated p-well.
+     - stress power_v_max: 1.82 V at tt, 2.09 V at ff_cold, open in signoff/pending
+   * - Thin stability margin at ff_cold
+     - minor
+     - None yet. The minimum sits at 10 GHz, where mu equals 1/|S22| of a nearly lossless
+       output network and |S12| is under 1e-4.
+     - sparams and steps mu_min: 1.0055 at worst (ss_hot); the 1.05 margin is open in
+       signoff/pending
+   * - Mode 1's gain lies about 12 dB under mode 7's
+     - serious
+     - The gain is budgeted from mode 1, and the driver was widened to 360 um.
+     - sparams gain_m1: 9.73 dB at ss_hot (limit 6)
+   * - Cell swaps dip even with a stiff bias node
+     - serious
+     - Covered by the switch drive above.
+     - whole step_dip_db, as above
+   * - Off bank junctions forward-biased at high output
+     - minor
+     - bank_c2's stack widens 1.5 times a level again.
+     - stress junction_forward_v_max: 0.36 V at tt, 0.42 V at ff_cold, open in signoff/pending
+   * - The driver may not give the gate swing at ss_hot
+     - serious
+     - The driver is 360 um, and compression is checked at every corner.
+     - compression_m1 at ss_hot: 3.73 dBm at 6.3% PAE (limits 2 dBm and 4%)
+
+Review of the built departures from the plan
+--------------------------------------------
+
+The source switch, the body-tied cascode, the shaped bias, the tapered banks and the wider
+driver depart from the plan, so the specification, the plan and these changes were given to one
+reviewer who had no part in them. The reviewer worked cases in a scratch copy with the power
+stage from its schematic, and added the slow-and-cold corner. Its findings and what became of
+them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - The body-tied cascode was not drawn, so the power stage failed LVS
+     - serious
+     - Each unit's cascode is drawn in its own p-well over one shared deep n-well.
+     - signoff run signoff/hoyden_pa_core.toml: LVS matched
+   * - The bias does not start at ss and -40 C, and its feeds run out of headroom there
+     - serious
+     - Not mended yet. A release of the start-up on the reference current was tried and did not
+       start the cell either.
+     - crossings: start ratio 0.037 at ss_cold, listed in signoff/pending
+   * - Power devices exceed 1.98 V at compression at ff_cold, and no row held it
+     - serious
+     - The row power_stress was added.
+     - stress: 2.09 V at ff_cold, open in signoff/pending
+   * - A cell swap briefly conducts more than the applied codes allow, with an overshoot of about
+       3.6 dB for 11 ns at tt and 2.25 V on the cascode for 10 ns at ff_cold at mode 4's
+       compression drive
+     - serious
+     - Not mended yet. A symmetric fade starved both cells (a 22 dB dip), so the turn-on needs
+       a slower path that still meets the incoming cell before the outgoing one lets go.
+     - listed in signoff/pending (step_overshoot)
+   * - Bank junctions forward-biased past 0.4 V, and no row held it
+     - minor
+     - The row junction_forward was added, and the stack tapered.
+     - stress: 0.42 V at ff_cold, open in signoff/pending
+   * - The driver's cascode reaches 1.98 V at compression at ff_cold in mode 1
+     - minor
+     - Not mended yet; the stress bench does not probe the driver.
+     - reviewer's probe only
+   * - The mu margin is under 1.05 at ff_cold
+     - minor
+     - As in the first table.
+     - listed in signoff/pending
+
+The reviewer found no fault in the off cells (zero switch current at compression and 5 dB past
+it at tt and ff_cold, at most 1.33 V on an off switch), in the idle current against the replica
+at the three CI corners, in the bias settling there, or in the banks' wells.

@@ -195,13 +195,32 @@ Cascode over 1.98 V at compression
    its body effect kept its source low while the drain peaked. A smaller bypass (0.2 pF) or a
    0.15 pF MIM from drain to cascode gate cut the stress but cost 1.6 dB of compression point
    at tt and made ff_cold droop. The cascode's body is now tied to its source in an isolated
-   p-well, which gave 1.81 V on the extracted core with no loss of output.
+   p-well, which gave 1.82 V at tt on the extracted core with no loss of output. At ff_cold
+   the drain peaks near 3.5 V at compression, and the cascode still sees 2.09 V (clean-clone
+   CI run of commit 0e17452), because vcas stays near 1.55 V there while vdd is 1.98 V. This
+   is the third attempt, and the row stays open.
+
+Back-off efficiency of mode 1
+   Mode 1 is limited by its one unit's current and compresses near 6.5 dBm at tt, close to
+   10 dB under mode 7's compression point (17.1 dBm). At 7.1 dBm out mode 1 runs just past its
+   own compression point with 8.3% PAE, against 8.6% for mode 7, so the ratio is 0.96 (0.83 at
+   ss_hot, 1.08 at ff_cold, clean-clone CI run of commit 0e17452). The first build gave 0.93 with shared loads
+   and conducting off cells, and the schematic power stage with separate loads gave 1.13
+   (compression_modes at tt). More back-off efficiency needs a mode 1 that reaches its load's
+   voltage limit, so a larger unit current, or less fixed current in the driver and bias.
 
 Bank junction forward at mode 6
    With equal widths at every level of bank_c2's stacks, chosen for a lower off residual, the
    top device's body went 0.44 V forward in mode 6, 5 dB past compression. Raising or lowering
    the body resistor did not help (0.46 to 0.60 V in the banks bench). The stack widens 1.5 times
-   a level again, from 1000 um per pF at the bottom.
+   a level again, from 1050 um per pF at the bottom, which gives 0.36 V at tt but still 0.42 V
+   at ff_cold (stress in the clean-clone CI run of commit 0e17452, with 1000 um per pF), so
+   the junction row stays open.
+
+Tap contacts of the tapered bank
+   At 1000 um per pF the top level of bank_c2 has 45 fingers, and Magic found 146 p-tap
+   contacts overlapped by less than 0.12 um (licon.7) in the ring of that p-well. 960 and
+   1050 um per pF both pass. The bank uses 1050.
 
 Loads moved by the drawn drain
    Extraction added about 0.9 pF at the drain, so even c1 = 0 left every code capacitive and the
