@@ -302,13 +302,5 @@ def body():
         note("CPU time " + ", ".join(f"{seconds:.1f} s {name}" for name, seconds in runner.cpu.items()))
 
 
-def main():
-    try:
-        body()
-    except (BenchError, MeasurementError, OSError) as error:
-        print(f"compression: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    spice_run.command_main("compression", body)

@@ -109,3 +109,14 @@ def check_end(log_text, stop_seconds, log):
     end = re.search(r"^simulated_end = (\S+)$", log_text, re.MULTILINE)
     if end is None or float(end.group(1)) < stop_seconds * (1 - 1e-9):
         raise BenchError(f"the run stopped short of {stop_seconds:.6g} s, see {log}")
+
+
+def command_main(name, body):
+    """Run a command bench's body; a bench or measurement error ends it with exit 1."""
+    from hoyden_measure import MeasurementError
+
+    try:
+        body()
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

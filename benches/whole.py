@@ -358,13 +358,5 @@ def body():
         raise BenchError("the control nets do not hold the expected state:\n  " + "\n  ".join(problems))
 
 
-def main():
-    try:
-        body()
-    except (BenchError, MeasurementError, OSError) as error:
-        print(f"whole: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    spice_run.command_main("whole", body)
