@@ -190,6 +190,14 @@ Slow first start of the bias
    kick device took 150 ns to pull it down (403 ns to settle at ss_hot). The reference now runs
    at 62.5 uA a branch with 25/0.5 pfets and settles within 260 ns.
 
+Start-up locked at ss and -40 C
+   The kick device first pulled current from pg into ng. At ss, 1.62 V and -40 C (make
+   crossings) that held pg at ng, where ng settled at 0.57 V, under the sense device's
+   threshold, so the kick never let go and the reference locked at 37 uA with vbias_pa at
+   63 mV. The kick now pulls pg to vss, so the pfets feed ng until the sense device wins;
+   bias_startup starts at every corner and crossing (ss_cold settles in 203 ns, single runs
+   of signoff sim at each corner).
+
 Cascode over 1.98 V at compression
    The cascode's drain to source reached 2.01 V at mode 7's compression point at tt, because
    its body effect kept its source low while the drain peaked. A smaller bypass (0.2 pF) or a

@@ -20,14 +20,16 @@ xref3 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 
 xref4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * start-up
-* The weak pull-up holds kick high while ng is low, and the kick device then pulls current
-* from pg into ng. Once ng passes threshold the sense device wins and kick falls to vss.
+* The weak pull-up holds kick high while ng is low, and the kick device then pulls pg toward
+* vss, so the pfets feed ng. Once ng passes threshold the sense device wins and kick falls to
+* vss. A kick from pg into ng held pg at ng at ss and -40 C, where ng stayed at 0.57 V under
+* the sense threshold and the reference locked at 37 uA.
 * long and narrow, so it draws 1 to 2.5 uA once the reference runs
 xsup kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * far stronger than xsup at ng = 0.75 V
 xsense kick ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls pg down within about 40 ns against the feed gates
-xkick pg kick ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick pg kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference off
 * small switches, they carry no current when on
