@@ -6,7 +6,6 @@ CONFIG := signoff/hoyden_pa.toml
 CORE_CONFIG := signoff/hoyden_pa_core.toml
 BENCH ?= compression_m7
 CORNER ?= tt
-CROSSINGS_SCHEMATIC ?=
 
 include mk/sequencer.mk
 
@@ -56,9 +55,8 @@ loads: build
 	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) loads --corner $$corner --samples 0 || exit 1; done
 
 # Outside CI: the shortest benches where the corners cross, recorded in doc/crossings.rst.
-# CROSSINGS_SCHEMATIC=power_stage simulates that drawn cell from its schematic.
 crossings: build
-	$(PYTHON) scripts/crossings.py --schematic "$(CROSSINGS_SCHEMATIC)"
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
