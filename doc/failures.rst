@@ -261,3 +261,17 @@ Unsettled steps at ss_hot
    With the first bias, mode 7's supply current still climbed 0.5% every 4 cycles through each
    step at ss_hot (41.79 mA, then 42.33 mA), and the benches rightly refused the sweep. The new
    bias settles the steps.
+
+Thin stability margin at 10 GHz
+   mu met 1 everywhere, but only just (1.006 at tt, 1.005 at ss_hot and 1.007 at ff_cold in
+   sparams, and 1.005 in steps at ss_hot, mode 1 at 10 GHz). Up there |S12| is under 1e-4, so mu is about 1/|S22|, and
+   bank_c2 makes rf_out a nearly lossless capacitance of a few ohms. A series RC from rf_out to
+   ground, worked out from the S-parameters of those runs, barely helps behind that
+   capacitance, because its conductance turns into series resistance scaled by the square of
+   the bank's impedance. Mode 7 would have needed about a fifth of the load's conductance at
+   2.44 GHz to reach 1.05. The bank now reaches the pin through a 0.12 nH line with six high-po
+   resistors across it (22 ohm). They add about 2.5 ohm in series with the port at 10 GHz and
+   0.33 ohm at 2.44 GHz, where they carry only the load current. The match loss rose 0.01 to
+   0.04 dB, and mode 7's compression point went from 17.11 to 17.08 dBm at tt. mu is now 1.070
+   at tt, 1.063 at ss_hot and 1.078 at ff_cold in sparams (1.069, 1.063 and 1.076 in steps),
+   with its minimum in mode 1 near 7 GHz.

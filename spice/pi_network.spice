@@ -28,12 +28,24 @@ xcblk16 drain blk sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcblk17 drain blk sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcblk18 drain blk sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcblk19 drain blk sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xlser blk rf_out inductor l=1.55n
+xlser blk antenna inductor l=1.55n
 
 * antenna-side bank
-xc2 rf_out vdd vss c2_2 c2_1 c2_0 bank_c2
+xc2 antenna vdd vss c2_2 c2_1 c2_0 bank_c2
 
-* estimated wire loads of the drain and antenna nodes
+* output damping, 0.12 nH across 22 ohm
+* Above about 5 GHz bank_c2 makes the output a nearly lossless short, and mu falls
+* to about 1/|S22|. The line hands the load current to the resistors as frequency
+* rises, so they add about 2.5 ohm to the port at 10 GHz and 0.33 ohm at 2.44 GHz.
+xlout antenna rf_out inductor l=0.12n
+xrout0 antenna rf_out vss sky130_fd_pr__res_high_po_5p73 l=1.0
+xrout1 antenna rf_out vss sky130_fd_pr__res_high_po_5p73 l=1.0
+xrout2 antenna rf_out vss sky130_fd_pr__res_high_po_5p73 l=1.0
+xrout3 antenna rf_out vss sky130_fd_pr__res_high_po_5p73 l=1.0
+xrout4 antenna rf_out vss sky130_fd_pr__res_high_po_5p73 l=1.0
+xrout5 antenna rf_out vss sky130_fd_pr__res_high_po_5p73 l=1.0
+
+* estimated wire loads of drain and rf_out
 cwdrain drain vss 100f
 cwout rf_out vss 50f
 .ends pi_network
