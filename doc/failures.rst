@@ -275,3 +275,15 @@ Thin stability margin at 10 GHz
    0.04 dB, and mode 7's compression point went from 17.11 to 17.08 dBm at tt. mu is now 1.070
    at tt, 1.063 at ss_hot and 1.078 at ff_cold in sparams (1.069, 1.063 and 1.076 in steps),
    with its minimum in mode 1 near 7 GHz.
+
+Input match of the driver
+   s11 read -3.9 dB at tt, -3.8 dB at ss_hot and -3.9 dB at ff_cold. The driver's termination
+   was meant to be near 60 ohm, but the kit's end resistance makes it about 130 ohm, and with
+   the gate and the 4 pF block the input was 49 - j80 ohm at 2.44 GHz (tt). A 5.3 nH inductor in
+   series ahead of the driver tunes out the reactance, and its own loss brings the real part to
+   about 57 ohm. s11 is now -23.0 dB at tt, -18.7 dB at ss_hot and -22.7 dB at ff_cold. The gain
+   rose about 1.5 dB at every corner, because the input no longer reflects 40% of the drive,
+   and mu did not move. Mode 7's compression point fell another 0.11 dB at tt (16.97 dBm).
+   The inductor was first placed in the driver cell, but the sign-off tool scales every l= of
+   a cell netlist to microns, which turned 5.3n into 0.0053 and left the input open. It now
+   sits in hoyden_pa beside the tank inductor.

@@ -4,7 +4,7 @@
 * input block, 4 pF is under 17 ohm at 2.4 GHz
 xcin rf_in gate sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
-* shunt termination to the gate bias, near 60 ohm against the gate capacitance
+* shunt termination to the gate bias, about 130 ohm with the kit's end resistance
 xrterm gate vbias vss sky130_fd_pr__res_high_po_5p73 l=1.0
 
 * gain device and cascode, gate of the cascode at vdd

@@ -25,8 +25,14 @@ xbufb_c2_0 c2_0_n vss vss vdd vdd c2_0_b sky130_fd_sc_hd__inv_4
 
 * bias and driver
 xbias bias_en_b vbias_pa vbias_drv vcas vdd vss bias
-xdrv rf_in drive vbias_drv vdd vss driver
+xdrv drive_in drive vbias_drv vdd vss driver
 xldrv vdd drive inductor l=3.2n
+
+* input match
+* The driver's input is about 49 - j80 ohm at tt (termination, gate and the 4 pF
+* block in series), so 5.3 nH in series tunes out the reactance, and its own loss
+* brings the real part near 57 ohm.
+xlin rf_in drive_in inductor l=5.3n
 
 * power stage and output network
 xstage drain drive vbias_pa vcas cell_en2_b cell_en1_b cell_en0_b vdd vss power_stage
