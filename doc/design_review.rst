@@ -142,10 +142,10 @@ extracted.
      - stress power_v_max: 1.82 V at tt, 2.09 V at ff_cold, open in signoff/pending
    * - Thin stability margin at ff_cold
      - minor
-     - None yet. The minimum sits at 10 GHz, where mu equals 1/|S22| of a nearly lossless
-       output network and |S12| is under 1e-4.
-     - sparams and steps mu_min: 1.0055 at worst (ss_hot); the 1.05 margin is open in
-       signoff/pending
+     - The minimum sat at 10 GHz, where mu equals 1/|S22| of a nearly lossless output network
+       and |S12| is under 1e-4. bank_c2 now reaches rf_out through 0.12 nH with 22 ohm across
+       it, and the minimum moved to mode 1 near 7 GHz.
+     - sparams and steps mu_min: 1.063 at worst (ss_hot, clean-clone CI run of commit 821c9db)
    * - Mode 1's gain lies about 12 dB under mode 7's
      - serious
      - The gain is budgeted from mode 1, and the driver was widened to 360 um.
@@ -186,9 +186,10 @@ them:
      - signoff run signoff/hoyden_pa_core.toml: LVS matched
    * - The bias does not start at ss and -40 C, and its feeds run out of headroom there
      - serious
-     - Not mended yet. A release of the start-up on the reference current was tried and did not
-       start the cell either.
-     - crossings: start ratio 0.037 at ss_cold, listed in signoff/pending
+     - The kick device pulls pg to vss instead of into ng, so the pfets feed ng until the sense
+       device lets go. A release of the start-up on the reference current had been tried first
+       and did not start the cell either.
+     - bias_startup: start ratio 1 at every corner and crossing (doc/crossings.rst)
    * - Power devices exceed 1.98 V at compression at ff_cold, and no row held it
      - serious
      - The row power_stress was added.
@@ -210,8 +211,9 @@ them:
      - reviewer's probe only
    * - The mu margin is under 1.05 at ff_cold
      - minor
-     - As in the first table.
-     - listed in signoff/pending
+     - bank_c2 reaches rf_out through 0.12 nH with 22 ohm across it, which damps the output
+       above about 5 GHz.
+     - sparams and steps: mu at least 1.063 at every corner (clean-clone CI run of commit 821c9db)
 
 The reviewer found no fault in the off cells (zero switch current at compression and 5 dB past
 it at tt and ff_cold, at most 1.33 V on an off switch), in the idle current against the replica

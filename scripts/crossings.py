@@ -23,7 +23,8 @@ BENCHES = {
 
 JOBS = 2
 TIMEOUT_S = 45 * 60
-ROW = re.compile(r"row (\w+), (\w+) on the ([\w ]+): (.+) \((.+)\) at (\w+)")
+# Rows on configured netlists carry no view: "row bank_q, met: 34.89 (at least 20) at ff_hot"
+ROW = re.compile(r"row (\w+), (\w+)(?: on the ([\w ]+))?: (.+) \((.+)\) at (\w+)")
 
 
 def simulate(bench, corner):
@@ -127,8 +128,9 @@ def write(names, corner_rows, results, elapsed):
         "together. The specification's ranges allow them to cross as well, so each block's",
         "shortest bench was run once at the four crossings below, outside CI. The configuration",
         "signoff/crossings.toml is the project's own with these corners added, and each verdict",
-        "below is the one that signoff sim printed for a row there. Rows that the specification",
-        "sets at tt alone and the mismatch rows are not judged at the crossings.",
+        "below is the one that signoff sim printed for a row there. The mismatch rows are not",
+        "judged at the crossings, and signoff sim judges pdc_m7 there although the specification",
+        "sets it at tt alone.",
         "",
         f"This record was made by ``make crossings`` on {today}. It took {elapsed / 60:.0f} minutes",
         f"of wall time with at most {JOBS} simulations at once. Every run is one sample with no",

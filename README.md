@@ -26,53 +26,67 @@ kit device.
 
 ## Results
 
-The figures come from the clean-clone CI run (`bash .ci/run`) of commit 0e17452 on 2026-12-23,
-which ran `signoff run signoff/hoyden_pa.toml` at every corner. The drawn power stage and both
-banks are simulated from their extracted layout (capacitance only), while the driver, the bias,
-the kit inverters and the output network's inductors and block capacitors stay schematic, which
-is why signoff reports the rows as met on the schematic. Mismatch is 8 fixed-seed samples at tt,
-and its column gives the worst sample. Bank codes are the load-pull table of doc/loadpull.rst.
-After that run bank_c2's bottom devices moved from 1000 to 1050 um per pF to clear a Magic
-contact rule, so its Q and residual moved slightly. Each missed row stands in signoff/pending
-with its reason.
+The figures come from the clean-clone CI run (`bash .ci/run`) of commit 821c9db on 2026-12-23,
+which ran `signoff run signoff/hoyden_pa.toml` at every corner and over 8 fixed-seed mismatch
+samples at tt (the Mismatch column gives the least and greatest sample). The drawn power stage
+and both banks are simulated from their extracted layout (capacitance only), while the driver,
+the bias, the kit inverters and the output network's inductors and block capacitors stay
+schematic, which is why signoff reports most rows as met on the schematic. Bank codes are the
+load-pull table of doc/loadpull.rst. The Status column is signoff's own verdict, and each row
+that is missed or not measured stands in signoff/pending with its reason. The table is made by
+`python3 scripts/results.py build/signoff/hoyden_pa --write README.md` from that run's
+spec/values.csv and spec/table.md.
 
-| Row | Limit | tt | ss_hot | ff_cold | Mismatch (worst) |
-|---|---|---|---|---|---|
-| Mode 7 OCP1dB | >= 13 dBm | 17.10 | 14.81 | 17.83 | 16.35 |
-| Mode 7 PAE at OCP1dB | >= 15 % | 29.2 | 23.3 | 31.4 | 27.6 |
-| Mode 1 OCP1dB | >= 2 dBm | 6.49 | 3.73 | 8.14 | 5.57 |
-| Mode 1 PAE at OCP1dB | >= 4 % | 8.5 | 6.3 | 10.3 | 7.6 |
-| Mode 7 DC power at OCP1dB | <= 250 mW, tt | 173.8 |  |  |  |
-| Least rise of OCP1dB, mode to mode | >= 0 dB | 0.70 | 0.62 | 0.71 |  |
-| Mode 7 small-signal gain | >= 15 dB | 21.07 | 19.33 | 23.96 |  |
-| Mode 1 small-signal gain | >= 6 dB | 10.88 | 9.73 | 12.82 |  |
-| mu, modes 1 to 7 | >= 1 | 1.0063 | 1.0055 | 1.0073 |  |
-| mu, intermediate states | >= 1 | 1.0063 | 1.0056 | 1.0073 |  |
-| Input reflection (stretch) | <= -10 dB | -3.90 (missed) | -3.80 (missed) | -3.87 (missed) |  |
-| Off bank switch, any two terminals | <= 1.98 V | 0.60 | 0.45 | 0.68 |  |
-| Whole run, mode 7 gain | >= 15 dB | 21.57 | 19.99 | 24.39 |  |
-| Spread of OCP1dB, mode 7 less mode 1 (project row) | >= 3 dB | 10.61 | 11.08 | 9.69 |  |
-| Back-off PAE, mode 1 over mode 7 (project row) | >= 1.5 | 0.96 (missed) | 0.83 (missed) | 1.08 (missed) |  |
-| Power devices at compression (project row) | <= 1.98 V | 1.82 | 1.62 | 2.09 (missed) |  |
-| Most forward bank junction (project row) | <= 0.4 V | 0.361 | 0.278 | 0.421 (missed) |  |
-| Off cells' share of the stage current (project row) | <= 1 % | 9.7e-06 | 1.3e-04 | 1.2e-07 |  |
-| Whole run, largest dip at a step (project row) | <= 1 dB | 0.67 | 0.70 | 0.70 |  |
-| Whole run, settling at the end of a step (project row) | <= 0.2 dB | 0.034 | 0.042 | 0.029 |  |
-| Whole run against its reference (project row) | <= 0.5 dB | 0.011 | 0.020 | 0.011 |  |
-| Idle current, mode 7 (project row) | 8.55 to 14.25 mA | 12.06 | 11.52 | 9.94 |  |
-| Bias start-up ratio (project row) | >= 0.95 | 1.000 | 1.000 | 1.000 |  |
-| Bias settling (project row) | <= 320 ns | 194 | 260 | 141 |  |
-| Bias current (project row) | <= 2 mA | 1.67 | 1.46 | 1.74 |  |
-| Least bank Q (project row) | >= 20 | 40.0 | 25.3 | 61.8 |  |
-| Bank settling after a code edge (project row) | <= 80 ns | 42 | 70 | 33 |  |
+<!-- results: made by scripts/results.py -->
+| Row | Limit | tt | ss_hot | ff_cold | Mismatch | Status |
+|---|---|---|---|---|---|---|
+| Output 1 dB compression point, mode 7 | at least 13 dBm | 16.97 | 14.72 | 17.65 |  | met on the schematic |
+| PAE at the mode 7 compression point, driver and bias counted | at least 15 % | 29.08 | 23.24 | 31.02 |  | met on the schematic |
+| Output 1 dB compression point, mode 1 | at least 2 dBm | 6.367 | 3.605 | 8.02 |  | met on the schematic |
+| PAE at the mode 1 compression point, driver and bias counted | at least 4 % | 8.734 | 6.476 | 10.39 |  | met on the schematic |
+| DC power at the mode 7 compression point | at most 250 mW | 170 |  |  |  | met on the schematic |
+| Smallest rise of the compression point from each mode to the next, modes 1 to 7 | at least 0 dB | 0.7069 | 0.6459 | 0.7117 |  | met on the schematic |
+| Small-signal gain at 2.44 GHz, mode 7 | at least 15 dB | 22.6 | 20.97 | 25.42 |  | met on the schematic |
+| Small-signal gain at 2.44 GHz, mode 1 | at least 6 dB | 12.44 | 11.38 | 14.34 |  | met on the schematic |
+| Least stability factor mu from 0.1 to 10 GHz, modes 1 to 7 | at least 1 | 1.07 | 1.063 | 1.078 |  | met on the schematic |
+| Least stability factor mu from 0.1 to 10 GHz, every intermediate state of the sequencer | at least 1 | 1.069 | 1.063 | 1.076 |  | met on the schematic |
+| Input reflection from 2.40 to 2.48 GHz, every mode (stretch) | at most -10 dB | -23.02 | -18.7 | -22.69 |  | met on the schematic (stretch) |
+| Largest voltage across any two terminals of an off bank switch, every mode | at most 1.98 V | 0.5832 | 0.4452 | 0.6554 |  | met on the schematic |
+| Mode 7 gain of the whole amplifier run with its sequencer, typical corner | at least 15 dB | 23.34 |  |  |  | met on the schematic |
+| Mode 7 gain of the whole amplifier run with its sequencer | at least 15 dB | 23.34 | 21.9 | 25.92 |  | met on the schematic |
+| Mode 7 compression point over mismatch | at least 13 dBm |  |  |  | 16.23 to 17.54 | met on the schematic |
+| Mode 7 PAE over mismatch | at least 15 % |  |  |  | 27.37 to 29.76 | met on the schematic |
+| Mode 1 compression point over mismatch | at least 2 dBm |  |  |  | 5.452 to 7.147 | met on the schematic |
+| Mode 1 PAE over mismatch | at least 4 % |  |  |  | 8.208 to 8.79 | met on the schematic |
+| Model against transistors, mode 7 compression point, absolute difference | at most 0.5 dB |  |  |  |  | not measured |
+| Model against transistors, mode 1 compression point, absolute difference | at most 0.5 dB |  |  |  |  | not measured |
+| IMD3 from the model, 6 dB below the mode 7 compression point (stretch) | at most -25 dBc |  |  |  |  | not measured (stretch) |
+| Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  | not measured |
+| Routing violations of the sequencer in the sky130_fd_sc_hd flow | at most 0 |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns |  |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns |  |  |  |  | not measured |
+| Least Q of either bank at 2.44 GHz, every code | at least 20 | 42.02 | 26.58 | 62.29 |  | met |
+| Time from a code edge until a bank's impedance stays within 1% of its final value | at most 80 ns | 42.54 | 70 | 33.52 |  | met on the schematic |
+| Largest difference between the whole run's gains and its steady-tone reference held by DC levels, modes 1 and 7 | at most 0.5 dB | 0.02712 | 0.02918 | 0.02872 |  | met on the schematic |
+| Largest fall of the whole run's output below the lower of the two settled levels of any step | at most 1 dB | 0.6294 | 0.6502 | 0.6905 |  | met on the schematic |
+| Largest distance of the whole run's output from its new level at the end of any step | at most 0.2 dB | 0.02692 | 0.03857 | 0.02645 |  | met on the schematic |
+| Largest Vds, Vgd or Vgs of either power device at each mode's compression point | at most 1.98 V | 1.804 | 1.607 | 2.072 |  | missed on the schematic |
+| Most forward-biased bank junction, every mode up to 5 dB past its compression point | at most 0.4 V | 0.3556 | 0.2747 | 0.413 |  | missed on the schematic |
+| Share of the power stage's current carried by the off cells, every mode up to 5 dB past its compression point | at most 1 % | 9.8e-06 | 0.00013 | 1.2e-07 |  | met on the schematic |
+| Least ratio of the bias current and vbias_pa, settled after each supply ramp (1 and 100 us) and each enable edge, to their steady values | at least 0.95 | 1 | 1 | 1 |  | met on the schematic |
+| Time from bias_en until vbias_pa, vbias_drv and vcas stay within 1% of their steady values, 32 clocks of 100 MHz | at most 320 ns | 155 | 208 | 112 |  | met on the schematic |
+| Supply current of the bias block | at most 2 mA | 1.666 | 1.465 | 1.743 |  | met on the schematic |
+| Idle current of the power stage in mode 7, within 25% of its tt value of 11.4 mA | at least 8.55, at most 14.25 mA | 12.06 | 11.52 | 9.939 |  | met on the schematic |
+| Mode 7's compression point less mode 1's | at least 3 dB | 10.6 | 11.11 | 9.632 |  | met on the schematic |
+| Mode 1's PAE over mode 7's at one output power, 10 dB under mode 7's compression point, driver and bias counted | at least 1.5 | 1.028 | 0.9614 | 1.1 |  | missed on the schematic |
+<!-- end of results -->
 
 The drawn core is judged by `signoff run signoff/hoyden_pa_core.toml` (DRC in KLayout and Magic,
-netgen LVS, extraction, one row on each cell and its planted layout fault). In the run above
-everything there passed except Magic's licon.7 rule in 146 tap contacts of bank_c2, which the
-1050 um per pF width clears (`signoff run signoff/hoyden_pa_core.toml --only drc` on the changed
-netlists). The model rows, the
-sequencer's sign-off benches and flow and the datasheet are not built yet and are listed in
-signoff/pending, as are the crossings that fail (doc/crossings.rst).
+netgen LVS, extraction, one row on each cell and its planted layout fault), which gave
+`SIGNOFF PASS hoyden_pa_core` in the same run. The model rows, the sequencer's sign-off benches
+and flow and the datasheet are not built yet and are listed in signoff/pending, as are the
+crossings that fail (doc/crossings.rst).
 
 ## Running it
 
