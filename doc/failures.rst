@@ -261,3 +261,35 @@ Unsettled steps at ss_hot
    With the first bias, mode 7's supply current still climbed 0.5% every 4 cycles through each
    step at ss_hot (41.79 mA, then 42.33 mA), and the benches rightly refused the sweep. The new
    bias settles the steps.
+
+Idle current that followed the resistor corner
+   At the crossings of doc/crossings.rst, where one locked corner's process and temperature
+   meet the other's passives, the idle current of mode 7 followed the resistor corner. It was
+   25.8 mA at ff_hot, 23.1 mA at ss_rc_low, 4.8 mA at ff_rc_high and 2.3 mA at ss_cold against
+   12.1 mA at tt, mode 7 compressed at 7.6 dBm at ff_hot and 9.1 dBm at ss_rc_low, and mode 1's
+   gain was 5.96 dB at ff_rc_high (single runs of signoff sim sparams and compression_m7 at each
+   corner and crossing, before the change). The reference current went about as 1/R^1.4 with
+   its high-po source resistor, and the replica with its divider doubled each change of that
+   current again. At ss_hot and ff_cold the temperature term and the resistor corner offset
+   each other, so the locked corners never showed it.
+
+   DC sweeps of the bias and the extracted stage over the seven corners came first. A reference
+   in weak inversion, with a low-density replica shifted up by a reference current through
+   high-po, made the shift itself free of the resistor corner, but the replica still followed
+   the reference current and the sweep gave 14.8 mA at ff_cold and 6.7 mA at ss_cold. A wider
+   replica under a smaller divider with the old reference gave 12.3 mA at ff_cold but still
+   18.8 mA at ff_hot and 5.2 mA at ss_cold. Two compression_m7 runs at ff_cold with the old
+   divider lengthened then showed that mode 7 stays flat to its knee up to about 11.5 mA
+   (0.14 dB of expansion at 11.2 mA, 0.56 dB of droop at 13.4 mA), so ff_cold does not need
+   the 0.77 of tt that the divider was set for.
+
+   The reference now has no resistor. Its source resistor is the triode nfet xmr, whose gate a
+   diode holds near 0.93 V, so the current follows the nfets' own beta, and a cascode on xref2
+   keeps the supply out of it. The replica runs at 1.75 times the units' density under a 5.5%
+   divider. Single runs of signoff sim sparams give 11.5 mA at tt, 11.4 mA at ss_hot, 11.5 mA
+   at ff_cold, 8.7 mA at ss_cold, 13.2 mA at ff_hot, 10.5 mA at ss_rc_low and 12.4 mA at
+   ff_rc_high. Mode 7 at ff_cold stays flat to the knee (17.1 dBm), and it compresses at
+   15.2 dBm at ss_rc_low. The bias settles within 224 ns and draws at most 1.28 mA at every
+   corner and crossing (bias_startup). Three crossing figures stay just short of their rows,
+   all at the low supply: at ff_hot mode 7 still droops 0.4 dB before its knee and compresses
+   at 12.9 dBm, mode 1 compresses at 1.98 dBm, and mode 1's gain at ss_rc_low is 5.95 dB.

@@ -6,18 +6,26 @@
 xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference, beta multiplier with K = 4, about 62.5 uA a branch
-* The devices sit in moderate inversion, where the hot corner and the high resistor offset each
-* other, so the current stays within 6% of tt at the corners.
-* 16/1 keeps ng near 0.75 V, so the pfets keep their headroom at 1.62 V
-xref1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* four copies of xref1 for K = 4
-xref2 pg ng rsrc vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 80 mV at 62.5 uA
-xrsrc rsrc vss vss sky130_fd_pr__res_high_po_0p69 l=1.6
-* 25/0.5 carries a branch at about 1.15 V and is the mirror unit of every feed below
-xref3 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xref4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* reference, about 73 uA a branch
+* A beta multiplier whose source resistor is the triode nfet xmr. The pair xref1 and xref2
+* (K = 8) runs in weak inversion and holds two to three thermal voltages across xmr, so the
+* current follows the nfets' own beta and no resistor corner. The high-po source resistor
+* this replaced doubled the idle current at ff_hot and ss_rc_low.
+* at 0.3 um ff_cold stays flat to the knee and ss_cold keeps 8.6 mA
+xref1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 m=8 ad=2.78 as=2.78 pd=20.38 ps=20.38
+* eight copies of xref1 for K = 8
+xref2 d2 ng rsrc vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 m=64 ad=2.78 as=2.78 pd=20.38 ps=20.38
+* Without this cascode the drain of xref2 followed pg, and the current rose 8% for each 0.18 V
+* of supply.
+xcn pg gr d2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* three times xm3, 55 to 80 mV across it
+xmr rsrc gr vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* holds gr near 0.93 V, far enough above threshold that xmr acts as a resistor
+xm3 gr gr vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 100/1 is the mirror unit of every feed below, long so the supply moves it little
+xm3feed gr pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xref3 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xref4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * start-up
 * The weak pull-up holds kick high while ng is low, and the kick device then pulls pg toward
@@ -26,9 +34,9 @@ xref4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 
 * the sense threshold and the reference locked at 37 uA.
 * long and narrow, so it draws 1 to 2.5 uA once the reference runs
 xsup kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* far stronger than xsup at ng = 0.75 V
-xsense kick ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pulls pg down within about 40 ns against the feed gates
+* wide, since ng settles at only 0.6 to 0.7 V
+xsense kick ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* A stronger kick drives gr far past its value, and the reference then settles more slowly.
 xkick pg kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference off
@@ -36,22 +44,22 @@ xkick pg kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn ng en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffk kick en_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xoffg gr en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica feed
-* 22 reference units, 1.37 mA: about 0.98 mA for the replica and 0.39 mA for the divider
-xfeed vrep pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=22 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 11 reference units, 0.8 mA: about 0.62 mA for the replica and 0.18 mA for the divider
+xfeed vrep pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 m=11 ad=29 as=29 pd=200.58 ps=200.58
 
 * replica
-* We run the replica at about three times the units' current density and take a sixth off its
-* gate voltage. At that density the gate voltage falls 70 mV more than the units need at
-* ff_cold, so the idle current drops to about 0.77 of tt there and holds at ss_hot, where the
-* gain then stays flat to the knee. A replica at the units' own density held the current
-* constant and let ff_cold droop 2.3 dB before compression.
-* three fingers of 5 um, about 330 uA a finger
-xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=13.4 ps=13.4
-* about 400 ohm over 1.94 kohm, both high-po so the ratio holds over the resistor corners
-xrtop vrep vbias_pa vss sky130_fd_pr__res_high_po_5p73 l=6.6
-xrbot vbias_pa vss vss sky130_fd_pr__res_high_po_0p69 l=3
+* We run the replica at about 1.75 times the units' current density and take 5.5% off its
+* gate voltage, which still lowers the cold corners against the hot ones. Mode 7 at ff_cold
+* stays flat to the knee up to about 11.5 mA of idle current, so ff_cold can idle near tt's
+* current, where the replica at three times the units' density held it to 0.82 of tt.
+* seven fingers of 5 um, about 90 uA a finger
+xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=22.32 ps=22.32
+* about 240 ohm over 4.3 kohm, both high-po so the ratio holds over the resistor corners
+xrtop vrep vbias_pa vss sky130_fd_pr__res_high_po_5p73 l=3
+xrbot vbias_pa vss vss sky130_fd_pr__res_high_po_0p69 l=7.93
 * 40 pF holds the node while a cell charges its gates
 xcpa0 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcpa1 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -70,8 +78,8 @@ xcdrv vbias_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The units' common-source devices then see the replica's own drain voltage, where a divider
 * from vdd raised it at ff_cold and lifted the idle current 27% over tt. At 1.62 V the feed
 * runs out of headroom and vcas stays about 60 mV under vdd.
-* four reference units, 250 uA for the density of the replica
-xcfeed vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 3.2 reference units, 235 uA, which keeps vcas within 5 mV of its former value at tt and ff_cold
+xcfeed vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=107 l=1 m=3 ad=31.03 as=31.03 pd=214.58 ps=214.58
 * four fingers of 5 um each, a scaled copy of the unit's pair
 xccas vcas vcas cmid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=13.4 ps=20.1
 xccs cmid cmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=13.4 ps=20.1
