@@ -9,7 +9,7 @@ CORNER ?= tt
 
 include mk/sequencer.mk
 
-.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings clean
+.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings plots clean
 
 all: build
 
@@ -57,6 +57,11 @@ loads: build
 # Outside CI: the shortest benches where the corners cross, recorded in doc/crossings.rst.
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# Datasheet plots from the tt runs that make test leaves in build/signoff
+plots:
+	$(PYTHON) scripts/plots.py
+	klayout -zz -r doc/layout_png.py
 
 clean:
 	rm -rf build

@@ -17,3 +17,4 @@ done
 
 python3 -c "import numpy" 2>/dev/null || python3 -m pip install --quiet numpy
 python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
+python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib

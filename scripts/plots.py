@@ -1,0 +1,126 @@
+"""Datasheet plots, made by `make plots` from the tt runs that `make test` leaves in build/signoff."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import compression
+import whole
+from hoyden_measure import (cycle_envelope, edwards_sinsky_mu, read_wrdata, sparameters_from_runs,
+                            staircase_powers)
+
+VDD_TT = 1.8
+MODES = range(1, 8)
+PORTS = ("v(rf_in)", "v(rf_out)")
+LOAD = 50.0
+SIZE = (6.4, 3.6)
+DPI = 100
+
+
+def last_sweep(folder, mode):
+    sweeps = sorted(folder.glob(f"m{mode}_sweep_*.txt"), key=lambda path: int(path.stem.rsplit("_", 1)[1]))
+    if not sweeps:
+        raise FileNotFoundError(f"{folder}: no sweep of mode {mode}")
+    return sweeps[-1]
+
+
+def dbm(watts):
+    return 10 * np.log10(watts) + 30
+
+
+# PAE and gain against output power
+def compression_plot(run, output):
+    folder = run / "compression_modes" / "tt"
+    figure, (gain_axis, pae_axis) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    for mode in MODES:
+        waves = read_wrdata(last_sweep(folder, mode), required=compression.VECTORS)
+        steps = compression.SWEEP_POINTS + 1
+        powers = staircase_powers(waves["time"], waves["v(emf)"], waves["v(rf_out)"], waves["i(vdd)"], VDD_TT,
+                                  f0=compression.F0, steps=steps, cycles=compression.SWEEP.cycles,
+                                  t_start=compression.TSETTLE, drawn=-1, window_cycles=compression.SWEEP.window,
+                                  settle_tolerance=compression.SWEEP.tolerance)
+        pout, pavs, pdc = np.asarray(powers.pout), np.asarray(powers.pavs), np.asarray(powers.pdc)
+        gain_axis.plot(dbm(pout[1:]), 10 * np.log10(pout[1:] / pavs[1:]), marker=".", label=f"mode {mode}")
+        pae_axis.plot(dbm(pout[1:]), 100 * (pout[1:] - pavs[1:]) / pdc[1:], marker=".", label=f"mode {mode}")
+    gain_axis.set(xlabel="Output power (dBm)", ylabel="Transducer gain (dB)")
+    pae_axis.set(xlabel="Output power (dBm)", ylabel="PAE, driver and bias counted (%)")
+    for axis in (gain_axis, pae_axis):
+        axis.grid(True, alpha=0.3)
+    pae_axis.legend(fontsize="small")
+    figure.suptitle("Compression sweeps at tt, 2.44 GHz")
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+# S-parameters and mu
+def sparams_plot(run, output):
+    folder = run / "sparams" / "tt"
+    figure, (s_axis, mu_axis) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    for mode in (1, 4, 7):
+        forward = read_wrdata(folder / f"sparams-fwd-m{mode}", required=("frequency",) + PORTS)
+        reverse = read_wrdata(folder / f"sparams-rev-m{mode}", required=("frequency",) + PORTS)
+        frequency, s = sparameters_from_runs(forward, reverse, *PORTS)
+        s11, s12, s21, s22 = s
+        line, = s_axis.plot(frequency / 1e9, 20 * np.log10(np.abs(s21)), label=f"S21, mode {mode}")
+        s_axis.plot(frequency / 1e9, 20 * np.log10(np.abs(s11)), linestyle="--", color=line.get_color(),
+                    label=f"S11, mode {mode}")
+        mu_axis.plot(frequency / 1e9, edwards_sinsky_mu(*s), label=f"mode {mode}")
+    s_axis.set(xscale="log", xlabel="Frequency (GHz)", ylabel="dB", ylim=(-40, 30))
+    mu_axis.set(xscale="log", xlabel="Frequency (GHz)", ylabel="mu", ylim=(0.9, 3))
+    mu_axis.axhline(1.0, color="black", linewidth=0.8)
+    for axis in (s_axis, mu_axis):
+        axis.axvline(2.44, color="grey", linewidth=0.6)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize="x-small")
+    figure.suptitle("S-parameters and stability at tt")
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+# Envelope of the whole run through the mode steps
+def whole_plot(run, output):
+    folder = run / "whole" / "tt"
+    changes, windows, _ = whole.schedule()
+    waves = read_wrdata(folder / "whole_envelope.txt", required=["envelope_time", "envelope_rf_out"])
+    times, envelope = cycle_envelope(waves["envelope_time"], waves["envelope_rf_out"], whole.F0,
+                                     waves["envelope_time"][0], windows[-1].stop * 1e-12)
+    figure, axis = plt.subplots(figsize=(SIZE[0] * 1.4, SIZE[1]))
+    axis.plot(times * 1e6, dbm(envelope ** 2 / (2 * LOAD)), linewidth=0.8)
+    for window in windows:
+        axis.axvspan(window.start * 1e-6, window.stop * 1e-6, color="grey", alpha=0.15)
+        for move in window.moves:
+            axis.axvline(move * 1e-6, color="tab:red", linewidth=0.4, alpha=0.6)
+        axis.annotate(f"mode {window.mode}", (window.start * 1e-6, 1.0), xycoords=("data", "axes fraction"),
+                      xytext=(2, -12), textcoords="offset points", fontsize="small")
+    axis.set(xlabel="Time (us)", ylabel="Output power (dBm)")
+    axis.grid(True, alpha=0.3)
+    figure.suptitle("Whole run at tt, -15 dBm tone: sequencer moves (red) and settled windows (grey)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "hoyden_pa" / "spec")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "plots")
+    arguments = parser.parse_args()
+    arguments.output.mkdir(parents=True, exist_ok=True)
+    compression_plot(arguments.run, arguments.output / "compression.png")
+    sparams_plot(arguments.run, arguments.output / "sparams.png")
+    whole_plot(arguments.run, arguments.output / "whole.png")
+
+
+if __name__ == "__main__":
+    main()
