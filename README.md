@@ -26,7 +26,7 @@ kit device.
 
 ## Results
 
-The figures come from the clean-clone CI run (`bash .ci/run`) of commit 821c9db on 2026-12-23,
+The figures come from the clean-clone CI run (`bash .ci/run`) of commit ea0c0a9 on 2026-12-23,
 which ran `signoff run signoff/hoyden_pa.toml` at every corner and over 8 fixed-seed mismatch
 samples at tt (the Mismatch column gives the least and greatest sample). The drawn power stage
 and both banks are simulated from their extracted layout (capacitance only), while the driver,
@@ -40,24 +40,24 @@ spec/values.csv and spec/table.md.
 <!-- results: made by scripts/results.py -->
 | Row | Limit | tt | ss_hot | ff_cold | Mismatch | Status |
 |---|---|---|---|---|---|---|
-| Output 1 dB compression point, mode 7 | at least 13 dBm | 16.97 | 14.72 | 17.65 |  | met on the schematic |
-| PAE at the mode 7 compression point, driver and bias counted | at least 15 % | 29.08 | 23.24 | 31.02 |  | met on the schematic |
-| Output 1 dB compression point, mode 1 | at least 2 dBm | 6.367 | 3.605 | 8.02 |  | met on the schematic |
-| PAE at the mode 1 compression point, driver and bias counted | at least 4 % | 8.734 | 6.476 | 10.39 |  | met on the schematic |
-| DC power at the mode 7 compression point | at most 250 mW | 170 |  |  |  | met on the schematic |
-| Smallest rise of the compression point from each mode to the next, modes 1 to 7 | at least 0 dB | 0.7069 | 0.6459 | 0.7117 |  | met on the schematic |
-| Small-signal gain at 2.44 GHz, mode 7 | at least 15 dB | 22.6 | 20.97 | 25.42 |  | met on the schematic |
-| Small-signal gain at 2.44 GHz, mode 1 | at least 6 dB | 12.44 | 11.38 | 14.34 |  | met on the schematic |
+| Output 1 dB compression point, mode 7 | at least 13 dBm | 17.17 | 14.86 | 16.86 |  | met on the schematic |
+| PAE at the mode 7 compression point, driver and bias counted | at least 15 % | 29.63 | 23.67 | 28.96 |  | met on the schematic |
+| Output 1 dB compression point, mode 1 | at least 2 dBm | 6.651 | 3.836 | 7.245 |  | met on the schematic |
+| PAE at the mode 1 compression point, driver and bias counted | at least 4 % | 8.952 | 6.729 | 10.02 |  | met on the schematic |
+| DC power at the mode 7 compression point | at most 250 mW | 174.5 |  |  |  | met on the schematic |
+| Smallest rise of the compression point from each mode to the next, modes 1 to 7 | at least 0 dB | 0.6781 | 0.6418 | 0.792 |  | met on the schematic |
+| Small-signal gain at 2.44 GHz, mode 7 | at least 15 dB | 21.93 | 20.76 | 27.11 |  | met on the schematic |
+| Small-signal gain at 2.44 GHz, mode 1 | at least 6 dB | 11.78 | 11.17 | 16.06 |  | met on the schematic |
 | Least stability factor mu from 0.1 to 10 GHz, modes 1 to 7 | at least 1 | 1.07 | 1.063 | 1.078 |  | met on the schematic |
 | Least stability factor mu from 0.1 to 10 GHz, every intermediate state of the sequencer | at least 1 | 1.069 | 1.063 | 1.076 |  | met on the schematic |
-| Input reflection from 2.40 to 2.48 GHz, every mode (stretch) | at most -10 dB | -23.02 | -18.7 | -22.69 |  | met on the schematic (stretch) |
-| Largest voltage across any two terminals of an off bank switch, every mode | at most 1.98 V | 0.5832 | 0.4452 | 0.6554 |  | met on the schematic |
-| Mode 7 gain of the whole amplifier run with its sequencer, typical corner | at least 15 dB | 23.34 |  |  |  | met on the schematic |
-| Mode 7 gain of the whole amplifier run with its sequencer | at least 15 dB | 23.34 | 21.9 | 25.92 |  | met on the schematic |
-| Mode 7 compression point over mismatch | at least 13 dBm |  |  |  | 16.23 to 17.54 | met on the schematic |
-| Mode 7 PAE over mismatch | at least 15 % |  |  |  | 27.37 to 29.76 | met on the schematic |
-| Mode 1 compression point over mismatch | at least 2 dBm |  |  |  | 5.452 to 7.147 | met on the schematic |
-| Mode 1 PAE over mismatch | at least 4 % |  |  |  | 8.208 to 8.79 | met on the schematic |
+| Input reflection from 2.40 to 2.48 GHz, every mode (stretch) | at most -10 dB | -22.86 | -18.67 | -22.5 |  | met on the schematic (stretch) |
+| Largest voltage across any two terminals of an off bank switch, every mode | at most 1.98 V | 0.589 | 0.4506 | 0.6251 |  | met on the schematic |
+| Mode 7 gain of the whole amplifier run with its sequencer, typical corner | at least 15 dB | 22.8 |  |  |  | met on the schematic |
+| Mode 7 gain of the whole amplifier run with its sequencer | at least 15 dB | 22.8 | 21.74 | 26.98 |  | met on the schematic |
+| Mode 7 compression point over mismatch | at least 13 dBm |  |  |  | 16.4 to 17.58 | met on the schematic |
+| Mode 7 PAE over mismatch | at least 15 % |  |  |  | 28.05 to 29.94 | met on the schematic |
+| Mode 1 compression point over mismatch | at least 2 dBm |  |  |  | 5.669 to 7.206 | met on the schematic |
+| Mode 1 PAE over mismatch | at least 4 % |  |  |  | 6.474 to 9.042 | met on the schematic |
 | Model against transistors, mode 7 compression point, absolute difference | at most 0.5 dB |  |  |  |  | not measured |
 | Model against transistors, mode 1 compression point, absolute difference | at most 0.5 dB |  |  |  |  | not measured |
 | IMD3 from the model, 6 dB below the mode 7 compression point (stretch) | at most -25 dBc |  |  |  |  | not measured (stretch) |
@@ -68,18 +68,18 @@ spec/values.csv and spec/table.md.
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns |  |  |  |  | not measured |
 | Least Q of either bank at 2.44 GHz, every code | at least 20 | 42.02 | 26.58 | 62.29 |  | met |
 | Time from a code edge until a bank's impedance stays within 1% of its final value | at most 80 ns | 42.54 | 70 | 33.52 |  | met on the schematic |
-| Largest difference between the whole run's gains and its steady-tone reference held by DC levels, modes 1 and 7 | at most 0.5 dB | 0.02712 | 0.02918 | 0.02872 |  | met on the schematic |
-| Largest fall of the whole run's output below the lower of the two settled levels of any step | at most 1 dB | 0.6294 | 0.6502 | 0.6905 |  | met on the schematic |
-| Largest distance of the whole run's output from its new level at the end of any step | at most 0.2 dB | 0.02692 | 0.03857 | 0.02645 |  | met on the schematic |
-| Largest Vds, Vgd or Vgs of either power device at each mode's compression point | at most 1.98 V | 1.804 | 1.607 | 2.072 |  | missed on the schematic |
-| Most forward-biased bank junction, every mode up to 5 dB past its compression point | at most 0.4 V | 0.3556 | 0.2747 | 0.413 |  | missed on the schematic |
-| Share of the power stage's current carried by the off cells, every mode up to 5 dB past its compression point | at most 1 % | 9.8e-06 | 0.00013 | 1.2e-07 |  | met on the schematic |
+| Largest difference between the whole run's gains and its steady-tone reference held by DC levels, modes 1 and 7 | at most 0.5 dB | 0.02738 | 0.02877 | 0.02744 |  | met on the schematic |
+| Largest fall of the whole run's output below the lower of the two settled levels of any step | at most 1 dB | 0.6296 | 0.6541 | 0.6898 |  | met on the schematic |
+| Largest distance of the whole run's output from its new level at the end of any step | at most 0.2 dB | 0.02353 | 0.03217 | 0.02116 |  | met on the schematic |
+| Largest Vds, Vgd or Vgs of either power device at each mode's compression point | at most 1.98 V | 1.816 | 1.635 | 2.006 |  | missed on the schematic |
+| Most forward-biased bank junction, every mode up to 5 dB past its compression point | at most 0.4 V | 0.3575 | 0.2772 | 0.4021 |  | missed on the schematic |
+| Share of the power stage's current carried by the off cells, every mode up to 5 dB past its compression point | at most 1 % | 9.7e-06 | 0.00013 | 1.1e-07 |  | met on the schematic |
 | Least ratio of the bias current and vbias_pa, settled after each supply ramp (1 and 100 us) and each enable edge, to their steady values | at least 0.95 | 1 | 1 | 1 |  | met on the schematic |
-| Time from bias_en until vbias_pa, vbias_drv and vcas stay within 1% of their steady values, 32 clocks of 100 MHz | at most 320 ns | 155 | 208 | 112 |  | met on the schematic |
-| Supply current of the bias block | at most 2 mA | 1.666 | 1.465 | 1.743 |  | met on the schematic |
-| Idle current of the power stage in mode 7, within 25% of its tt value of 11.4 mA | at least 8.55, at most 14.25 mA | 12.06 | 11.52 | 9.939 |  | met on the schematic |
-| Mode 7's compression point less mode 1's | at least 3 dB | 10.6 | 11.11 | 9.632 |  | met on the schematic |
-| Mode 1's PAE over mode 7's at one output power, 10 dB under mode 7's compression point, driver and bias counted | at least 1.5 | 1.028 | 0.9614 | 1.1 |  | missed on the schematic |
+| Time from bias_en until vbias_pa, vbias_drv and vcas stay within 1% of their steady values, 32 clocks of 100 MHz | at most 320 ns | 125 | 224 | 154 |  | met on the schematic |
+| Supply current of the bias block | at most 2 mA | 1.237 | 1.152 | 1.276 |  | met on the schematic |
+| Idle current of the power stage in mode 7, within 25% of its tt value of 11.4 mA | at least 8.55, at most 14.25 mA | 11.45 | 11.37 | 11.47 |  | met on the schematic |
+| Mode 7's compression point less mode 1's | at least 3 dB | 10.52 | 11.02 | 9.615 |  | met on the schematic |
+| Mode 1's PAE over mode 7's at one output power, 10 dB under mode 7's compression point, driver and bias counted | at least 1.5 | 0.9805 | 0.9436 | 1.188 |  | missed on the schematic |
 <!-- end of results -->
 
 The drawn core is judged by `signoff run signoff/hoyden_pa_core.toml` (DRC in KLayout and Magic,
