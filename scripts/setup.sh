@@ -11,7 +11,7 @@ if [ "${#missing[@]}" -gt 0 ] || [ "${CI:-}" = "true" ]; then
     apt-get update -qq
     apt-get install -y -qq make iverilog verilator g++ python3 >/dev/null
 fi
-for tool in make iverilog vvp verilator ngspice signoff; do
+for tool in make iverilog vvp verilator ngspice yosys openroad signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 
