@@ -87,8 +87,12 @@ def edge_after(time):
     return FIRST_EDGE + ((time - FIRST_EDGE) // PERIOD + 1) * PERIOD
 
 
-def moves(first, bias_en, weight, cap_mode, target):
-    """Times of the moves from a state to a target mode, the first one at `first`."""
+def moves(first, bias_en, weight, applied, target, codes):
+    """Times of the moves from a state to a target mode, the first one at `first`.
+
+    `applied` is the (c1, c2) pair in the network and `codes` the table of every mode. The
+    sequencer compares codes, so a target that shares the applied codes costs no wait.
+    """
     times = []
     time = first
     if not bias_en:
@@ -98,7 +102,7 @@ def moves(first, bias_en, weight, cap_mode, target):
         times.append(time)
         weight -= 1
         time += STEP_CLOCKS * PERIOD
-    if cap_mode != target:
+    if applied != codes[target]:
         times.append(time)
         time += STEP_CLOCKS * PERIOD
     while weight < target:
@@ -108,19 +112,21 @@ def moves(first, bias_en, weight, cap_mode, target):
     return times
 
 
-def schedule():
+def schedule(codes, sequence=SEQUENCE):
     """Mode changes, windows and stop time of the run, all in ps."""
     # The reset synchroniser lets go on the second edge after rst_n rises
     change = math.ceil(edge_after(edge_after(RESET_HIGH)) / PERIOD) * PERIOD
-    bias_en, weight, cap_mode, last_move = 0, 0, 1, 0
+    bias_en, weight, applied, last_move = 0, 0, codes[1], 0
     changes, windows = [], []
 
-    for mode, name in SEQUENCE:
+    for mode, name in sequence:
         first = edge_after(change) + TAKE_EDGES * PERIOD
         if last_move and first - last_move < STEP_CLOCKS * PERIOD:
             raise BenchError(f"mode {mode} would move {first - last_move} ps after the last move")
-        times = moves(first, bias_en, weight, cap_mode, mode)
-        bias_en, weight, cap_mode, last_move = 1, mode, mode, times[-1]
+        times = moves(first, bias_en, weight, applied, mode, codes)
+        if not times:
+            raise BenchError(f"mode {mode} makes no move, so its window has no step to follow")
+        bias_en, weight, applied, last_move = 1, mode, codes[mode], times[-1]
 
         start = last_move + SETTLE
         stop = start + WINDOW
@@ -347,7 +353,7 @@ def body():
     if not COSIM.is_file():
         raise BenchError(f"{COSIM}: no sequencer library; run 'make -f mk/sequencer.mk cosim' first")
 
-    changes, windows, stop = schedule()
+    changes, windows, stop = schedule(codes)
     transient_text, reference_text = simulate(folder, header, netlist, changes, windows, stop)
     figures, problems = measure(folder, windows, stop, vdd, codes, transient_text, reference_text)
 

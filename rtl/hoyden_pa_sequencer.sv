@@ -2,8 +2,9 @@
 // enables of the cells of weight 4, 2 and 1 and the codes of the two shunt banks, and it
 // makes at most one move every 8 clocks. The weight steps down first, then the bank codes of
 // the new mode are applied, and then the weight steps up, so the weight never exceeds the
-// mode whose codes are in the network. Mode 0 steps the weight to zero before it turns the
-// bias off, and leaving mode 0 turns the bias on 32 clocks ahead of the first move.
+// mode whose codes are in the network. A mode whose codes are already applied costs no wait.
+// Mode 0 steps the weight to zero before it turns the bias off, and leaving mode 0 turns the
+// bias on 32 clocks ahead of the first move.
 
 module hoyden_pa_sequencer (
     input  logic       clk,
@@ -71,7 +72,11 @@ module hoyden_pa_sequencer (
     // Moves
     // Every output change, bias_en included, is a move and reloads the wait counter, so
     // two moves are always at least 8 clocks apart.
+    // cap_mode names the mode whose load is in the network for the benches and drives no
+    // output, so synthesis removes it.
+    /* verilator lint_off UNUSEDSIGNAL */
     logic [2:0] cap_mode;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [4:0] wait_count;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -97,12 +102,18 @@ module hoyden_pa_sequencer (
         end else if (cell_en > target) begin
             cell_en    <= cell_en - 3'd1;
             wait_count <= STEP_WAIT;
-        end else if (cap_mode != target) begin
+        end else if ({c1, c2} == bank_codes(target)) begin
+            // Modes that share codes swap here without a wait, since nothing in the
+            // network moves. The equal case is tested first so that unknown codes in
+            // simulation fall through to the code move, where the benches see them.
+            cap_mode <= target;
+            if (cell_en < target) begin
+                cell_en    <= cell_en + 3'd1;
+                wait_count <= STEP_WAIT;
+            end
+        end else begin
             cap_mode   <= target;
             {c1, c2}   <= bank_codes(target);
-            wait_count <= STEP_WAIT;
-        end else if (cell_en < target) begin
-            cell_en    <= cell_en + 3'd1;
             wait_count <= STEP_WAIT;
         end
     end

@@ -1,4 +1,8 @@
-"""Sequencer RTL in Icarus, its bank-code export and its d_cosim library in ngspice."""
+"""Sequencer RTL in Icarus, its bank-code export and its d_cosim library in ngspice.
+
+The clean RTL runs in the command benches sequencer_bench and sequencer_reset. Here the benches
+themselves are checked against broken RTL, and the whole run's schedule against the RTL.
+"""
 
 import importlib.util
 import os
@@ -13,8 +17,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "hoyden_pa_sequencer.sv"
-BENCH = ROOT / "tests" / "sequencer" / "hoyden_pa_sequencer_tb.sv"
 BANK_CODES = ROOT / "scripts" / "bank_codes.py"
+SEQUENCER_BENCH = ROOT / "benches" / "sequencer.py"
+REPLAY = ROOT / "tests" / "sequencer" / "replay_tb.sv"
 SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 BUILD = ROOT / "build" / "test_sequencer"
 
@@ -24,83 +29,91 @@ WAKE_CLOCKS = 32
 OUTPUTS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",
            "c1_2", "c1_1", "c1_0", "c2_2", "c2_1", "c2_0"]
 
+# Mode 6 takes mode 7's codes, so that 6 and 7 swap with no code move
+SHARED_CODES = ("3'd6:    return {3'd7, 3'd4};", "3'd6:    return {3'd5, 3'd6};")
+
 
 def require_tool(name):
     if shutil.which(name) is None:
         pytest.fail(f"{name} is not on PATH")
 
 
-def failures_from(text):
-    counts = re.findall(r"^failures = (\d+)\s*$", text, re.M)
-    if len(counts) != 1:
-        raise ValueError(f"expected one 'failures = N' line, found {len(counts)}")
-    return int(counts[0])
+def load_module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def run_bench(rtl, work):
-    require_tool("iverilog")
-    require_tool("vvp")
+def edited_rtl(work, description, edits):
+    """A copy of the RTL with each (original, replacement) edit made once."""
+    text = RTL.read_text()
+    for original, replacement in edits:
+        if text.count(original) != 1:
+            pytest.fail(f"the RTL no longer has exactly one '{original.strip()}' to edit")
+        text = text.replace(original, replacement)
     work.mkdir(parents=True, exist_ok=True)
-    compiled = work / "bench.vvp"
-    compiled.unlink(missing_ok=True)
-
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(compiled),
-                            str(rtl), str(BENCH)], capture_output=True, text=True)
-    if build.returncode != 0:
-        pytest.fail(f"iverilog failed:\n{build.stdout}{build.stderr}")
-
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=work)
-    (work / "bench.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        pytest.fail(f"vvp exited with {run.returncode}:\n{run.stdout}{run.stderr}")
-    try:
-        return failures_from(run.stdout), run.stdout
-    except ValueError as error:
-        pytest.fail(f"{error}:\n{run.stdout}")
+    path = work / "hoyden_pa_sequencer.sv"
+    path.write_text(f"// {description}\n" + text)
+    return path
 
 
 def mutant(work, description, original, replacement):
     """A copy of the RTL with one planted bug."""
-    source = RTL.read_text()
-    if source.count(original) != 1:
-        pytest.fail(f"the RTL no longer has exactly one '{original.strip()}' to mutate")
-    work.mkdir(parents=True, exist_ok=True)
-    path = work / "hoyden_pa_sequencer.sv"
-    path.write_text(f"// Deliberate test bug: {description}\n" + source.replace(original, replacement))
-    return path
+    return edited_rtl(work, f"Deliberate test bug: {description}", [(original, replacement)])
 
 
-# Testbench
+def run_bench(bench, rtl, work, params=None):
+    """Run benches/sequencer.py as signoff does and return its exit code, stdout and stderr."""
+    command = [sys.executable, str(SEQUENCER_BENCH), bench, "--rtl", str(rtl)]
+    if params is not None:
+        command += ["--params", str(params)]
+    run = subprocess.run(command, capture_output=True, text=True,
+                         env={**os.environ, "SIGNOFF_DIR": str(work)})
+    return run.returncode, run.stdout, run.stderr
 
-def test_failures_line_is_required():
-    assert failures_from("FAIL at 5 ns: x\nfailures = 3\n") == 3
-    assert failures_from("failures = 0\n") == 0
-    for garbled in ["", "failures = x\n", "failures = 0\nfailures = 0\n", "failures: 0\n"]:
-        with pytest.raises(ValueError):
-            failures_from(garbled)
+
+def bench_figure(bench, rtl, work):
+    code, stdout, stderr = run_bench(bench, rtl, work)
+    assert code == 0, stdout + stderr
+    name = {"bench": "failures", "reset": "unknown_outputs"}[bench]
+    match = re.fullmatch(rf"{name} = (\d+)\n", stdout)
+    assert match, stdout
+    return int(match.group(1))
 
 
-def test_sequencer_bench():
-    failures, log = run_bench(RTL, BUILD / "bench")
-    assert failures == 0, log
+# Logic benches
+
+def test_figure_line_is_required():
+    sequencer = load_module("sequencer_bench", SEQUENCER_BENCH)
+    assert sequencer.figure_from("failures", "FAIL at 5 ns: x\nfailures = 3\n") == 3
+    assert sequencer.figure_from("unknown_outputs", "unknown_outputs = 0\n") == 0
+    for garbled in ["", "failures = x\n", "failures = 0\nfailures = 0\n", "failures: 0\n",
+                    "failures = -1\n"]:
+        with pytest.raises(sequencer.BenchError):
+            sequencer.figure_from("failures", garbled)
 
 
 BUGS = {
     "stall_at_target": (
         "codes are applied only on the way up, so the state can stall at (1, 7)",
-        "end else if (cap_mode != target) begin",
-        "end else if (cap_mode != target && cell_en < target) begin"),
+        "end else if ({c1, c2} == bank_codes(target)) begin",
+        "end else if ({c1, c2} == bank_codes(target) || cell_en >= target) begin"),
     "weight_before_codes": (
         "the weight steps up before the codes move",
-        "end else if (cap_mode != target) begin",
+        "end else if ({c1, c2} == bank_codes(target)) begin",
         "end else if (cell_en < target) begin\n"
         "            cell_en    <= cell_en + 3'd1;\n"
         "            wait_count <= STEP_WAIT;\n"
-        "        end else if (cap_mode != target) begin"),
+        "        end else if ({c1, c2} == bank_codes(target)) begin"),
     "short_step_wait": (
         "moves 7 clocks apart",
         "STEP_WAIT = 5'd7;",
         "STEP_WAIT = 5'd6;"),
+    "long_step_wait": (
+        "moves 9 clocks apart",
+        "STEP_WAIT = 5'd7;",
+        "STEP_WAIT = 5'd8;"),
     "short_wake": (
         "first move 31 clocks after the bias",
         "WAKE_WAIT = 5'd31;",
@@ -109,6 +122,10 @@ BUGS = {
         "every synchronised sample is taken",
         "if (mode_sync == mode_last)\n                target <= mode_sync;",
         "target <= mode_sync;"),
+    "bias_off_with_a_cell": (
+        "mode 0 turns the bias off with one cell still on",
+        "            if (cell_en != 3'd0) begin\n                cell_en    <= cell_en - 3'd1;",
+        "            if (cell_en > 3'd1) begin\n                cell_en    <= cell_en - 3'd1;"),
     "codes_not_reset": (
         "reset leaves the codes unknown",
         "            {c1, c2}   <= bank_codes(3'd1);\n",
@@ -120,17 +137,125 @@ BUGS = {
 def test_bench_catches_bug(name):
     description, original, replacement = BUGS[name]
     work = BUILD / "bug" / name
-    failures, log = run_bench(mutant(work, description, original, replacement), work)
-    assert failures > 0, log
+    assert bench_figure("bench", mutant(work, description, original, replacement), work) > 0
+
+
+def test_reset_test_catches_unreset_codes():
+    description, original, replacement = BUGS["codes_not_reset"]
+    work = BUILD / "reset_bug"
+    assert bench_figure("reset", mutant(work, description, original, replacement), work) > 0
+
+
+def test_shared_codes_cost_no_wait():
+    work = BUILD / "shared_codes"
+    rtl = edited_rtl(work, "Mode 6 shares mode 7's codes", [SHARED_CODES])
+    assert bench_figure("bench", rtl, work) == 0
+
+
+def test_bench_catches_null_wait():
+    work = BUILD / "bug" / "null_wait"
+    rtl = edited_rtl(work, "Deliberate test bug: a mode that shares the applied codes still waits "
+                     "8 clocks, with mode 6 on mode 7's codes",
+                     [SHARED_CODES, ("end else if ({c1, c2} == bank_codes(target)) begin",
+                                     "end else if (cap_mode == target) begin")])
+    assert bench_figure("bench", rtl, work) > 0
+
+
+@pytest.mark.parametrize("bench", ["bench", "reset"])
+def test_bench_fails_on_compile_error(bench):
+    work = BUILD / "broken" / bench
+    rtl = mutant(work, "a missing semicolon", "cell_en    <= cell_en + 3'd1;", "cell_en    <= cell_en + 3'd1")
+    code, stdout, stderr = run_bench(bench, rtl, work)
+    assert code != 0
+    assert stdout == ""
+    assert "iverilog failed" in stderr
+
+
+def test_bench_fails_on_cut_model_params():
+    work = BUILD / "cut_params"
+    work.mkdir(parents=True, exist_ok=True)
+    params = work / "cut.params"
+    lines = (ROOT / "model" / "hoyden_pa_model_tt.params").read_text().splitlines()
+    params.write_text("\n".join(lines[:-1]) + "\n")
+    code, stdout, stderr = run_bench("bench", RTL, work, params=params)
+    assert code != 0
+    assert stdout == ""
+
+
+def test_bench_needs_a_run_folder():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    run = subprocess.run([sys.executable, str(SEQUENCER_BENCH), "reset"], capture_output=True,
+                         text=True, env=environment)
+    assert run.returncode != 0
+    assert run.stdout == ""
+
+
+# Schedule of the whole run
+
+def replay_moves(rtl, whole, changes, stop, work):
+    """Times and states of every move of the RTL under the whole run's reset and mode changes."""
+    for tool in ("iverilog", "vvp"):
+        require_tool(tool)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "changes.txt").write_text("".join(f"{time} {mode}\n" for time, mode in changes))
+    compiled = work / "replay.vvp"
+    compiled.unlink(missing_ok=True)
+    build = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(compiled), str(rtl),
+                            str(REPLAY)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    plusargs = [f"+first_edge={whole.FIRST_EDGE}", f"+period={whole.PERIOD}",
+                f"+reset_low={whole.RESET_LOW}", f"+reset_high={whole.RESET_HIGH}",
+                f"+edge={whole.EDGE}", f"+stop={stop}", f"+changes={work / 'changes.txt'}"]
+    run = subprocess.run(["vvp", "-n", str(compiled)] + plusargs, capture_output=True, text=True)
+    assert run.returncode == 0 and "replay done" in run.stdout, run.stdout + run.stderr
+    return [tuple(int(field) for field in line.split()[1:])
+            for line in run.stdout.splitlines() if line.startswith("move ")]
+
+
+@pytest.mark.parametrize("name, shared, sequence", [
+    ("whole", False, None),
+    ("long", False, [1, 7, 3, 6, 2, 5, 1]),
+    ("shared", True, [1, 7, 6, 7, 3, 6, 1]),
+])
+def test_whole_schedule_matches_rtl(name, shared, sequence):
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        whole = load_module("whole", ROOT / "benches" / "whole.py")
+    finally:
+        sys.path.remove(str(ROOT / "benches"))
+
+    work = BUILD / "schedule" / name
+    rtl = edited_rtl(work, "Mode 6 shares mode 7's codes", [SHARED_CODES]) if shared else RTL
+    run, output = run_bank_codes(work / "codes", rtl=rtl)
+    assert run.returncode == 0, run.stderr
+    codes = read_params(output)
+    assert (codes[6] == codes[7]) == shared
+
+    if sequence is None:
+        sequence = whole.SEQUENCE
+    else:
+        sequence = [(mode, f"step{index}") for index, mode in enumerate(sequence)]
+    changes, windows, stop = whole.schedule(codes, sequence)
+    predicted = [time for window in windows for time in window.moves]
+    moves = replay_moves(rtl, whole, changes, stop, work)
+    assert [move[0] for move in moves] == predicted
+
+    # Each window holds its mode's state, and no move falls inside a window
+    for window in windows:
+        before = [move for move in moves if move[0] <= window.start]
+        assert before[-1][1:] == (1, window.mode, *codes[window.mode])
+        assert not [move for move in moves if window.start < move[0] <= window.stop]
+
+    # A shared pair swaps weight only, with no move spent on codes
+    if shared:
+        swap = next(window for window in windows if window.mode == 6)
+        assert len(swap.moves) == 1
 
 
 # Bank codes
 
 def load_bank_codes_module():
-    spec = importlib.util.spec_from_file_location("bank_codes", BANK_CODES)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_module("bank_codes", BANK_CODES)
 
 
 def run_bank_codes(work, rtl=RTL, env=None):

@@ -1,10 +1,20 @@
-// Self-checking testbench of the power sequencer
+// Self-checking testbench of the power sequencer driving the amplifier model
 
 `timescale 1ns / 1ps
 
 module hoyden_pa_sequencer_tb;
 
+    localparam int STEP_CLOCKS   = 8;
+    localparam int WAKE_CLOCKS   = 32;
     localparam int SETTLE_CLOCKS = 160;
+
+    // A random hold this long ends at the target's state from any start (wake, codes and
+    // seven steps take 96 clocks)
+    localparam int SETTLED_HOLD = 120;
+
+    // Steady tone of -15 dBm available from 50 ohm, as in the whole run, as the peak
+    // amplitude that the model takes
+    localparam real TONE_DBM = -15.0;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
@@ -12,7 +22,19 @@ module hoyden_pa_sequencer_tb;
     logic       bias_en;
     logic [2:0] cell_en, c1, c2;
 
+    real        a_in;
+    real        a_out, i_dd_ma;
+    logic [2:0] model_weight, model_cap_mode;
+    logic       state_known;
+
     hoyden_pa_sequencer dut (.*);
+
+    hoyden_pa_model model (
+        .bias_en, .cell_en, .c1, .c2, .a_in, .a_out, .i_dd_ma,
+        .weight(model_weight), .cap_mode(model_cap_mode), .state_known
+    );
+
+    initial a_in = $sqrt(2.0 * 50.0 * 1.0e-3 * 10.0 ** (TONE_DBM / 10.0));
 
     always #5 clk = ~clk;
 
@@ -42,14 +64,60 @@ module hoyden_pa_sequencer_tb;
         return found;
     endfunction
 
+    // Sequencing rules
+    typedef enum int {NO_MOVE, BIAS_ON, BIAS_OFF, STEP_UP, STEP_DOWN, CODES} move_kind;
+
+    function automatic move_kind due_move(input int target, input logic bias, input int weight,
+                                          input logic [5:0] codes);
+        if (target == 0 && weight != 0)
+            return STEP_DOWN;
+        if (target == 0 && bias)
+            return BIAS_OFF;
+        if (target == 0)
+            return NO_MOVE;
+        if (!bias)
+            return BIAS_ON;
+        if (weight > target)
+            return STEP_DOWN;
+        if (codes !== codes_of(target))
+            return CODES;
+        if (weight < target)
+            return STEP_UP;
+        return NO_MOVE;
+    endfunction
+
+    // One unit's worth of output power at a state of weight w is what its last unit adds,
+    // P(w) - P(w - 1). The model's gain at the state gives the output amplitude per unit,
+    // a_out / w, and power goes as the amplitude squared, so that is (2w - 1) (a_out / w)^2
+    // in 50 ohm (10 a^2 mW for a peak amplitude a in volts). A move may change the output by
+    // the larger of the worths of the states on either side of it. A weight step then uses
+    // its whole allowance, and a code move at weight w may change the power by (2w - 1) / w^2
+    // of the larger side, all of it at weight 1.
+    function automatic real power_mw(input real amplitude);
+        return 10.0 * amplitude * amplitude;
+    endfunction
+
+    function automatic real unit_worth_mw(input int weight, input real amplitude);
+        if (weight == 0)
+            return 0.0;
+        return (2 * weight - 1) * power_mw(amplitude / weight);
+    endfunction
+
     // Checks on every clock
     logic       checking   = 1'b0;
     logic       reset_seen = 1'b0;
     logic       bias_last;
     logic [2:0] weight_last;
     logic [5:0] codes_last;
+    real        output_last;
     int         last_move  = -1000;
     int         wake_start = -1000;
+
+    // The target that the sequencer acts on at an edge is the one it held before the edge
+    logic [2:0] target_before;
+
+    always @(posedge clk)
+        target_before <= dut.target;
 
     // Outputs are unknown until the first reset, which starts the checks
     always @(negedge rst_n) begin
@@ -59,8 +127,10 @@ module hoyden_pa_sequencer_tb;
 
     always @(negedge clk) begin
         if (checking) begin
-            int cap;
-            int changes;
+            int       cap;
+            int       changes;
+            move_kind seen, due;
+            real      worth, step;
 
             // Reduction XOR instead of $isunknown, which reads 1 for known values in this Icarus
             if ((^{bias_en, cell_en, c1, c2}) === 1'bx) begin
@@ -71,6 +141,8 @@ module hoyden_pa_sequencer_tb;
                     fail($sformatf("codes c1=%0d c2=%0d belong to no mode", c1, c2));
                 else if (cell_en > cap)
                     fail($sformatf("weight %0d above cap mode %0d", cell_en, cap));
+                else if (!state_known)
+                    fail($sformatf("the model has no state for c1=%0d c2=%0d", c1, c2));
                 if (cell_en != 3'd0 && !bias_en)
                     fail($sformatf("weight %0d with the bias off", cell_en));
 
@@ -80,17 +152,52 @@ module hoyden_pa_sequencer_tb;
                 end else begin
                     changes = int'(bias_en != bias_last) + int'(cell_en != weight_last)
                             + int'({c1, c2} != codes_last);
+                    seen = NO_MOVE;
                     if (changes > 1)
                         fail("bias, weight and codes moved on the same clock");
-                    if (int'(cell_en) - int'(weight_last) > 1 || int'(weight_last) - int'(cell_en) > 1)
+                    else if (bias_en && !bias_last)
+                        seen = BIAS_ON;
+                    else if (!bias_en && bias_last)
+                        seen = BIAS_OFF;
+                    else if (int'(cell_en) == int'(weight_last) + 1)
+                        seen = STEP_UP;
+                    else if (int'(cell_en) == int'(weight_last) - 1)
+                        seen = STEP_DOWN;
+                    else if (cell_en != weight_last)
                         fail($sformatf("weight jumped from %0d to %0d", weight_last, cell_en));
+                    else if ({c1, c2} != codes_last)
+                        seen = CODES;
+
+                    due = due_move(target_before, bias_last, weight_last, codes_last);
+                    if (cycle_now() - last_move < STEP_CLOCKS || cycle_now() - wake_start < WAKE_CLOCKS) begin
+                        if (changes > 0)
+                            fail($sformatf("move %0d clocks after the last one and %0d after the bias came on",
+                                           cycle_now() - last_move, cycle_now() - wake_start));
+                    end else if (seen != due) begin
+                        if (seen == STEP_UP && due == CODES)
+                            fail($sformatf("weight rose to %0d before the codes of mode %0d", cell_en, target_before));
+                        else if (seen == CODES && due == STEP_DOWN)
+                            fail($sformatf("codes moved with the weight %0d above mode %0d", weight_last, target_before));
+                        else if (seen == NO_MOVE)
+                            fail($sformatf("%s due towards mode %0d but not made", due.name(), target_before));
+                        else if (changes == 1)
+                            fail($sformatf("%s where %s is due towards mode %0d", seen.name(), due.name(), target_before));
+                    end
+                    if (seen == CODES && {c1, c2} !== codes_of(target_before))
+                        fail($sformatf("codes c1=%0d c2=%0d are not those of mode %0d", c1, c2, target_before));
+
                     if (changes > 0) begin
-                        if (cycle_now() - last_move < 8)
-                            fail($sformatf("move %0d clocks after the last one", cycle_now() - last_move));
+                        worth = unit_worth_mw(weight_last, output_last);
+                        if (unit_worth_mw(cell_en, a_out) > worth)
+                            worth = unit_worth_mw(cell_en, a_out);
+                        step = power_mw(a_out) - power_mw(output_last);
+                        if (step < 0.0)
+                            step = -step;
+                        if (step > worth * (1.0 + 1.0e-9) + 1.0e-12)
+                            fail($sformatf("output power stepped by %.4f mW, one unit is worth %.4f mW",
+                                           step, worth));
                         if (bias_en && !bias_last)
                             wake_start = cycle_now();
-                        else if (cycle_now() - wake_start < 32)
-                            fail($sformatf("move %0d clocks after the bias came on", cycle_now() - wake_start));
                         last_move = cycle_now();
                     end
                 end
@@ -99,6 +206,7 @@ module hoyden_pa_sequencer_tb;
             bias_last   = bias_en;
             weight_last = cell_en;
             codes_last  = {c1, c2};
+            output_last = a_out;
             if (rst_n)
                 reset_seen = 1'b0;
         end
@@ -157,11 +265,15 @@ module hoyden_pa_sequencer_tb;
             fail($sformatf("codes of mode %0d never applied", cap_mode));
     endtask
 
+    // Settled in a mode means its table's weight and codes with the bias on, and the
+    // sequencer's own cap mode on the target. Mode 0 leaves the codes of the last mode.
     task automatic expect_state(input string name, input int weight, input int cap_mode,
                                 input logic bias);
         if (cell_en !== weight[2:0] || {c1, c2} !== codes_of(cap_mode) || bias_en !== bias)
             fail($sformatf("%s: state (%0d, c1=%0d c2=%0d, bias %b), expected (%0d, mode %0d codes, bias %b)",
                            name, cell_en, c1, c2, bias_en, weight, cap_mode, bias));
+        if (weight != 0 && dut.cap_mode !== cap_mode[2:0])
+            fail($sformatf("%s: internal cap mode %0d, expected %0d", name, dut.cap_mode, cap_mode));
     endtask
 
     task automatic settle(input string name, input int target, input int cap_mode);
@@ -176,9 +288,48 @@ module hoyden_pa_sequencer_tb;
             fail($sformatf("%s: outputs moved", name));
     endtask
 
+    // Random mode changes from a fixed seed: holds from a clock to a settled state, one-clock
+    // glitches, pulses shorter than a clock and resets, with the last mode that was held long
+    // enough to settle checked each time
+    // $random updates its seed in place, which this Icarus cannot do to an automatic variable
+    integer seed;
+
+    task automatic random_run(input integer start_seed, input int count);
+        int         kind, hold;
+        logic [2:0] held, restore;
+        seed = start_seed;
+        for (int change = 0; change < count; change++) begin
+            kind = $unsigned($random(seed)) % 16;
+            held = 3'($unsigned($random(seed)) % 8);
+            if (kind == 0) begin
+                reset_pulse(held);
+                clocks($unsigned($random(seed)) % 60 + 1);
+            end else if (kind <= 2) begin
+                restore = mode;
+                mode = held;
+                clocks(1);
+                mode = restore;
+                clocks($unsigned($random(seed)) % 20 + 1);
+            end else if (kind == 3) begin
+                // Half-nanosecond offsets keep the pulse's edges off the clock edges
+                restore = mode;
+                #($unsigned($random(seed)) % 6 + 0.5) mode = held;
+                #($unsigned($random(seed)) % 8 + 1) mode = restore;
+                clocks(2);
+            end else begin
+                mode = held;
+                hold = kind >= 13 ? SETTLED_HOLD + $unsigned($random(seed)) % 60
+                                  : $unsigned($random(seed)) % (kind * 8) + 1;
+                clocks(hold);
+                if (hold >= SETTLED_HOLD)
+                    expect_state($sformatf("random seed %0d, change %0d, mode %0d", start_seed, change, held),
+                                 held, held == 0 ? cap_mode_of({c1, c2}) : held, held != 0);
+            end
+        end
+    endtask
+
     // Cases
     int at, previous, release_cycle;
-    integer seed = 20240611;
 
     initial begin
         // Reset with mode 0 held
@@ -194,12 +345,12 @@ module hoyden_pa_sequencer_tb;
             fail($sformatf("bias came on %0d clocks after release", at - release_cycle));
         previous = at;
         wait_move(40, at);
-        if ({c1, c2} !== codes_of(7) || cell_en !== 3'd0 || at - previous != 32)
+        if ({c1, c2} !== codes_of(7) || cell_en !== 3'd0 || at - previous != WAKE_CLOCKS)
             fail($sformatf("first move after wake at %0d clocks is not the mode 7 codes", at - previous));
         for (int step = 1; step <= 7; step++) begin
             previous = at;
             wait_move(20, at);
-            if (cell_en !== step[2:0] || at - previous != 8)
+            if (cell_en !== step[2:0] || at - previous != STEP_CLOCKS)
                 fail($sformatf("weight %0d after %0d clocks, expected %0d after 8", cell_en, at - previous, step));
         end
         settle("power-up to mode 7", 7, 7);
@@ -216,12 +367,22 @@ module hoyden_pa_sequencer_tb;
         expect_state("power-down codes last", 1, 1, 1'b1);
         settle("power-down to mode 1", 1, 1);
 
-        // Reversal 1 to 7 and back to 1 within the wait after the code move
+        // Reversal 1 to 7 and straight back to 1, within the wait after the code move
         mode = 3'd7;
         wait_codes(7);
         clocks(2);
         mode = 3'd1;
         settle("reversal 1-7-1", 1, 1);
+
+        // The same reversal taken before the code move, and one taken on the move's own clock
+        mode = 3'd7;
+        clocks(3);
+        mode = 3'd1;
+        settle("reversal 1-7-1 before the codes", 1, 1);
+        mode = 3'd7;
+        clocks(1);
+        mode = 3'd1;
+        settle("one-clock reversal 1-7-1", 1, 1);
 
         // Reversal 7 to 1 and back to 7 between steps down
         mode = 3'd7;
@@ -241,13 +402,13 @@ module hoyden_pa_sequencer_tb;
         clocks(10);
         mode = 3'd6;
         wait_move(40, at);
-        // Modes 6 and 7 may share codes, and then the code move is silent and the first
-        // visible move is the weight step one wait later
+        // Modes 6 and 7 may share codes, and then the first move after the wake is the
+        // first weight step
         if (codes_of(6) !== codes_of(7)) begin
-            if ({c1, c2} !== codes_of(6) || at - previous != 32)
+            if ({c1, c2} !== codes_of(6) || at - previous != WAKE_CLOCKS)
                 fail($sformatf("wake: first move %0d clocks after the bias is not the mode 6 codes", at - previous));
-        end else if (cell_en !== 3'd1 || at - previous != 40)
-            fail($sformatf("wake: first move %0d clocks after the bias is not weight 1 after 40", at - previous));
+        end else if (cell_en !== 3'd1 || at - previous != WAKE_CLOCKS)
+            fail($sformatf("wake: first move %0d clocks after the bias is not weight 1", at - previous));
         settle("change during wake", 6, 6);
         mode = 3'd0;
         settle("shutdown from 6", 0, 6);
@@ -312,6 +473,11 @@ module hoyden_pa_sequencer_tb;
         #1 mode = 3'd0;
         #10 mode = 3'd3;
         expect_quiet("one-clock glitch to mode 0", 60);
+        clocks(1);
+        mode = 3'd7;
+        clocks(1);
+        mode = 3'd3;
+        expect_quiet("one-clock glitch to mode 7", 60);
         expect_state("after glitches", 3, 3, 1'b1);
 
         // Skewed bus 3 to 4 through 7 for one sample
@@ -332,11 +498,10 @@ module hoyden_pa_sequencer_tb;
             fail("a mode held for two samples was ignored");
         settle("two-sample pulse", 4, 4);
 
-        // Random mode changes, fixed seed
-        for (int change = 0; change < 40; change++) begin
-            mode = 3'($unsigned($random(seed)) % 8);
-            #($unsigned($random(seed)) % 700 + 3);
-        end
+        // Random runs
+        random_run(20240611, 300);
+        random_run(7, 300);
+        random_run(1931, 300);
         mode = 3'd5;
         settle("random changes", 5, 5);
 
@@ -344,12 +509,10 @@ module hoyden_pa_sequencer_tb;
         $finish;
     end
 
-    // Watchdog
+    // A run that hangs has no figure
     initial begin
-        #200us;
-        fail("watchdog expired");
-        $display("failures = %0d", failures);
-        $finish;
+        #5ms;
+        $fatal(1, "watchdog expired after %0d failures", failures);
     end
 
 endmodule
