@@ -86,6 +86,23 @@ Reset edge at time zero
    With rst_n low from the start there is no falling edge, so the first reset only took effect
    at the first clock edge. The benches start rst_n high and pull it low.
 
+Unknown codes passed as a skipped wait
+   The first form of the skipped code move tested ``{c1, c2} != bank_codes(target)``. An
+   unknown entry in the table makes that test unknown, which Icarus takes as false, so the
+   weight stepped up on the old codes and scripts/bank_codes.py wrote mode 4 with mode 1's
+   codes instead of failing (test_bank_codes_fail in tests/test_sequencer.py). The sequencer
+   now tests for equal codes first, so unknown codes take the code move and show on the outputs.
+
+Unused cap_mode
+   Once the sequencer compared codes, cap_mode was no longer read, and Verilator's -Wall
+   stopped the d_cosim build on UNUSEDSIGNAL. The register stays for the benches, with the
+   warning switched off around its declaration.
+
+vvp crash on an automatic seed
+   vvp in Icarus 13 ended with a segmentation fault before the first time step when $random
+   updated a seed declared inside an automatic task. The testbench keeps the seed at module
+   level.
+
 Measurement
 -----------
 
@@ -132,8 +149,8 @@ Drive sweeps placed for the old codes
 Tests that took distinct codes for granted
    With the load-pull table, modes 1 and 3 to 5 share one code and modes 2, 6 and 7 another. The
    sequencer testbench expected a visible code move after a wake into mode 6, and the d_cosim
-   check expected reset to move an output. Both now allow the shared case, where the code move
-   is silent and the weight steps one wait later.
+   check expected reset to move an output. Both now allow the shared case, where the sequencer
+   makes no code move and steps the weight at once.
 
 Corners, off cells and the drawn core
 -------------------------------------
