@@ -155,7 +155,10 @@ def nfet(sheet, x, y, nf, wf, gate_to, drain_to, source_to, implant="nsdm"):
             sheet.box("met1", sx + 0.015, y + 0.04, sx + 0.275, y + wf + 0.8)
         else:
             sheet.box("met1", sx + 0.015, y - 1.35, sx + 0.275, top)
-    sheet.box("met1", x, y + wf + 0.3, drain_to + 0.25, y + wf + 0.8)
+    if drain_to < x:
+        sheet.box("met1", drain_to - 0.25, y + wf + 0.3, x + width, y + wf + 0.8)
+    else:
+        sheet.box("met1", x, y + wf + 0.3, drain_to + 0.25, y + wf + 0.8)
     sheet.box("met1", x, y - 1.35, source_to + 0.25, y - 0.85)
     return y + wf + 0.55, y - 1.1, y - 0.365
 
@@ -438,20 +441,20 @@ def subckt_instances(path, name):
 def unit_sizes(path):
     parts = subckt_instances(path, "pa_unit")
     fets = {}
-    for name in ("xcs", "xcas", "xsw", "xinvn", "xinvp", "xpup", "xpdn"):
+    for name in ("xcs", "xcas", "xsw", "xinvn", "xinvp", "xpup", "xpdn", "xsnn", "xsnp", "xsnap"):
         values = parts[name][2]
         fingers = int(values.get("nf", 1))
         fets[name] = {"nf": fingers, "wf": snap(values["w"] / fingers)}
         if name in ("xcs", "xcas", "xsw") and fingers % 2:
             raise SystemExit(f"{path}: {name} is drawn in two rows and needs an even nf")
-    for name in ("xcc", "xcsw", "xcbyp"):
+    for name in ("xcc", "xcsw", "xcbyp", "xcx"):
         if parts[name][2]["w"] != parts[name][2]["l"]:
             raise SystemExit(f"{path}: {name} is drawn square and needs w equal to l")
     return {
         "fets": fets,
         "res": {name: snap(parts[name][2]["l"]) for name in ("xroff", "xrg", "xrcas")},
         "cascode_supply": parts["xrcas"][0][0],
-        "mim": {name: snap(parts[name][2]["w"]) for name in ("xcc", "xcsw", "xcbyp")},
+        "mim": {name: snap(parts[name][2]["w"]) for name in ("xcc", "xcsw", "xcbyp", "xcx")},
         "stab": (snap(parts["xrstab"][2]["w"]), snap(parts["xrstab"][2]["l"])),
     }
 
@@ -472,8 +475,9 @@ def poly_resistor(sheet, cx, bottom, width, length):
     return pads
 
 
-UNIT_COLUMNS = {"gcas": 1.0, "gate": 2.5, "gsw": 4.0, "en": 5.0, "enb": 6.0, "enb_r": 11.0, "vdd": 12.5,
-                "slow": 14.0, "gsw_r": 15.5, "stab": 17.5, "drain": 31.5, "mid": 33.0, "src": 34.5, "vss": 36.0}
+UNIT_COLUMNS = {"gcas": 1.0, "gate": 2.5, "gsw": 4.0, "en": 5.0, "enb": 6.0, "gsw_g": 7.0, "snap": 8.0,
+                "enb_r": 11.0, "vdd": 12.5, "rise": 14.0, "gsw_r": 15.5, "stab": 17.5, "drain": 31.5, "mid": 33.0,
+                "src": 34.5, "vss": 36.0}
 UNIT_WIDTH = 44.0
 
 # isolated p-well rules
@@ -494,12 +498,13 @@ def power_stage(layout, sizes):
     fets, res, mims = sizes["fets"], sizes["res"], sizes["mim"]
     order = ["dummy", "en2", "en1", "en2", "en0", "en2", "en1", "en2", "dummy"]
     device_x = 7.5
+    logic_x = 9.0
     right_edge = len(order) * UNIT_WIDTH
 
     # heights
     names = ["vss", "vdd", "vcas", "vbias", "en0", "en1", "en2"]
     lines = {net: 1.6 * k for k, net in enumerate(names)}
-    small = [("xpdn", fets["xpdn"]), ("xinvn", fets["xinvn"]), ("xinvp", fets["xinvp"]), ("xpup", fets["xpup"])]
+    small = [(name, fets[name]) for name in ("xpdn", "xinvn", "xsnn", "xinvp", "xpup", "xsnp", "xsnap")]
     logic_bottom = lines["en2"] + 3.5
     logic_height = sum(nfet_height(f["wf"]) for _, f in small) + 3.0
     head_top = logic_bottom + max(logic_height, max(res.values()) + 2 * HEAD + 1.0) + 1.0
@@ -624,30 +629,31 @@ def power_stage(layout, sizes):
                 sheet.via1(c[net], lines[line] + 0.35)
                 sheet.via2(c[net], lines[line] - 0.1)
             else:
-                slow = bottom + HEAD / 2
-                sheet.via1(c[net], slow + 0.35)
-                sheet.via2(c[net], slow - 0.15)
-                sheet.box("met3", c[net], slow - 0.45, c["slow"], slow + 0.15)
-                sheet.via2(c["slow"], slow - 0.15)
+                rise = bottom + HEAD / 2
+                sheet.via1(c[net], rise + 0.35)
+                sheet.via2(c[net], rise - 0.15)
+                sheet.box("met3", c[net], rise - 0.45, c["rise"], rise + 0.15)
+                sheet.via2(c["rise"], rise - 0.15)
         low = head_top - max(res.values()) - 2 * HEAD - 0.08
         resistor_implants(sheet, c["gcas"] - 0.345, c["gsw"] + 0.345, low, head_top + 0.08)
 
-        # enable inverter and switch drive: pull-down, inverter n and p, pull-up
+        # enable inverter and switch drive: nfets, then the pfets in their n-well
         y = logic_bottom + 1.35
-        tap_strip(sheet, x0 + device_x - 1.0, logic_bottom - 0.9, x0 + device_x + 3.0, logic_bottom - 0.61, "psdm")
-        metal_strip(sheet, x0 + device_x - 1.0, logic_bottom - 0.9, x0 + device_x + 3.0, logic_bottom - 0.61)
-        sheet.box("met1", x0 + device_x + 3.0, logic_bottom - 0.955, c["vss"] + 0.25, logic_bottom - 0.555)
+        tap_strip(sheet, x0 + logic_x - 1.0, logic_bottom - 0.9, x0 + logic_x + 3.0, logic_bottom - 0.61, "psdm")
+        metal_strip(sheet, x0 + logic_x - 1.0, logic_bottom - 0.9, x0 + logic_x + 3.0, logic_bottom - 0.61)
+        sheet.box("met1", x0 + logic_x + 3.0, logic_bottom - 0.955, c["vss"] + 0.25, logic_bottom - 0.555)
         sheet.via1(c["vss"], logic_bottom - 0.755)
-        plan = {"xpdn": ("enb", "slow", "vss"), "xinvn": ("en", "enb_r", "vss"),
-                "xinvp": ("en", "enb_r", "vdd"), "xpup": ("enb", "gsw_r", "vdd")}
+        plan = {"xpdn": ("enb", "gsw_r", "vss"), "xinvn": ("en", "enb_r", "vss"), "xsnn": ("gsw_g", "snap", "vss"),
+                "xinvp": ("en", "enb_r", "vdd"), "xpup": ("enb", "rise", "vdd"), "xsnp": ("gsw_g", "snap", "vdd"),
+                "xsnap": ("snap", "gsw_r", "rise")}
         reach = {}
         for name, fet in small:
             if name == "xinvp":
                 y += 1.5
                 well_bottom = y - 1.0
             g, d, s = plan[name]
-            implant = "psdm" if name in ("xinvp", "xpup") else "nsdm"
-            dy, sy, gy = nfet(sheet, x0 + device_x, y, fet["nf"], fet["wf"], c[g], c[d], c[s], implant)
+            implant = "psdm" if name in ("xinvp", "xpup", "xsnp", "xsnap") else "nsdm"
+            dy, sy, gy = nfet(sheet, x0 + logic_x, y, fet["nf"], fet["wf"], c[g], c[d], c[s], implant)
             for net, at in ((d, dy), (s, sy), (g, gy)):
                 sheet.via1(c[net], at)
                 lowest, highest = reach.get(net, (at, at))
@@ -655,12 +661,12 @@ def power_stage(layout, sizes):
             top = y + fet["wf"]
             y += nfet_height(fet["wf"])
         width = max(f["nf"] * FINGER_PITCH + SOURCE_DRAIN for _, f in small)
-        tap_x = x0 + device_x + width + 0.8
+        tap_x = x0 + logic_x + width + 0.8
         tap_strip(sheet, tap_x, well_bottom + 0.5, tap_x + 0.29, top, "nsdm")
         sheet.box("mcon", tap_x + 0.06, well_bottom + 0.665, tap_x + 0.23, well_bottom + 0.835)
         sheet.box("met1", tap_x - 0.03, well_bottom + 0.5, c["vdd"] + 0.25, well_bottom + 1.0)
         sheet.via1(c["vdd"], well_bottom + 0.75)
-        sheet.box("nwell", x0 + device_x - 1.2, well_bottom, tap_x + 0.7, top + 1.0)
+        sheet.box("nwell", x0 + logic_x - 1.2, well_bottom, tap_x + 0.7, top + 1.0)
         bar = well_bottom - 0.9
         for net in ("enb", "enb_r"):
             sheet.via2(c[net], bar)
@@ -669,7 +675,20 @@ def power_stage(layout, sizes):
         sheet.via2(c["gsw_r"], head_top + 1.0)
         sheet.box("met3", c["gsw"], head_top + 0.7, c["gsw_r"], head_top + 1.3)
         sheet.box("met2", c["gsw"] - 0.25, head, c["gsw"] + 0.25, head_top + 1.0)
-        spans = {"enb": (bar,), "enb_r": (bar,), "gsw_r": (head_top + 1.0,), "slow": (slow - 0.15,),
+        sheet.via2(c["gsw_g"], head_top + 1.0)
+
+        # kick capacitor beside the logic: bottom plate to rise on met3, top plate to gsw on met4
+        kick = mims["xcx"]
+        kx, ky = x0 + 20.0, logic_bottom + 2.0
+        mim(sheet, kx, ky, kick)
+        sheet.box("met3", c["rise"], ky + 0.7, kx, ky + 1.3)
+        sheet.via2(c["rise"], ky + 1.0)
+        sheet.box("met4", c["gsw_r"] - 0.35, ky + kick - 1.35, kx + 1.0, ky + kick - 0.65)
+        sheet.via3(c["gsw_r"], ky + kick - 1.0)
+        sheet.via2(c["gsw_r"], ky + kick - 1.0)
+        spans = {"enb": (bar,), "enb_r": (bar,), "gsw_r": (head_top + 1.0, ky + kick - 1.0),
+                 "rise": (rise - 0.15, ky + 1.0),
+                 "gsw_g": (head_top + 1.0,), "snap": (),
                  "en": (lines[role] - 0.1,), "vdd": (lines["vdd"] - 0.1, well_bottom + 0.75)}
         for net, extra in spans.items():
             points = [*reach.get(net, ()), *extra]
@@ -686,7 +705,8 @@ def power_stage(layout, sizes):
 
         # inner nets named as in the schematic, for probes on the extracted netlist
         named |= {"gcas": (c["gcas"], mim_row + bypass / 2), "gate": (c["gate"], coupling + 0.5), "gsw": (c["gsw"], band),
-                  "stab": (c["stab"], mim_row - 0.7), "en_b": (c["enb"], bar), "slow": (c["slow"], slow - 0.15)}
+                  "stab": (c["stab"], mim_row - 0.7), "en_b": (c["enb"], bar), "rise": (c["rise"], rise - 0.15),
+                  "snap": (c["snap"], reach["snap"][0])}
         for net, (x, y) in named.items():
             sheet.label("met2", f"{instances[index]}_{net}", x, y)
 
