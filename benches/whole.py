@@ -289,7 +289,7 @@ def simulate(folder, header, netlist, changes, windows, stop):
 
 
 def step_figures(folder, windows):
-    """Largest dip and settling error over every step after the first settled window."""
+    """Largest dip, overshoot and settling error over every step after the first settled window."""
     waves = read_wrdata(folder / "whole_envelope.txt", required=["envelope_time", "envelope_rf_out"])
     times, envelope = cycle_envelope(waves["envelope_time"], waves["envelope_rf_out"], F0,
                                      windows[0].start * 1e-12, windows[-1].stop * 1e-12)
@@ -305,8 +305,10 @@ def step_figures(folder, windows):
                                level(before), level(window))
     for step in steps:
         print(f"whole: step at {step.start * 1e9:.1f} ns, {step.before_db:.2f} to {step.after_db:.2f} dBV,"
-              f" dip {step.dip_db:.3f} dB, settling {step.settle_db:.3f} dB", file=sys.stderr)
-    return max(step.dip_db for step in steps), max(step.settle_db for step in steps)
+              f" dip {step.dip_db:.3f} dB, overshoot {step.overshoot_db:.3f} dB,"
+              f" settling {step.settle_db:.3f} dB", file=sys.stderr)
+    return (max(step.dip_db for step in steps), max(step.overshoot_db for step in steps),
+            max(step.settle_db for step in steps))
 
 
 def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
@@ -321,7 +323,7 @@ def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
     problems += found
 
     errors = [abs(gains[window.name] - reference[window.mode]) for window in windows]
-    dip, settle = step_figures(folder, windows)
+    dip, overshoot, settle = step_figures(folder, windows)
     figures = {
         "gain_m1_start_db": gains["m1_start"],
         "gain_m7_db": gains["m7"],
@@ -330,6 +332,7 @@ def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
         "reference_gain_m7_db": reference[7],
         "gain_error_max_db": max(errors),
         "step_dip_db": dip,
+        "step_overshoot_db": overshoot,
         "step_settle_db": settle,
     }
     for name, value in figures.items():

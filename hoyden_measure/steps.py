@@ -1,4 +1,4 @@
-"""Per-cycle envelope of a tone and the dip and settling of each step of a sequence."""
+"""Per-cycle envelope of a tone and the dip, overshoot and settling of each step of a sequence."""
 
 from dataclasses import dataclass
 
@@ -32,18 +32,20 @@ class Step:
     before_db: float
     after_db: float
     dip_db: float
+    overshoot_db: float
     settle_db: float
 
 
 def step_response(times, envelope, moves, stop, before_db, after_db, level_window=10e-9, tail=20e-9):
-    """Dip and settling of each step of one sequence of moves, envelope in linear units.
+    """Dip, overshoot and settling of each step of one sequence of moves, envelope in linear units.
 
     Step k runs from moves[k] to moves[k + 1] (the last one to stop). before_db is the settled
     level ahead of the first move and after_db the settled level after the last one. Each
     intermediate state's level is its envelope over the last level_window of its step. The dip
     is the fall below the lower of a step's two levels (0 when the envelope never falls below
-    it). The settling is, for the last step, the distance of its final level_window from
-    after_db, and for the others the largest distance from its own level over its last tail.
+    it), and the overshoot the rise above the higher of the two (0 likewise). The settling is,
+    for the last step, the distance of its final level_window from after_db, and for the others
+    the largest distance from its own level over its last tail.
     """
     times = np.asarray(times, dtype=float)
     envelope = np.asarray(envelope, dtype=float)
@@ -68,11 +70,13 @@ def step_response(times, envelope, moves, stop, before_db, after_db, level_windo
         last = index == len(moves) - 1
         own = float(span(end - level_window, end).mean())
         after = after_db if last else own
-        dip = max(0.0, min(previous, after) - float(span(start, end).min()))
+        inside = span(start, end)
+        dip = max(0.0, min(previous, after) - float(inside.min()))
+        overshoot = max(0.0, float(inside.max()) - max(previous, after))
         if last:
             settle = abs(own - after_db)
         else:
             settle = float(np.abs(span(end - tail, end) - own).max())
-        steps.append(Step(start, end, previous, after, dip, settle))
+        steps.append(Step(start, end, previous, after, dip, overshoot, settle))
         previous = after
     return steps

@@ -50,6 +50,33 @@ def test_rise_is_no_dip():
     assert all(step.dip_db < 0.05 for step in steps)
 
 
+def test_rise_is_no_overshoot_of_a_settled_step():
+    steps = sequence(150e-9, dip_depth=2.0)
+    assert all(step.overshoot_db < 0.05 for step in steps)
+
+
+@pytest.mark.parametrize("peak_at, index", [(101e-9, 0), (201e-9, 1)])
+def test_overshoot_is_read_above_the_higher_level(peak_at, index):
+    # a 5 ns peak at 3.0 after one move, both steps having 2.0 as their higher level
+    steps = sequence(peak_at, dip_depth=3.0)
+    assert steps[index].overshoot_db == pytest.approx(db(3.0) - db(2.0), abs=0.05)
+    assert steps[1 - index].overshoot_db < 0.05
+    assert all(step.dip_db < 0.05 for step in steps)
+
+
+def test_crossfade_that_overlaps():
+    # a swap from 1.0 to 2.0 whose outgoing part fades over 15 ns after the incoming one is
+    # fully on, so the envelope runs 1.0 + 2.0 before it falls back
+    def amplitude(t):
+        fade = np.clip(1 - (t - 101e-9) / 15e-9, 0, 1)
+        return np.where(t < 100e-9, 1.0, np.where(t < 101e-9, 1.0 + 2.0 * (t - 100e-9) / 1e-9, 2.0 + fade))
+    t, x = tone(amplitude)
+    times, envelope = cycle_envelope(t, x, F0, 0, 400e-9)
+    steps = step_response(times, envelope, [100e-9], 200e-9, db(1.0), db(2.0))
+    assert steps[0].overshoot_db == pytest.approx(db(3.0 / 2.0), abs=0.1)
+    assert steps[0].dip_db < 0.05
+
+
 def test_settling_of_a_slow_tail():
     # the last step still lies 10% above its settled level when its step ends at 280 ns
     def amplitude(t):
@@ -76,6 +103,15 @@ def test_garbled_envelope_fails():
     t, x = tone(lambda t: np.ones_like(t))
     times, envelope = cycle_envelope(t, x, F0, 0, 400e-9)
     envelope[100] = np.nan
+    with pytest.raises(MeasurementError):
+        step_response(times, envelope, [100e-9, 200e-9], 280e-9, 0.0, 0.0)
+
+
+def test_garbled_envelope_fails_at_its_peak():
+    # an infinite peak where an overshoot would be read must stop the reader, not count
+    t, x = tone(lambda t: np.ones_like(t))
+    times, envelope = cycle_envelope(t, x, F0, 0, 400e-9)
+    envelope[300] = np.inf
     with pytest.raises(MeasurementError):
         step_response(times, envelope, [100e-9, 200e-9], 280e-9, 0.0, 0.0)
 
