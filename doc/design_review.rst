@@ -133,9 +133,12 @@ extracted.
      - sparams iq_m7: 12.06, 11.52 and 9.94 mA; gain_m7 19.33 to 23.96 dB; bias_startup met
    * - Weight steps that swap cells drop the output 41 to 55 dB
      - serious
-     - The gate bias is never switched, and each unit's source switch turns on in about 1 ns
-       and off over about 15 ns, so the incoming cell conducts before the outgoing one fades.
-     - whole step_dip_db 0.70 dB and step_settle_db 0.042 dB at worst (ss_hot)
+     - The gate bias is never switched, and each unit's source switch crossfades with the
+       others. Its gate falls at a limited current and rises through a slow RC, lifted at the
+       enable edge and bypassed once past about 0.8 V, so the incoming cell takes over while
+       the outgoing one fades.
+     - whole step_dip_db 0.91 dB and step_settle_db 0.033 dB at worst (ss_hot, single run of
+       signoff sim whole on the drawn core)
    * - Power devices overstressed at compression
      - serious
      - The cascode's body is tied to its source in an isolated p-well.
@@ -198,9 +201,11 @@ them:
        3.6 dB for 11 ns at tt and 2.25 V on the cascode for 10 ns at ff_cold at mode 4's
        compression drive
      - serious
-     - Not mended yet. A symmetric fade starved both cells (a 22 dB dip), so the turn-on needs
-       a slower path that still meets the incoming cell before the outgoing one lets go.
-     - listed in signoff/pending (step_overshoot)
+     - The switch drive crossfades in transconductance (doc/failures.rst, Overshoot at a cell
+       swap), and the row step_overshoot holds the whole run's largest rise above the higher
+       settled level of any step at 0.5 dB.
+     - whole step_overshoot_db: 0.03 dB at tt, 0.18 dB at ss_hot and 0.24 dB at ff_cold
+       (single runs of signoff sim whole on the drawn core)
    * - Bank junctions forward-biased past 0.4 V, and no row held it
      - minor
      - The row junction_forward was added, and the stack tapered.

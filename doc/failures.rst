@@ -154,14 +154,65 @@ Both cells starved at a swap
    The first switch drive was one 5 kohm resistor from the cell enable, the same both ways. At
    a swap both switch gates crossed near 0.65 V together, neither switch could carry its
    cell's current, and the output fell 22 dB at weight 3 to 4 (a 300 ns swap deck at tt). The
-   switch now turns on through a PMOS pull-up in about 1 ns and off through 7 kohm, so the
-   incoming cell conducts before the outgoing one fades.
+   switch was then made to turn on through a PMOS pull-up in about 1 ns and off through
+   7 kohm, so that the incoming cell conducted before the outgoing one faded, which overshot
+   instead (see Overshoot at a cell swap).
 
 Enable net loaded by the switch capacitors
    A diode-connected device from the enable net to each switch gate was tried first for the
    fast turn-on. It put four 1.7 pF gate nodes on the inv_4 output of the weight-4 cell, whose
    edge then took tens of nanoseconds, and the swap still dipped 9 dB. Each unit now has its
    own small inverter ahead of the pull-up.
+
+Overshoot at a cell swap
+   With the fast turn-on above, the incoming switch conducted within about 1 ns while the
+   outgoing one faded over about 15 ns, so both cells carried current for about 11 ns. The
+   output rose 3.0 to 3.2 dB above the higher of the two settled levels at the swaps between
+   weight 1 and 2, 3.5 to 3.8 dB between 3 and 4 and 0.8 to 0.9 dB between 5 and 6, at every
+   corner, and at ff_cold at mode 4's compression drive the cascode saw 2.25 V for about 10 ns.
+   Unless another run is named, the figures of this entry come from a 790 ns transient of the
+   amplifier with mode 7's codes and the cell enables held by sources, stepping the weight 1,
+   2, 1, 3, 4, 3, 5, 6 and 5 every 80 ns at -15 dBm, and read from the per-cycle envelope as
+   the whole run reads it. Each is the worst step, given as overshoot and dip at tt, ss_hot and
+   ff_cold. The figures before the change and those of the first two attempts come from the
+   schematic power stage ahead of the new bias and input match, and those of the third from the
+   drawn core.
+
+   What makes the handover hard is where the switch sits. A unit's transconductance follows
+   its switch gate steeply and high up: half of it with the gate near 0.78 V at every corner,
+   and 90% only near 1 V. An edge that is slow both ways crosses the two gates low, where
+   neither cell conducts (the 22 dB dip above), and a fast turn-on overlaps.
+
+   The first attempt turned the gate off at a limited current (a 0.42 to 0.5 um nfet from the
+   gate to vss, about 0.1 V/ns) and on through a pull-up into a poly resistor of about 10 kohm,
+   with the sizes searched at the three corners on a deck of the gate networks alone. No size
+   held at every corner. A slow rise starved the swap (0.02, 0.03 and 0.02 dB of overshoot but
+   2.17, 1.61 and 2.43 dB of dip), and a faster one overlapped again (0.72, 0.86 and 0.92 dB
+   over with 1.48, 1.16 and 1.56 dB of dip, or 1.46, 0.73 and 1.25 dB over with a small pull-up
+   and almost no resistor).
+
+   The second attempt kept that rise and let an inverter on the gate close a 5.7 um pfet from
+   the pull-up's output to the gate once the gate passed about 0.8 V, so the incoming cell
+   lingers below its threshold and then comes in fast. It gave 0.01, 0.46 and 0.01 dB over with
+   0.90, 0.95 and 1.08 dB of dip at 8.3 kohm, and 0.29, 1.04 and 0.66 dB over with 0.81, 0.85 and
+   0.76 dB of dip at 7.8 kohm. The incoming gate spent most of the fade climbing from 0 V to its
+   threshold, so the bypass closed early or late against the outgoing cell depending on the
+   corner.
+
+   The third attempt is in the design. A 0.2 pF MIM from the pull-up's output to the gate lifts
+   the incoming gate by about 0.25 V at the enable edge, so it starts near its threshold while
+   the outgoing cell loses only its first 10% between vdd and 1 V. The resistor is 9.2 kohm,
+   the pull-down 0.48 um and the bypass 7 um, and the pull-up is 15 um so that it limits
+   neither path. The swap transient gives 0.04, 0.16 and 0.27 dB over with 0.75, 0.89 and 0.59
+   dB of dip. The whole run (`signoff sim signoff/hoyden_pa.toml whole --corner C --samples 0`,
+   drawn core) gives step_overshoot_db 0.03, 0.18 and 0.24 dB and step_dip_db 0.78, 0.91 and
+   0.68 dB, with step_settle_db at most 0.033 dB, and a row now holds the overshoot at 0.5 dB.
+   At ff_cold with mode 4's codes at its compression drive (-9.9 dBm), weight 3 to 4 and back
+   peaks the cascodes' Vds at 1.92 V, against 1.89 V settled at weight 4. The largest dip was
+   0.63 to 0.69 dB before. The swaps now set it at tt and ss_hot, where it leaves 0.09 dB of
+   margin at weight 3 to 4, and a code change still sets it at ff_cold. There the envelope
+   falls for about 2 ns as the incoming gates pass 0.6 V, 7 ns after the edge and before the
+   bypass closes, which is where a further trial would start.
 
 Mode 1 limited by the cascode
    With a 160 um cascode and vcas near 1.62 V, the single unit of mode 1 saturated near
