@@ -47,19 +47,16 @@ xoffk kick en_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd
 xoffg gr en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica feed
-* 11 reference units, 0.8 mA: about 0.62 mA for the replica and 0.18 mA for the divider
-xfeed vrep pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 m=11 ad=29 as=29 pd=200.58 ps=200.58
+* 11 reference units, 0.8 mA
+xfeed vbias_pa pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 m=11 ad=29 as=29 pd=200.58 ps=200.58
 
 * replica
-* We run the replica at about 1.75 times the units' current density and take 5.5% off its
-* gate voltage, which still lowers the cold corners against the hot ones. Mode 7 at ff_cold
-* stays flat to the knee up to about 11.5 mA of idle current, so ff_cold can idle near tt's
-* current, where the replica at three times the units' density held it to 0.82 of tt.
-* seven fingers of 5 um, about 90 uA a finger
-xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=22.32 ps=22.32
-* about 240 ohm over 4.3 kohm, both high-po so the ratio holds over the resistor corners
-xrtop vrep vbias_pa vss sky130_fd_pr__res_high_po_5p73 l=3
-xrbot vbias_pa vss vss sky130_fd_pr__res_high_po_0p69 l=7.93
+* The replica runs near the units' density and drives vbias_pa directly. A denser replica
+* under a 5.5% divider took a fixed cut off the gate voltage, which removed less current when
+* hot, so the idle current rose about 30% from -40 to 85 C and mode 7 drooped ahead of its
+* knee at ff_hot (13.2 mA there).
+* seventeen fingers of 5 um, about 47 uA a finger
+xrep vbias_pa vbias_pa vss vss sky130_fd_pr__nfet_01v8 w=85 l=0.15 nf=17 ad=13.05 as=13.05 pd=50.22 ps=50.22
 * 40 pF holds the node while a cell charges its gates
 xcpa0 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcpa1 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
