@@ -55,8 +55,8 @@ xfeed vbias_pa pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 m=11 ad=29 as=29 pd=
 * under a 5.5% divider took a fixed cut off the gate voltage, which removed less current when
 * hot, so the idle current rose about 30% from -40 to 85 C and mode 7 drooped ahead of its
 * knee at ff_hot (13.2 mA there).
-* eighteen fingers of 5 um, about 44 uA a finger
-xrep vbias_pa vbias_pa vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=14.5 as=14.5 pd=55.8 ps=55.8
+* seventeen fingers of 5 um, about 47 uA a finger
+xrep vbias_pa vbias_pa vss vss sky130_fd_pr__nfet_01v8 w=85 l=0.15 nf=17 ad=13.05 as=13.05 pd=50.22 ps=50.22
 * 40 pF holds the node while a cell charges its gates
 xcpa0 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcpa1 vbias_pa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
