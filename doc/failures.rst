@@ -336,3 +336,95 @@ Idle current that followed the resistor corner
    corner and crossing (bias_startup). Three crossing figures stay just short of their rows,
    all at the low supply: at ff_hot mode 7 still droops 0.4 dB before its knee and compresses
    at 12.9 dBm, mode 1 compresses at 1.98 dBm, and mode 1's gain at ss_rc_low is 5.95 dB.
+
+Idle current that rose with temperature
+   At ff_hot (ff, 1.62 V, 85 C, passives low) mode 7 compressed at 12.73 dBm and mode 1 at
+   1.85 dBm, under their rows of 13 and 2 dBm (doc/crossings.rst). A run of
+   ``signoff sim signoff/crossings.toml compression_m7 --corner ff_hot --samples 0`` at commit
+   ce33037 gave 12.73 dBm again. A transient of the amplifier at fixed drive levels showed where
+   the gain went. By 7 dBm out the power stage's own voltage gain (drain over unit gate) had
+   fallen 0.93 dB while the driver expanded 0.4 dB. At ss_hot the same drive left the stage flat
+   (+0.13 dB) and the driver 1.2 dB up. The stage idled at 13.2 mA at ff_hot, far enough into
+   strong inversion that its transconductance compresses well before the knee.
+
+   Operating points of the amplifier at ff and 1.62 V gave 10.2 mA of idle current at -40 C,
+   11.5 mA at 27 C and 13.2 mA at 85 C, while the feed current of the replica moved only from
+   0.77 to 0.81 mA. The rise came from the divider. It took a nearly fixed 41 to 47 mV off a
+   replica at 1.75 times the units' density, and a fixed cut of the gate voltage removes less
+   current as the thermal voltage grows, so the units gained about 30% from -40 to 85 C at ss
+   and ff alike (8.65 mA at ss_cold, 11.37 mA at ss_hot). The hot corners could not simply be
+   lowered, because ss_cold already sat 0.1 mA above the iq_m7 row.
+
+   Four runs of compression_m7 at ff_hot on private copies of the design told the levers apart.
+   A 4.5 um top resistor in the divider instead of 3 um, which took the stage to 11.6 mA and the
+   driver from 4.43 to 3.85 mA, gave 13.64 dBm. The stage alone at 11.6 mA gave 13.41 dBm and
+   the driver alone at 3.85 mA gave 13.16 dBm. vcas held at 1.57 V by a source, against 1.48 V
+   from the replica, gave 13.14 dBm although the idle current rose to 14.2 mA. The cascode's
+   headroom at the low supply counts too, but the idle current is the larger lever.
+
+   The divider is gone. The feed's whole 0.8 mA goes into an 85 um replica (17 fingers of 5 um)
+   that drives vbias_pa directly, so the bias path holds no resistor at all and the units'
+   current no longer rises with temperature through the cut. A 90 um replica (the netlist of commit 350036a)
+   was tried as well. It took ff_cold to 11.9 mA and its mode 7 point to 16.61 dBm, but mode 1's
+   gain at ss_rc_low fell to 6.30 dB against its row of 6 dB (sparams), so the design went back
+   to 85 um. The figures below come from single runs of
+   ``signoff sim CONFIG BENCH --corner CORNER --samples 0``, with signoff/hoyden_pa.toml for tt,
+   ss_hot and ff_cold and signoff/crossings.toml for the crossings. The compression runs were
+   made at commit e22fc35, except those at ss_cold and ff_rc_high, and every other run at commit
+   e59bc1b, which holds the same netlists.
+   The figures in parentheses are those before the change. They come from doc/crossings.rst at
+   the crossings, from the README's table for mode 7 and mode 1 at tt and ss_hot, and from runs
+   at commit ce33037 for the rest.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - iq_m7 (mA)
+        - gain_m1 (dB)
+        - ocp1db_m7 (dBm)
+        - ocp1db_m1 (dBm)
+      * - tt
+        - 11.02 (11.45)
+        - 11.29 (11.78)
+        - 17.29 (17.17)
+        - 6.81 (6.65)
+      * - ss_hot
+        - 10.07 (11.37)
+        - 9.54 (11.17)
+        - 15.18 (14.86)
+        - 4.36 (3.84)
+      * - ff_cold
+        - 12.50 (11.47)
+        - 17.05 (16.06)
+        - 16.19 (16.86)
+        - 6.57 (7.24)
+      * - ff_hot
+        - 11.74 (13.23)
+        - 7.97 (9.39)
+        - 13.59 (12.73)
+        - 2.81 (1.85)
+      * - ss_rc_low
+        - 10.07 (10.46)
+        - 7.01 (7.53)
+        - 15.26 (15.15)
+        - 4.04 (3.91)
+      * - ss_cold
+        - 9.44 (8.65)
+        - 12.38 (11.27)
+        - 16.74 (16.86)
+        - 6.49 (6.71)
+      * - ff_rc_high
+        - 12.50 (12.41)
+        - 19.65 (19.57)
+        - 17.20 (17.19)
+        - 7.31 (7.33)
+
+   Every other row of sparams (gain_m7, mu_modes, s11) and of the compression benches (pae_m7,
+   pae_m1, pdc_m7) stays met at these corners. bias_startup meets its rows at all seven corners,
+   with a start ratio of at least 0.999992, settling within 173 ns and at most 1.28 mA. Some
+   ground is given elsewhere. ff_cold now idles at 12.5 mA, because the supply still moves the
+   units' drain voltage and ff_cold runs at 1.98 V, so mode 7 there no longer stays flat to its
+   knee and both its compression points fell about 0.7 dB. Mode 1's gain follows the driver's
+   current and fell 1.6 dB at ss_hot and 1.4 dB at ff_hot, with 1.0 dB left over its row at
+   ss_rc_low.
