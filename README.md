@@ -84,9 +84,8 @@ spec/values.csv and spec/table.md.
 
 The drawn core is judged by `signoff run signoff/hoyden_pa_core.toml` (DRC in KLayout and Magic,
 netgen LVS, extraction, one row on each cell and its planted layout fault), which gave
-`SIGNOFF PASS hoyden_pa_core` in the same run. The model rows, the sequencer's sign-off benches
-and flow and the datasheet are not built yet and are listed in signoff/pending, as are the
-crossings that fail (doc/crossings.rst).
+`SIGNOFF PASS hoyden_pa_core` in the same run. The datasheet, doc/datasheet.md, gives the ports,
+the modes with their match loss, the mode-change timing and the main curves.
 
 ## Running it
 
@@ -96,7 +95,7 @@ the set-up installs Debian packages when a tool is missing):
 | Command | What it does |
 |---|---|
 | `make whole` | builds the sequencer's d_cosim library and the bank-code table from the RTL, then runs the whole amplifier with its sequencer at the typical corner |
-| `make test` | builds everything (the layout and its extraction too), runs the Python and Icarus tests (`python3 -m pytest -q tests`), then `signoff run signoff/hoyden_pa.toml` at every corner and `signoff run signoff/hoyden_pa_core.toml` on the drawn core |
+| `make test` | builds everything (the layout and its extraction too), runs the Python and Icarus tests (`python3 -m pytest -q tests`), then `signoff run signoff/hoyden_pa.toml` at every corner (the transistor benches, the model bench, the sequencer's testbench, reset test and OpenROAD flow) and `signoff run signoff/hoyden_pa_core.toml` on the drawn core |
 
 `make sim BENCH=sparams CORNER=ss_hot` runs one bench at one corner while designing, and
 `make loadpull` repeats the load-pull (about 15 minutes on 4 parallel jobs), `make loads` writes
@@ -115,8 +114,10 @@ that failed is listed, with its reason, in signoff/pending, which the run prints
 | spice/ | one block a file: driver, pa_unit, bank_c1, bank_c2, bias, and the levels above (power_stage, pi_network, hoyden_pa, the inductor model) |
 | layout/ | the klayout.db script that draws power_stage, bank_c1 and bank_c2, and their Magic extraction with merged fingers |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model and its parameters at tt |
+| flow/ | the OpenROAD flow settings and constraints of the sequencer on sky130_fd_sc_hd |
 | benches/ | ngspice decks and their Python post-processing |
-| hoyden_measure/ | compression, PAE, gain and stability measurements in numpy |
+| hoyden_measure/ | compression, PAE, gain, stability and step measurements and the model fit in numpy |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | load-pull table and loads per corner, design review, design failures, crossings, CPU times and a picture of the layout |
-| tests/ | pytest tests of the measurements and the sequencer |
+| doc/ | the datasheet and its plots, load-pull table and loads per corner, design review, design failures, crossings, CPU times and a picture of the layout |
+| tests/ | pytest tests of the measurements, the model fit, the flow reports and the sequencer, the sequencer testbenches, and the planted faults |
