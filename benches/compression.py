@@ -47,6 +47,7 @@ RETRIES = 2
 BACKOFF_DB = 10.0
 BACKOFF_POINTS = 4
 BACKOFF_SPACING_DB = 1.5
+MIN_SLOPE = 0.1
 
 
 class Pass(NamedTuple):
@@ -195,10 +196,25 @@ def sweep(runner, mode):
     raise MeasurementError(f"mode {mode}: the sweep misses 1 dB of compression after {RETRIES} moves")
 
 
+def compressed_slope(powers):
+    """Output dB per input dB over the sweep's last two steps."""
+    rise_in = 10 * math.log10(powers.pavs[-1] / powers.pavs[-2])
+    rise_out = 10 * math.log10(powers.pout[-1] / powers.pout[-2])
+    return rise_out / rise_in
+
+
 def backoff_pae(runner, mode, powers, target_dbm):
     """PAE of a mode at exactly target_dbm of output, from points placed around it."""
-    centre = drive_for_output(powers.pavs, powers.pout, target_dbm)
     span = (BACKOFF_POINTS - 1) * BACKOFF_SPACING_DB
+    top_in, top_out = 10 * math.log10(powers.pavs.max()) + 30, 10 * math.log10(powers.pout.max()) + 30
+    if target_dbm > top_out:
+        # Mode 1 can compress close to the target, so its sweep may end just under it. The
+        # points then start past the sweep's last step, at the slope of its last two steps.
+        centre = top_in + span / 2 + (target_dbm - top_out) / max(compressed_slope(powers), MIN_SLOPE)
+        note(f"mode {mode}: the sweep ends at {top_out:.2f} dBm out, so the back-off points start"
+             f" past it")
+    else:
+        centre = drive_for_output(powers.pavs, powers.pout, target_dbm)
     for attempt in range(RETRIES + 1):
         levels = [centre - span / 2 + BACKOFF_SPACING_DB * step for step in range(BACKOFF_POINTS)]
         steps = runner.staircase(mode, BACKOFF, attempt, levels[:1] + levels)
