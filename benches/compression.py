@@ -86,7 +86,7 @@ class Runner:
     def __init__(self, header, netlist, folder, vdd, jobs):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
         self.jobs = jobs
-        self.cpu = {COARSE.name: 0.0, SWEEP.name: 0.0, BACKOFF.name: 0.0}
+        self.cpu = dict.fromkeys((COARSE.name, SWEEP.name, BACKOFF.name), 0.0)
         self.lock = threading.Lock()
 
     def simulate(self, deck, log):
@@ -125,7 +125,7 @@ class Runner:
 
         cpu, text = self.simulate(deck, log)
         with self.lock:
-            self.cpu[kind.name] += cpu
+            self.cpu[kind.name] = self.cpu.get(kind.name, 0.0) + cpu
         spice_run.check_end(text, stop, log)
         return self.powers(name, kind, len(levels_dbm))
 
@@ -143,6 +143,11 @@ def note(text):
 
 def knee_estimate(runner, mode):
     """Input compression point in dBm from the coarse pass, moved until it brackets the knee."""
+    return coarse_pass(runner, mode)[0]
+
+
+def coarse_pass(runner, mode):
+    """The coarse pass that brackets the knee: AC gain, input compression point in dBm and step powers."""
     gain = runner.gain(mode)
     guess = OUTPUT_GUESS_DBM - gain + 1
     note(f"mode {mode}: {gain:.2f} dB of AC gain, knee guessed at {guess:.1f} dBm")
@@ -155,7 +160,7 @@ def knee_estimate(runner, mode):
         if shift == 0:
             estimate = compression_point(powers.pavs, powers.pout, powers.pdc).icp1db_dbm
             note(f"mode {mode}: coarse pass from {first:.1f} dBm puts the knee at {estimate:.2f} dBm")
-            return estimate
+            return estimate, gain, powers
         note(f"mode {mode}: coarse pass from {first:.1f} dBm misses the knee, moving {shift:+.1f} dB")
         first += shift
     raise MeasurementError(f"mode {mode}: the coarse pass misses the knee after {RETRIES} moves")

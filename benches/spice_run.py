@@ -39,10 +39,15 @@ def environment():
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = run_folder(Path(os.environ["SIGNOFF_DIR"]))
+    return header.resolve(), netlist.resolve(), folder, float(os.environ["SIGNOFF_VDD"])
+
+
+def run_folder(folder):
+    """A folder that ngspice runs in, with its .spiceinit."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    return header.resolve(), netlist.resolve(), folder.resolve(), float(os.environ["SIGNOFF_VDD"])
+    return folder.resolve()
 
 
 def bank_codes():
