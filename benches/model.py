@@ -12,8 +12,7 @@ import numpy as np
 import spice_run
 from spice_run import ROOT, BenchError, environment
 from compression import COARSE, SMALL_SIGNAL_DB, Pass, Runner, coarse_pass, parallel, report, sweep
-from hoyden_measure import MeasurementError, compression_point
-from hoyden_measure.model_fit import amplitude, fit_idle, fit_rapp, fit_slope
+from hoyden_measure import MeasurementError, amplitude, compression_point, fit_idle, fit_rapp, fit_slope
 
 MODES = range(1, 8)
 COMPARED = (7, 1)

@@ -24,6 +24,7 @@ from .sparams import (
 )
 from .worst import Worst, worst_case
 from .steps import Step, cycle_envelope, step_response
+from .model_fit import RappFit, amplitude, rapp_output, fit_rapp, fit_idle, fit_slope
 
 __all__ = [
     "MeasurementError",
@@ -52,4 +53,10 @@ __all__ = [
     "Step",
     "cycle_envelope",
     "step_response",
+    "RappFit",
+    "amplitude",
+    "rapp_output",
+    "fit_rapp",
+    "fit_idle",
+    "fit_slope",
 ]

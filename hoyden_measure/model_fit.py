@@ -40,8 +40,8 @@ def rapp_output(a_in, gain_db, a_sat_v, smoothness, expansion):
 
 def _residual_db(theta, a_in, output_db):
     gain_db, log_sat, log_smoothness, expansion = theta
-    model = rapp_output(a_in, gain_db, np.exp(log_sat), np.exp(log_smoothness), expansion)
-    with np.errstate(divide="ignore", invalid="ignore"):
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        model = rapp_output(a_in, gain_db, np.exp(log_sat), np.exp(log_smoothness), expansion)
         return 20 * np.log10(np.abs(model)) - output_db
 
 
