@@ -28,6 +28,12 @@ thread.
    * - compression_m7, compression_m1
      - an AC point, the coarse staircase and the 13-step sweep of one mode
      - 2 min 23 s and 2 min 21 s (CI run)
+   * - model
+     - in each of the seven modes an AC point, the coarse staircase and a 7-step fine staircase
+       for the fit, then the sweeps of compression_m7 and compression_m1; the model in Icarus
+       takes under a second
+     - 10 min 19 s (345 s for the fit, 274 s for the compared sweeps; from its own log under
+       `signoff sim` at tt, commit dc0a18a), and 10 min 33 s at ss_hot and 10 min 59 s at ff_cold
    * - sparams, steps, banks, bias_startup, bank_settle
      - AC runs of the modes and states, the banks, and the bias ramps
      - under a minute each (by hand)

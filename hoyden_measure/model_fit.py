@@ -92,7 +92,7 @@ def _levenberg_marquardt(theta, a_in, output_db, weights, iterations=200):
     return theta, current
 
 
-def fit_rapp(pavs, pout, knee_span_db=3.0, knee_points=3, least_compression_db=2.0, max_rms_db=0.3):
+def fit_rapp(pavs, pout, knee_span_db=3.0, knee_points=3, least_compression_db=2.0, max_rms_db=1.0):
     """Gain, saturation amplitude, smoothness and expansion of one mode from its staircase.
 
     pavs and pout are the available and output powers in watts of steps of rising
