@@ -230,7 +230,7 @@ def backoff_pae(runner, mode, powers, target_dbm):
             note(f"mode {mode}: {pae:.2f}% PAE at {target_dbm:.2f} dBm out")
             return pae
         if target_dbm > output_dbm[0]:
-            shift = target_dbm - output_dbm[0] + span / 2
+            shift = (target_dbm - output_dbm[0]) / max(compressed_slope(steps), MIN_SLOPE) + span / 2
         else:
             shift = target_dbm - output_dbm[1] - span / 2
         note(f"mode {mode}: back-off points from {levels[0]:.2f} dBm miss {target_dbm:.2f} dBm out,"
