@@ -479,3 +479,19 @@ Idle current that rose with temperature
    knee and both its compression points fell about 0.7 dB. Mode 1's gain follows the driver's
    current and fell 1.6 dB at ss_hot and 1.4 dB at ff_hot, with 1.0 dB left over its row at
    ss_rc_low.
+
+Behavioural model
+-----------------
+
+A fault the model cannot follow
+   The circuit fault that must move a figure of the model was looked for with the model bench
+   at tt, each slip applied to a copy of the project (single runs of signoff sim model). The
+   drawn cells cannot take it, because signoff refuses a schematic that differs from its
+   extraction. A replica divider of the old bias drawn as the 2.85 um device moved mode 1's
+   compression point from 6.65 to 7.64 dBm, and the model followed within 0.11 and 0.06 dB. The
+   driver's gain device at 36 um instead of 360 um cost 25 dB of gain, and the model missed the
+   compression points by 0.34 and 0.29 dB (the fit by 0.5 to 0.65 dB rms), so only the IMD3
+   stretch row failed (-20.7 dBc). The driver's cascode at 36 um moved mode 7 to 13.67 dBm, and
+   the model followed within 0.02 dB. The model is refitted at every run from the same circuit,
+   so a slip shows in its rows only where the curve leaves the model's form (a Rapp curve with
+   a bounded expansion term). The fault stays open in signoff/pending.
