@@ -495,3 +495,12 @@ A fault the model cannot follow
    the model followed within 0.02 dB. The model is refitted at every run from the same circuit,
    so a slip shows in its rows only where the curve leaves the model's form (a Rapp curve with
    a bounded expansion term). The fault stays open in signoff/pending.
+
+Power step at a far code move
+   With the model's tt fit, the sequencer testbench found 41 moves whose output power step
+   exceeds one unit's worth (clean-clone CI run of commit c3e6a1e). All are code moves at a low
+   weight towards a far mode: with three units on, mode 7's load gives 4.35 dB less than mode
+   3's, a step of 0.63 of the larger power against the 0.56 that one unit is worth there. The
+   first hand estimates of the model's gains rose evenly with mode and hid it. The mend is in
+   the sequencer, which must step the codes through the intermediate modes' tables between
+   weight steps. It is not built yet, and the row stays open.
