@@ -91,7 +91,7 @@ def sparams_plot(run, output):
 # Envelope of the whole run through the mode steps
 def whole_plot(run, output):
     folder = run / "whole" / "tt"
-    changes, windows, _ = whole.schedule()
+    changes, windows, _ = whole.schedule(whole.bank_codes())
     waves = read_wrdata(folder / "whole_envelope.txt", required=["envelope_time", "envelope_rf_out"])
     times, envelope = cycle_envelope(waves["envelope_time"], waves["envelope_rf_out"], whole.F0,
                                      waves["envelope_time"][0], windows[-1].stop * 1e-12)
