@@ -44,8 +44,9 @@ of `signoff run signoff/hoyden_pa.toml` that CI made on 2026-12-22.
      - serious
      - While the weight is above the target it steps down; otherwise the target's codes are
        applied if they differ, 8 clocks pass, and the weight steps up.
-     - Icarus testbench (reversals, a change in each wait, mode 0 and reset mid-step, weight
-       at or below cap mode on every clock): passes
+     - sequencer_bench, the testbench around the model (reversals, a change in each wait,
+       mode 0 and reset mid-step, one-clock glitches, random sequences from fixed seeds, weight
+       at or below cap mode on every clock): 0 failures (clean-clone CI run of commit c3e6a1e)
    * - Mode 7 match loss near 1.4 dB and a series branch that could not reach the load
      - serious
      - The series branch is the mode 7 L-match (Lser 1.55 nH behind a 40 pF block), C1 is
@@ -73,7 +74,8 @@ of `signoff run signoff/hoyden_pa.toml` that CI made on 2026-12-22.
    * - The model's 0.5 dB agreement is unprotected
      - minor
      - The AM-AM curve gets an expansion term and its coarse sweep points near the knee.
-     - not built yet (the model is listed in signoff/pending)
+     - model bench: ocp1db_error_m7_db and ocp1db_error_m1_db at most 0.21 dB over the three
+       corners (clean-clone CI run of commit c3e6a1e)
    * - CI time
      - minor
      - Staircase sweeps, one thread a run, benches side by side.
@@ -119,8 +121,9 @@ extracted.
      - The banks were recentred for the drawn drain (11 to 27.5 ohm at tt), and the load-pull
        runs AC over the 64 codes, then compression sweeps near each mode's target, keeping the
        compression points rising.
-     - compression_modes: rise 0.62 dB at worst (ss_hot), spread 9.7 to 11.1 dB; back-off PAE
-       ratio 0.83 to 1.08 against 1.5, open in signoff/pending
+     - compression_modes: rise, spread and back-off PAE at every corner (clean-clone CI run of
+       commit c3e6a1e); the back-off PAE ratio, 0.69 to 1.25 against 1.5, is open in
+       signoff/pending
    * - Off cells conduct in class C from about -5 dBm of drive
      - serious
      - A source switch under each unit blocks an off cell's current, and every gate keeps its
@@ -128,21 +131,22 @@ extracted.
      - stress off_share_pct at 5 dB past compression: 1.3e-4 % at worst (ss_hot)
    * - The bias follows supply and resistor, so the gain spans 13.6 dB over the corners
      - serious
-     - A beta-multiplier reference mirrored into a replica at three times the units' density,
-       with a divider, so the idle current falls at cold where the units' gain-flat point lies.
-     - sparams iq_m7: 12.06, 11.52 and 9.94 mA; gain_m7 19.33 to 23.96 dB; bias_startup met
+     - A beta-multiplier reference with no resistor (a triode nfet sets its current), fed
+       into a replica at the units' density that drives vbias_pa directly.
+     - sparams iq_m7: 11.02, 10.07 and 12.50 mA at tt, ss_hot and ff_cold; gain_m7 19.06 to 28.08 dB; bias_startup met
+       (clean-clone CI run of commit c3e6a1e); idle current within 8.55 to 14.25 mA at every crossing (doc/crossings.rst)
    * - Weight steps that swap cells drop the output 41 to 55 dB
      - serious
      - The gate bias is never switched, and each unit's source switch crossfades with the
        others. Its gate falls at a limited current and rises through a slow RC, lifted at the
        enable edge and bypassed once past about 0.8 V, so the incoming cell takes over while
        the outgoing one fades.
-     - whole step_dip_db 0.91 dB and step_settle_db 0.033 dB at worst (ss_hot, single run of
-       signoff sim whole on the drawn core)
+     - whole step_dip_db 0.90 dB and step_settle_db 0.035 dB at worst (ss_hot, clean-clone CI
+       run of commit c3e6a1e)
    * - Power devices overstressed at compression
      - serious
      - The cascode's body is tied to its source in an isolated p-well.
-     - stress power_v_max: 1.82 V at tt, 2.09 V at ff_cold, open in signoff/pending
+     - stress power_v_max: 1.83, 1.75 and 1.95 V at tt, ss_hot and ff_cold (clean-clone CI run of commit c3e6a1e)
    * - Thin stability margin at ff_cold
      - minor
      - The minimum sat at 10 GHz, where mu equals 1/|S22| of a nearly lossless output network
@@ -152,7 +156,7 @@ extracted.
    * - Mode 1's gain lies about 12 dB under mode 7's
      - serious
      - The gain is budgeted from mode 1, and the driver was widened to 360 um.
-     - sparams gain_m1: 9.73 dB at ss_hot (limit 6)
+     - sparams gain_m1: 9.54 dB at ss_hot (limit 6, clean-clone CI run of commit c3e6a1e)
    * - Cell swaps dip even with a stiff bias node
      - serious
      - Covered by the switch drive above.
@@ -160,11 +164,11 @@ extracted.
    * - Off bank junctions forward-biased at high output
      - minor
      - bank_c2's stack widens 1.5 times a level again.
-     - stress junction_forward_v_max: 0.36 V at tt, 0.42 V at ff_cold, open in signoff/pending
+     - stress junction_forward_v_max: 0.36, 0.28 and 0.39 V at tt, ss_hot and ff_cold (clean-clone CI run of commit c3e6a1e)
    * - The driver may not give the gate swing at ss_hot
      - serious
      - The driver is 360 um, and compression is checked at every corner.
-     - compression_m1 at ss_hot: 3.73 dBm at 6.3% PAE (limits 2 dBm and 4%)
+     - compression_m1 at ss_hot: 4.36 dBm at 6.6% PAE (limits 2 dBm and 4%) (clean-clone CI run of commit c3e6a1e)
 
 Review of the built departures from the plan
 --------------------------------------------
@@ -196,7 +200,7 @@ them:
    * - Power devices exceed 1.98 V at compression at ff_cold, and no row held it
      - serious
      - The row power_stress was added.
-     - stress: 2.09 V at ff_cold, open in signoff/pending
+     - stress power_v_max: 1.95 V at ff_cold (clean-clone CI run of commit c3e6a1e), after the replica lost its divider
    * - A cell swap briefly conducts more than the applied codes allow, with an overshoot of about
        3.6 dB for 11 ns at tt and 2.25 V on the cascode for 10 ns at ff_cold at mode 4's
        compression drive
@@ -209,7 +213,7 @@ them:
    * - Bank junctions forward-biased past 0.4 V, and no row held it
      - minor
      - The row junction_forward was added, and the stack tapered.
-     - stress: 0.42 V at ff_cold, open in signoff/pending
+     - stress junction_forward_v_max: 0.39 V at ff_cold (clean-clone CI run of commit c3e6a1e)
    * - The driver's cascode reaches 1.98 V at compression at ff_cold in mode 1
      - minor
      - Not mended yet; the stress bench does not probe the driver.
