@@ -37,6 +37,13 @@ def dbm(watts):
     return 10 * np.log10(watts) + 30
 
 
+def save(figure, title, output):
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 # PAE and gain against output power
 def compression_plot(run, output):
     folder = run / "compression_modes" / "tt"
@@ -56,10 +63,7 @@ def compression_plot(run, output):
     for axis in (gain_axis, pae_axis):
         axis.grid(True, alpha=0.3)
     pae_axis.legend(fontsize="small")
-    figure.suptitle("Compression sweeps at tt, 2.44 GHz")
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, "Compression sweeps at tt, 2.44 GHz", output)
 
 
 # S-parameters and mu
@@ -82,10 +86,7 @@ def sparams_plot(run, output):
         axis.axvline(2.44, color="grey", linewidth=0.6)
         axis.grid(True, which="both", alpha=0.3)
         axis.legend(fontsize="x-small")
-    figure.suptitle("S-parameters and stability at tt")
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, "S-parameters and stability at tt", output)
 
 
 # Envelope of the whole run through the mode steps
@@ -105,10 +106,7 @@ def whole_plot(run, output):
                       xytext=(2, -12), textcoords="offset points", fontsize="small")
     axis.set(xlabel="Time (us)", ylabel="Output power (dBm)")
     axis.grid(True, alpha=0.3)
-    figure.suptitle("Whole run at tt, -15 dBm tone: sequencer moves (red) and settled windows (grey)")
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, "Whole run at tt, -15 dBm tone: sequencer moves (red) and settled windows (grey)", output)
 
 
 def main():
