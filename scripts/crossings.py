@@ -115,7 +115,16 @@ def table(bench, names, results):
     return lines, missed
 
 
-def write(names, corner_rows, results, elapsed):
+def revision():
+    """The commit that the record was made at, and whether the sources differed from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "spice", "layout", "benches", "rtl", "signoff"],
+                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    return f"commit {commit}" + (" with uncommitted changes to its sources" if changed else "")
+
+
+def write(names, corner_rows, results, elapsed, made_at):
     today = datetime.date.today().isoformat()
     text = [
         "..",
@@ -132,7 +141,7 @@ def write(names, corner_rows, results, elapsed):
         "judged at the crossings, and signoff sim judges pdc_m7 there although the specification",
         "sets it at tt alone.",
         "",
-        f"This record was made by ``make crossings`` on {today}. It took {elapsed / 60:.0f} minutes",
+        f"This record was made by ``make crossings`` at {made_at} on {today}. It took {elapsed / 60:.0f} minutes",
         f"of wall time with at most {JOBS} simulations at once. Every run is one sample with no",
         "mismatch, and the drawn core (power stage and both banks) was simulated from its",
         "extraction in build/extracted/.",
@@ -169,10 +178,11 @@ def main():
         corner_rows = tomllib.load(file)["corner"]
     names = [corner["name"] for corner in corner_rows]
 
+    made_at = revision()
     start = time.monotonic()
     results = run_all(names)
     elapsed = time.monotonic() - start
-    summary = write(names, corner_rows, results, elapsed)
+    summary = write(names, corner_rows, results, elapsed, made_at)
 
     for bench, corner, row, value in summary:
         print(f"crossings: {row} not met at {corner} ({bench}: {value})")
