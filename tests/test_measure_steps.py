@@ -99,19 +99,12 @@ def test_settling_of_an_intermediate_step():
     assert 0.5 < steps[0].settle_db < 1.0
 
 
-def test_garbled_envelope_fails():
+# An infinite peak where an overshoot would be read must stop the reader, not count
+@pytest.mark.parametrize("index, value", [(100, np.nan), (300, np.inf)])
+def test_garbled_envelope_fails(index, value):
     t, x = tone(lambda t: np.ones_like(t))
     times, envelope = cycle_envelope(t, x, F0, 0, 400e-9)
-    envelope[100] = np.nan
-    with pytest.raises(MeasurementError):
-        step_response(times, envelope, [100e-9, 200e-9], 280e-9, 0.0, 0.0)
-
-
-def test_garbled_envelope_fails_at_its_peak():
-    # an infinite peak where an overshoot would be read must stop the reader, not count
-    t, x = tone(lambda t: np.ones_like(t))
-    times, envelope = cycle_envelope(t, x, F0, 0, 400e-9)
-    envelope[300] = np.inf
+    envelope[index] = value
     with pytest.raises(MeasurementError):
         step_response(times, envelope, [100e-9, 200e-9], 280e-9, 0.0, 0.0)
 
