@@ -87,46 +87,51 @@ def edge_after(time):
     return FIRST_EDGE + ((time - FIRST_EDGE) // PERIOD + 1) * PERIOD
 
 
-def moves(first, bias_en, weight, applied, target, codes):
-    """Times of the moves from a state to a target mode, the first one at `first`.
+def moves(first, bias_en, weight, cap, target, codes):
+    """Times of the moves from a state to a target mode, the first one at `first`, and the
+    weight and cap mode that they end at.
 
-    `applied` is the (c1, c2) pair in the network and `codes` the table of every mode. The
-    sequencer compares codes, so a target that shares the applied codes costs no wait.
+    The codes move one mode at a time, ahead of each step up and after each step down. A
+    cap mode whose codes are already applied moves silently on one clock, with no wait.
     """
     times = []
     time = first
     if not bias_en:
         times.append(time)
         time += WAKE_CLOCKS * PERIOD
-    while weight > target:
-        times.append(time)
-        weight -= 1
-        time += STEP_CLOCKS * PERIOD
-    if applied != codes[target]:
-        times.append(time)
-        time += STEP_CLOCKS * PERIOD
-    while weight < target:
-        times.append(time)
-        weight += 1
-        time += STEP_CLOCKS * PERIOD
-    return times
+    while True:
+        if cap > weight and cap > target:
+            silent, cap = codes[cap - 1] == codes[cap], cap - 1
+        elif weight > target:
+            silent, weight = False, weight - 1
+        elif weight < cap and weight < target:
+            silent, weight = False, weight + 1
+        elif cap < target:
+            silent, cap = codes[cap + 1] == codes[cap], cap + 1
+        else:
+            return times, weight, cap
+        if silent:
+            time += PERIOD
+        else:
+            times.append(time)
+            time += STEP_CLOCKS * PERIOD
 
 
 def schedule(codes, sequence=SEQUENCE):
     """Mode changes, windows and stop time of the run, all in ps."""
     # The reset synchroniser lets go on the second edge after rst_n rises
     change = math.ceil(edge_after(edge_after(RESET_HIGH)) / PERIOD) * PERIOD
-    bias_en, weight, applied, last_move = 0, 0, codes[1], 0
+    bias_en, weight, cap, last_move = 0, 0, 1, 0
     changes, windows = [], []
 
     for mode, name in sequence:
         first = edge_after(change) + TAKE_EDGES * PERIOD
         if last_move and first - last_move < STEP_CLOCKS * PERIOD:
             raise BenchError(f"mode {mode} would move {first - last_move} ps after the last move")
-        times = moves(first, bias_en, weight, applied, mode, codes)
+        times, weight, cap = moves(first, bias_en, weight, cap, mode, codes)
         if not times:
             raise BenchError(f"mode {mode} makes no move, so its window has no step to follow")
-        bias_en, weight, applied, last_move = 1, mode, codes[mode], times[-1]
+        bias_en, last_move = 1, times[-1]
 
         start = last_move + SETTLE
         stop = start + WINDOW

@@ -1,10 +1,11 @@
 // The power sequencer of hoyden-pa turns the 3-bit power mode into the bias enable, the
 // enables of the cells of weight 4, 2 and 1 and the codes of the two shunt banks, and it
-// makes at most one move every 8 clocks. The weight steps down first, then the bank codes of
-// the new mode are applied, and then the weight steps up, so the weight never exceeds the
-// mode whose codes are in the network. A mode whose codes are already applied costs no wait.
-// Mode 0 steps the weight to zero before it turns the bias off, and leaving mode 0 turns the
-// bias on 32 clocks ahead of the first move.
+// makes at most one move every 8 clocks. The codes move one mode at a time, between weight
+// steps: on the way up the next mode's codes come ahead of each step, and on the way down they
+// follow each step, so the weight never exceeds the mode whose codes are in the network and no
+// code move changes the output by more than one unit. A mode whose codes are already applied
+// costs no wait. Mode 0 steps the weight to zero before it turns the bias off, and leaving
+// mode 0 turns the bias on 32 clocks ahead of the first move.
 
 module hoyden_pa_sequencer (
     input  logic       clk,
@@ -72,12 +73,20 @@ module hoyden_pa_sequencer (
     // Moves
     // Every output change, bias_en included, is a move and reloads the wait counter, so
     // two moves are always at least 8 clocks apart.
-    // cap_mode names the mode whose load is in the network for the benches and drives no
-    // output, so synthesis removes it.
-    /* verilator lint_off UNUSEDSIGNAL */
+    // cap_mode is the mode whose load is in the network
     logic [2:0] cap_mode;
-    /* verilator lint_on UNUSEDSIGNAL */
     logic [4:0] wait_count;
+
+    // A mode whose codes are already applied changes nothing in the network, so the cap
+    // mode moves on without a wait. The case inequality makes unknown codes in simulation
+    // take the code move, where the benches see them.
+    task automatic step_codes(input logic [2:0] next);
+        cap_mode <= next;
+        if ({c1, c2} !== bank_codes(next)) begin
+            {c1, c2}   <= bank_codes(next);
+            wait_count <= STEP_WAIT;
+        end
+    endtask
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -99,22 +108,16 @@ module hoyden_pa_sequencer (
         end else if (!bias_en) begin
             bias_en    <= 1'b1;
             wait_count <= WAKE_WAIT;
+        end else if (cap_mode > cell_en && cap_mode > target) begin
+            step_codes(cap_mode - 3'd1);
         end else if (cell_en > target) begin
             cell_en    <= cell_en - 3'd1;
             wait_count <= STEP_WAIT;
-        end else if ({c1, c2} == bank_codes(target)) begin
-            // Modes that share codes swap here without a wait, since nothing in the
-            // network moves. The equal case is tested first so that unknown codes in
-            // simulation fall through to the code move, where the benches see them.
-            cap_mode <= target;
-            if (cell_en < target) begin
-                cell_en    <= cell_en + 3'd1;
-                wait_count <= STEP_WAIT;
-            end
-        end else begin
-            cap_mode   <= target;
-            {c1, c2}   <= bank_codes(target);
+        end else if (cell_en < cap_mode && cell_en < target) begin
+            cell_en    <= cell_en + 3'd1;
             wait_count <= STEP_WAIT;
+        end else if (cap_mode < target) begin
+            step_codes(cap_mode + 3'd1);
         end
     end
 

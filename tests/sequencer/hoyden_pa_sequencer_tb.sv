@@ -6,11 +6,11 @@ module hoyden_pa_sequencer_tb;
 
     localparam int STEP_CLOCKS   = 8;
     localparam int WAKE_CLOCKS   = 32;
-    localparam int SETTLE_CLOCKS = 160;
+    localparam int SETTLE_CLOCKS = 180;
 
-    // A random hold this long ends at the target's state from any start (wake, codes and
-    // seven steps take 96 clocks)
-    localparam int SETTLED_HOLD = 120;
+    // A random hold this long ends at the target's state from any start (the wake, six code
+    // moves and seven steps take 136 clocks)
+    localparam int SETTLED_HOLD = 150;
 
     // Steady tone of -15 dBm available from 50 ohm, as in the whole run, as the peak
     // amplitude that the model takes
@@ -67,8 +67,9 @@ module hoyden_pa_sequencer_tb;
     // Sequencing rules
     typedef enum int {NO_MOVE, BIAS_ON, BIAS_OFF, STEP_UP, STEP_DOWN, CODES} move_kind;
 
+    // The codes move one mode at a time: ahead of each step up, and after each step down
     function automatic move_kind due_move(input int target, input logic bias, input int weight,
-                                          input logic [5:0] codes);
+                                          input int cap, input logic [5:0] codes);
         if (target == 0 && weight != 0)
             return STEP_DOWN;
         if (target == 0 && bias)
@@ -77,13 +78,20 @@ module hoyden_pa_sequencer_tb;
             return NO_MOVE;
         if (!bias)
             return BIAS_ON;
+        if (cap > weight && cap > target)
+            return codes === codes_of(cap - 1) ? NO_MOVE : CODES;
         if (weight > target)
             return STEP_DOWN;
-        if (codes !== codes_of(target))
-            return CODES;
-        if (weight < target)
+        if (weight < cap && weight < target)
             return STEP_UP;
+        if (cap < target)
+            return codes === codes_of(cap + 1) ? NO_MOVE : CODES;
         return NO_MOVE;
+    endfunction
+
+    // The mode whose codes a code move must apply
+    function automatic int next_cap(input int target, input int weight, input int cap);
+        return cap > weight && cap > target ? cap - 1 : cap + 1;
     endfunction
 
     // One unit's worth of output power at a state of weight w is what its last unit adds,
@@ -113,11 +121,14 @@ module hoyden_pa_sequencer_tb;
     int         last_move  = -1000;
     int         wake_start = -1000;
 
-    // The target that the sequencer acts on at an edge is the one it held before the edge
-    logic [2:0] target_before;
+    // The target and cap mode that the sequencer acts on at an edge are those it held before
+    // the edge
+    logic [2:0] target_before, cap_before;
 
-    always @(posedge clk)
+    always @(posedge clk) begin
         target_before <= dut.target;
+        cap_before    <= dut.cap_mode;
+    end
 
     // Outputs are unknown until the first reset, which starts the checks
     always @(negedge rst_n) begin
@@ -168,14 +179,14 @@ module hoyden_pa_sequencer_tb;
                     else if ({c1, c2} != codes_last)
                         seen = CODES;
 
-                    due = due_move(target_before, bias_last, weight_last, codes_last);
+                    due = due_move(target_before, bias_last, weight_last, cap_before, codes_last);
                     if (cycle_now() - last_move < STEP_CLOCKS || cycle_now() - wake_start < WAKE_CLOCKS) begin
                         if (changes > 0)
                             fail($sformatf("move %0d clocks after the last one and %0d after the bias came on",
                                            cycle_now() - last_move, cycle_now() - wake_start));
                     end else if (seen != due) begin
                         if (seen == STEP_UP && due == CODES)
-                            fail($sformatf("weight rose to %0d before the codes of mode %0d", cell_en, target_before));
+                            fail($sformatf("weight rose to %0d before the codes of mode %0d", cell_en, cap_before + 1));
                         else if (seen == CODES && due == STEP_DOWN)
                             fail($sformatf("codes moved with the weight %0d above mode %0d", weight_last, target_before));
                         else if (seen == NO_MOVE)
@@ -183,8 +194,9 @@ module hoyden_pa_sequencer_tb;
                         else if (changes == 1)
                             fail($sformatf("%s where %s is due towards mode %0d", seen.name(), due.name(), target_before));
                     end
-                    if (seen == CODES && {c1, c2} !== codes_of(target_before))
-                        fail($sformatf("codes c1=%0d c2=%0d are not those of mode %0d", c1, c2, target_before));
+                    if (seen == CODES && {c1, c2} !== codes_of(next_cap(target_before, weight_last, cap_before)))
+                        fail($sformatf("codes c1=%0d c2=%0d are not those of mode %0d", c1, c2,
+                                       next_cap(target_before, weight_last, cap_before)));
 
                     if (changes > 0) begin
                         worth = unit_worth_mw(weight_last, output_last);
@@ -345,31 +357,47 @@ module hoyden_pa_sequencer_tb;
             fail($sformatf("bias came on %0d clocks after release", at - release_cycle));
         previous = at;
         wait_move(40, at);
-        if ({c1, c2} !== codes_of(7) || cell_en !== 3'd0 || at - previous != WAKE_CLOCKS)
-            fail($sformatf("first move after wake at %0d clocks is not the mode 7 codes", at - previous));
-        for (int step = 1; step <= 7; step++) begin
+        if ({c1, c2} !== codes_of(1) || cell_en !== 3'd1 || at - previous != WAKE_CLOCKS)
+            fail($sformatf("first move after wake at %0d clocks is not weight 1", at - previous));
+        // A mode that shares the codes below it moves the cap mode silently, one clock
+        for (int step = 2; step <= 7; step++) begin
+            int gap;
+            gap = STEP_CLOCKS;
+            if (codes_of(step) !== codes_of(step - 1)) begin
+                previous = at;
+                wait_move(20, at);
+                if ({c1, c2} !== codes_of(step) || cell_en !== 3'(step - 1) || at - previous != STEP_CLOCKS)
+                    fail($sformatf("power-up: weight %0d with c1=%0d c2=%0d after %0d clocks, expected %0d with mode %0d codes after 8",
+                                   cell_en, c1, c2, at - previous, step - 1, step));
+            end else
+                gap = STEP_CLOCKS + 1;
             previous = at;
             wait_move(20, at);
-            if (cell_en !== step[2:0] || at - previous != STEP_CLOCKS)
-                fail($sformatf("weight %0d after %0d clocks, expected %0d after 8", cell_en, at - previous, step));
+            if (cell_en !== step[2:0] || at - previous != gap)
+                fail($sformatf("weight %0d after %0d clocks, expected %0d after %0d", cell_en, at - previous, step, gap));
         end
         settle("power-up to mode 7", 7, 7);
 
-        // Power-down 7 to 1: weight first, codes last
+        // Power-down 7 to 1: each step first, then the codes of the mode below
         mode = 3'd1;
         for (int step = 6; step >= 1; step--) begin
             wait_move(40, at);
-            if (cell_en !== step[2:0] || {c1, c2} !== codes_of(7))
-                fail($sformatf("power-down: weight %0d with c1=%0d c2=%0d, expected %0d with mode 7 codes",
-                               cell_en, c1, c2, step));
+            if (cell_en !== step[2:0] || {c1, c2} !== codes_of(step + 1))
+                fail($sformatf("power-down: weight %0d with c1=%0d c2=%0d, expected %0d with mode %0d codes",
+                               cell_en, c1, c2, step, step + 1));
+            if (codes_of(step) !== codes_of(step + 1)) begin
+                wait_move(40, at);
+                if (cell_en !== step[2:0] || {c1, c2} !== codes_of(step))
+                    fail($sformatf("power-down: weight %0d with c1=%0d c2=%0d, expected %0d with mode %0d codes",
+                                   cell_en, c1, c2, step, step));
+            end
         end
-        wait_move(40, at);
         expect_state("power-down codes last", 1, 1, 1'b1);
         settle("power-down to mode 1", 1, 1);
 
-        // Reversal 1 to 7 and straight back to 1, within the wait after the code move
+        // Reversal 1 to 7 and straight back to 1, within the wait after the first code move
         mode = 3'd7;
-        wait_codes(7);
+        wait_codes(2);
         clocks(2);
         mode = 3'd1;
         settle("reversal 1-7-1", 1, 1);
@@ -402,12 +430,12 @@ module hoyden_pa_sequencer_tb;
         clocks(10);
         mode = 3'd6;
         wait_move(40, at);
-        // Modes 6 and 7 may share codes, and then the first move after the wake is the
-        // first weight step
+        // Modes 6 and 7 may share codes, and then the cap mode moves silently on the first
+        // clock after the wake and the first weight step comes on the next
         if (codes_of(6) !== codes_of(7)) begin
             if ({c1, c2} !== codes_of(6) || at - previous != WAKE_CLOCKS)
                 fail($sformatf("wake: first move %0d clocks after the bias is not the mode 6 codes", at - previous));
-        end else if (cell_en !== 3'd1 || at - previous != WAKE_CLOCKS)
+        end else if (cell_en !== 3'd1 || at - previous != WAKE_CLOCKS + 1)
             fail($sformatf("wake: first move %0d clocks after the bias is not weight 1", at - previous));
         settle("change during wake", 6, 6);
         mode = 3'd0;
@@ -446,7 +474,7 @@ module hoyden_pa_sequencer_tb;
         wait_weight(3'd4);
         clocks(3);
         mode = 3'd0;
-        settle("mode 0 in mid-step", 0, 7);
+        settle("mode 0 in mid-step", 0, 4);
         mode = 3'd2;
         settle("up from mode 0", 2, 2);
 
