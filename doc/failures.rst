@@ -498,9 +498,11 @@ A fault the model cannot follow
 
 Power step at a far code move
    With the model's tt fit, the sequencer testbench found 41 moves whose output power step
-   exceeds one unit's worth (clean-clone CI run of commit c3e6a1e). All are code moves at a low
+   exceeds one unit's worth (clean-clone CI run of commit c3e6a1e). All were code moves at a low
    weight towards a far mode: with three units on, mode 7's load gives 4.35 dB less than mode
    3's, a step of 0.63 of the larger power against the 0.56 that one unit is worth there. The
-   first hand estimates of the model's gains rose evenly with mode and hid it. The mend is in
-   the sequencer, which must step the codes through the intermediate modes' tables between
-   weight steps. It is not built yet, and the row stays open.
+   first hand estimates of the model's gains rose evenly with mode and hid it. The sequencer
+   now moves the codes one mode at a time, the next mode's codes ahead of each step up and the
+   mode below's after each step down, so a code move at weight w only trades mode w's load for
+   its neighbour's (about 0.25 of the power at most). Mode 1 to 7 now takes 12 moves (880 ns
+   from the first to the last) instead of 7.

@@ -115,18 +115,20 @@ the transistors, and the sequencer rows come from the logic bench, the reset tes
 
 ## Mode changes
 
-The sequencer makes at most one move every 8 clocks (80 ns at 100 MHz). Rising power moves the
-bank codes first and then steps the weight up one unit a move. Falling power steps the weight
-down first and moves the codes last, so no cell ever conducts into a load meant for fewer cells.
-A mode must read the same on two clocks after its two-flip-flop synchroniser before it is taken.
-Leaving mode 0 turns the bias on and waits 32 clocks (320 ns), in which the bias settles within
-123 to 173 ns over the corners, and mode 0 steps the weight to zero before it turns the bias off.
+The sequencer makes at most one move every 8 clocks (80 ns at 100 MHz), and the bank codes
+move one mode at a time between weight steps. Rising power applies the next mode's codes ahead
+of each step up, and falling power steps down first and then applies the codes of the mode
+below, so no cell ever conducts into a load meant for fewer cells and no move changes the output
+by more than one unit's worth. A mode must read the same on two clocks after its two-flip-flop
+synchroniser before it is taken. Leaving mode 0 turns the bias on and waits 32 clocks (320 ns),
+in which the bias settles within 123 to 173 ns over the corners, and mode 0 steps the weight to
+zero before it turns the bias off, leaving the codes where they are.
 
 | Change | Moves | Time from the first move to the last |
 |---|---|---|
-| mode 1 to 7 | codes, then six steps up | 480 ns |
-| mode 7 to 1 | six steps down, then codes | 480 ns |
-| mode 0 to 7 | bias on, codes, seven steps up | 320 ns + 560 ns |
+| mode 1 to 7 | six times the next mode's codes and a step up | 880 ns |
+| mode 7 to 1 | six times a step down and the codes below | 880 ns |
+| mode 0 to 7 after reset | bias on, a step to weight 1, then six codes and steps | 1280 ns |
 | one mode up or down | codes and one step | 80 ns |
 
 Through every step of the whole run (mode 1 to 7 and back, -15 dBm tone, the sequencer in
