@@ -91,8 +91,9 @@ def moves(first, bias_en, weight, cap, target, codes):
     """Times of the moves from a state to a target mode, the first one at `first`, and the
     weight and cap mode that they end at.
 
-    The codes move one mode at a time, ahead of each step up and after each step down. A
-    cap mode whose codes are already applied moves silently on one clock, with no wait.
+    With at most one unit on, the codes go straight to the target's, and with more on they
+    move one mode at a time, ahead of each step up. A cap mode whose codes are already
+    applied moves silently on one clock, with no wait.
     """
     times = []
     time = first
@@ -100,21 +101,23 @@ def moves(first, bias_en, weight, cap, target, codes):
         times.append(time)
         time += WAKE_CLOCKS * PERIOD
     while True:
-        if cap > weight and cap > target:
-            silent, cap = codes[cap - 1] == codes[cap], cap - 1
-        elif weight > target:
-            silent, weight = False, weight - 1
+        moved = True
+        if weight > target:
+            weight -= 1
+        elif cap != target and weight <= 1:
+            moved, cap = codes[target] != codes[cap], target
         elif weight < cap and weight < target:
-            silent, weight = False, weight + 1
-        elif cap < target:
-            silent, cap = codes[cap + 1] == codes[cap], cap + 1
+            weight += 1
+        elif cap != target:
+            step = -1 if cap > target else 1
+            moved, cap = codes[cap + step] != codes[cap], cap + step
         else:
             return times, weight, cap
-        if silent:
-            time += PERIOD
-        else:
+        if moved:
             times.append(time)
             time += STEP_CLOCKS * PERIOD
+        else:
+            time += PERIOD
 
 
 def schedule(codes, sequence=SEQUENCE):

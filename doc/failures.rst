@@ -501,8 +501,21 @@ Power step at a far code move
    exceeds one unit's worth (clean-clone CI run of commit c3e6a1e). All were code moves at a low
    weight towards a far mode: with three units on, mode 7's load gives 4.35 dB less than mode
    3's, a step of 0.63 of the larger power against the 0.56 that one unit is worth there. The
-   first hand estimates of the model's gains rose evenly with mode and hid it. The sequencer
-   now moves the codes one mode at a time, the next mode's codes ahead of each step up and the
-   mode below's after each step down, so a code move at weight w only trades mode w's load for
-   its neighbour's (about 0.25 of the power at most). Mode 1 to 7 now takes 12 moves (880 ns
-   from the first to the last) instead of 7.
+   first hand estimates of the model's gains rose evenly with mode and hid it.
+
+   The first mend moved the codes one mode at a time between every pair of weight steps. The
+   testbench then passed, but the whole run at tt and ss_hot (single runs of signoff sim whole)
+   fell 1.48 and 1.54 dB below its levels against the 1 dB row, at the code moves of modes 5
+   and 6 with five units on. There the codes of bank_c2 go from 011 to 100, and a bank switch
+   turns on faster than it turns off (its gate crosses threshold at about 0.3 of the 22 ns
+   gate time constant going up and at about 1.3 going down), so for some nanoseconds all three
+   units conduct and the load drops. At weight 1 the same glitch lies inside a step of 4 dB and
+   does not show.
+
+   The sequencer now sends the codes straight to the target's when at most one unit is on, as
+   before, and one mode at a time with more units on, ahead of each step up. The whole run
+   from mode 1 to 7 and back keeps its moves, and no code move changes the model's output by
+   more than one unit. Changes between two modes of weight 2 or more (mode 3 to 7, say) still
+   make code moves with several units on, whose bank glitch the whole run does not cover. A
+   bank switch whose turn-on waits for the turn-off of the others would mend it, and is not
+   built.

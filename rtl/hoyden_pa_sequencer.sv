@@ -1,11 +1,12 @@
 // The power sequencer of hoyden-pa turns the 3-bit power mode into the bias enable, the
 // enables of the cells of weight 4, 2 and 1 and the codes of the two shunt banks, and it
-// makes at most one move every 8 clocks. The codes move one mode at a time, between weight
-// steps: on the way up the next mode's codes come ahead of each step, and on the way down they
-// follow each step, so the weight never exceeds the mode whose codes are in the network and no
-// code move changes the output by more than one unit. A mode whose codes are already applied
-// costs no wait. Mode 0 steps the weight to zero before it turns the bias off, and leaving
-// mode 0 turns the bias on 32 clocks ahead of the first move.
+// makes at most one move every 8 clocks. The weight steps down first, the bank codes move
+// next, and the weight then steps up, so the weight never exceeds the mode whose codes are in
+// the network. With at most one unit on, the codes go straight to the target's. With more on,
+// they move one mode at a time, ahead of each step up, so that no code move changes the output
+// by more than one unit. A mode whose codes are already applied costs no wait. Mode 0 steps
+// the weight to zero before it turns the bias off, and leaving mode 0 turns the bias on 32
+// clocks ahead of the first move.
 
 module hoyden_pa_sequencer (
     input  logic       clk,
@@ -108,14 +109,16 @@ module hoyden_pa_sequencer (
         end else if (!bias_en) begin
             bias_en    <= 1'b1;
             wait_count <= WAKE_WAIT;
-        end else if (cap_mode > cell_en && cap_mode > target) begin
-            step_codes(cap_mode - 3'd1);
         end else if (cell_en > target) begin
             cell_en    <= cell_en - 3'd1;
             wait_count <= STEP_WAIT;
+        end else if (cap_mode != target && cell_en <= 3'd1) begin
+            step_codes(target);
         end else if (cell_en < cap_mode && cell_en < target) begin
             cell_en    <= cell_en + 3'd1;
             wait_count <= STEP_WAIT;
+        end else if (cap_mode > target) begin
+            step_codes(cap_mode - 3'd1);
         end else if (cap_mode < target) begin
             step_codes(cap_mode + 3'd1);
         end

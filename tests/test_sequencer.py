@@ -95,16 +95,16 @@ def test_figure_line_is_required():
 
 
 BUGS = {
-    "stall_at_target": (
-        "the codes never follow the weight down, so the state can stall at (1, 7)",
-        "end else if (cap_mode > cell_en && cap_mode > target) begin",
+    "stall_above_target": (
+        "above one unit the codes never move down, so the state can stall at (3, 7)",
+        "end else if (cap_mode > target) begin",
         "end else if (1'b0) begin"),
     "weight_before_codes": (
         "the weight steps up before the codes move",
         "end else if (cell_en < cap_mode && cell_en < target) begin",
         "end else if (cell_en < target) begin"),
     "far_code_move": (
-        "the codes jump straight to the target's",
+        "above one unit the codes jump straight to the target's",
         "step_codes(cap_mode + 3'd1);",
         "step_codes(target);"),
     "short_step_wait": (
@@ -433,21 +433,13 @@ def test_cosim_smoke():
         assert before.size == 0
     assert state_at(columns, mode_change[0], OUTPUTS, threshold) == (0, 0, codes[1])
 
-    # Mode 7: bias, 32 clocks, weight 1, then each mode's codes ahead of its weight step,
-    # 8 clocks apart, where a mode that shares the codes below it costs one silent clock
+    # Mode 7: bias, 32 clocks, codes, then one weight step every 8 clocks
     first = int(np.searchsorted(clock_edges, mode_change[0]))
-    edge = first + 4
-    expected = [(edge, (1, 0, codes[1]))]
-    edge += WAKE_CLOCKS
-    expected.append((edge, (1, 1, codes[1])))
-    for weight in range(2, 8):
-        if codes[weight] != codes[weight - 1]:
-            edge += STEP_CLOCKS
-            expected.append((edge, (1, weight - 1, codes[weight])))
-        else:
-            edge += 1
-        edge += STEP_CLOCKS
-        expected.append((edge, (1, weight, codes[weight])))
+    bias_edge = first + 4
+    expected = [(bias_edge, (1, 0, codes[1])),
+                (bias_edge + WAKE_CLOCKS, (1, 0, codes[7]))]
+    expected += [(bias_edge + WAKE_CLOCKS + STEP_CLOCKS * weight, (1, weight, codes[7]))
+                 for weight in range(1, 8)]
     assert len(moves) == len(expected), [f"{moment * 1e9:.2f}" for moment in moves]
     for moment, (edge, state) in zip(moves, expected):
         delay = moment - clock_edges[edge]

@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 20p 1.7u 0 200p
+tran 20p 1.2u 0 200p
 wrdata cosim_smoke.txt v(clk) v(rst_n) v(mode0) v(bias_en) v(cell_en2) v(cell_en1) v(cell_en0)
 + v(c1_2) v(c1_1) v(c1_0) v(c2_2) v(c2_1) v(c2_0)
 quit

@@ -6,11 +6,11 @@ module hoyden_pa_sequencer_tb;
 
     localparam int STEP_CLOCKS   = 8;
     localparam int WAKE_CLOCKS   = 32;
-    localparam int SETTLE_CLOCKS = 180;
+    localparam int SETTLE_CLOCKS = 160;
 
-    // A random hold this long ends at the target's state from any start (the wake, six code
-    // moves and seven steps take 136 clocks)
-    localparam int SETTLED_HOLD = 150;
+    // A random hold this long ends at the target's state from any start (wake, codes and
+    // seven steps take 96 clocks)
+    localparam int SETTLED_HOLD = 120;
 
     // Steady tone of -15 dBm available from 50 ohm, as in the whole run, as the peak
     // amplitude that the model takes
@@ -65,9 +65,17 @@ module hoyden_pa_sequencer_tb;
     endfunction
 
     // Sequencing rules
+    // The mode whose codes a code move applies
+    function automatic int next_cap(input int target, input int weight, input int cap);
+        if (weight <= 1)
+            return target;
+        return cap > target ? cap - 1 : cap + 1;
+    endfunction
+
     typedef enum int {NO_MOVE, BIAS_ON, BIAS_OFF, STEP_UP, STEP_DOWN, CODES} move_kind;
 
-    // The codes move one mode at a time: ahead of each step up, and after each step down
+    // With at most one unit on, the codes go straight to the target's, and with more on they
+    // move one mode at a time, ahead of each step up
     function automatic move_kind due_move(input int target, input logic bias, input int weight,
                                           input int cap, input logic [5:0] codes);
         if (target == 0 && weight != 0)
@@ -78,20 +86,15 @@ module hoyden_pa_sequencer_tb;
             return NO_MOVE;
         if (!bias)
             return BIAS_ON;
-        if (cap > weight && cap > target)
-            return codes === codes_of(cap - 1) ? NO_MOVE : CODES;
         if (weight > target)
             return STEP_DOWN;
+        if (cap != target && weight <= 1)
+            return codes === codes_of(target) ? NO_MOVE : CODES;
         if (weight < cap && weight < target)
             return STEP_UP;
-        if (cap < target)
-            return codes === codes_of(cap + 1) ? NO_MOVE : CODES;
+        if (cap != target)
+            return codes === codes_of(next_cap(target, weight, cap)) ? NO_MOVE : CODES;
         return NO_MOVE;
-    endfunction
-
-    // The mode whose codes a code move must apply
-    function automatic int next_cap(input int target, input int weight, input int cap);
-        return cap > weight && cap > target ? cap - 1 : cap + 1;
     endfunction
 
     // One unit's worth of output power at a state of weight w is what its last unit adds,
@@ -186,7 +189,7 @@ module hoyden_pa_sequencer_tb;
                                            cycle_now() - last_move, cycle_now() - wake_start));
                     end else if (seen != due) begin
                         if (seen == STEP_UP && due == CODES)
-                            fail($sformatf("weight rose to %0d before the codes of mode %0d", cell_en, cap_before + 1));
+                            fail($sformatf("weight rose to %0d before the codes of mode %0d", cell_en, target_before));
                         else if (seen == CODES && due == STEP_DOWN)
                             fail($sformatf("codes moved with the weight %0d above mode %0d", weight_last, target_before));
                         else if (seen == NO_MOVE)
@@ -357,47 +360,31 @@ module hoyden_pa_sequencer_tb;
             fail($sformatf("bias came on %0d clocks after release", at - release_cycle));
         previous = at;
         wait_move(40, at);
-        if ({c1, c2} !== codes_of(1) || cell_en !== 3'd1 || at - previous != WAKE_CLOCKS)
-            fail($sformatf("first move after wake at %0d clocks is not weight 1", at - previous));
-        // A mode that shares the codes below it moves the cap mode silently, one clock
-        for (int step = 2; step <= 7; step++) begin
-            int gap;
-            gap = STEP_CLOCKS;
-            if (codes_of(step) !== codes_of(step - 1)) begin
-                previous = at;
-                wait_move(20, at);
-                if ({c1, c2} !== codes_of(step) || cell_en !== 3'(step - 1) || at - previous != STEP_CLOCKS)
-                    fail($sformatf("power-up: weight %0d with c1=%0d c2=%0d after %0d clocks, expected %0d with mode %0d codes after 8",
-                                   cell_en, c1, c2, at - previous, step - 1, step));
-            end else
-                gap = STEP_CLOCKS + 1;
+        if ({c1, c2} !== codes_of(7) || cell_en !== 3'd0 || at - previous != WAKE_CLOCKS)
+            fail($sformatf("first move after wake at %0d clocks is not the mode 7 codes", at - previous));
+        for (int step = 1; step <= 7; step++) begin
             previous = at;
             wait_move(20, at);
-            if (cell_en !== step[2:0] || at - previous != gap)
-                fail($sformatf("weight %0d after %0d clocks, expected %0d after %0d", cell_en, at - previous, step, gap));
+            if (cell_en !== step[2:0] || at - previous != STEP_CLOCKS)
+                fail($sformatf("weight %0d after %0d clocks, expected %0d after 8", cell_en, at - previous, step));
         end
         settle("power-up to mode 7", 7, 7);
 
-        // Power-down 7 to 1: each step first, then the codes of the mode below
+        // Power-down 7 to 1: weight first, codes last
         mode = 3'd1;
         for (int step = 6; step >= 1; step--) begin
             wait_move(40, at);
-            if (cell_en !== step[2:0] || {c1, c2} !== codes_of(step + 1))
-                fail($sformatf("power-down: weight %0d with c1=%0d c2=%0d, expected %0d with mode %0d codes",
-                               cell_en, c1, c2, step, step + 1));
-            if (codes_of(step) !== codes_of(step + 1)) begin
-                wait_move(40, at);
-                if (cell_en !== step[2:0] || {c1, c2} !== codes_of(step))
-                    fail($sformatf("power-down: weight %0d with c1=%0d c2=%0d, expected %0d with mode %0d codes",
-                                   cell_en, c1, c2, step, step));
-            end
+            if (cell_en !== step[2:0] || {c1, c2} !== codes_of(7))
+                fail($sformatf("power-down: weight %0d with c1=%0d c2=%0d, expected %0d with mode 7 codes",
+                               cell_en, c1, c2, step));
         end
+        wait_move(40, at);
         expect_state("power-down codes last", 1, 1, 1'b1);
         settle("power-down to mode 1", 1, 1);
 
-        // Reversal 1 to 7 and straight back to 1, within the wait after the first code move
+        // Reversal 1 to 7 and straight back to 1, within the wait after the code move
         mode = 3'd7;
-        wait_codes(2);
+        wait_codes(7);
         clocks(2);
         mode = 3'd1;
         settle("reversal 1-7-1", 1, 1);

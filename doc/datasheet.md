@@ -115,21 +115,29 @@ the transistors, and the sequencer rows come from the logic bench, the reset tes
 
 ## Mode changes
 
-The sequencer makes at most one move every 8 clocks (80 ns at 100 MHz), and the bank codes
-move one mode at a time between weight steps. Rising power applies the next mode's codes ahead
-of each step up, and falling power steps down first and then applies the codes of the mode
-below, so no cell ever conducts into a load meant for fewer cells and no move changes the output
-by more than one unit's worth. A mode must read the same on two clocks after its two-flip-flop
-synchroniser before it is taken. Leaving mode 0 turns the bias on and waits 32 clocks (320 ns),
-in which the bias settles within 123 to 173 ns over the corners, and mode 0 steps the weight to
-zero before it turns the bias off, leaving the codes where they are.
+The sequencer makes at most one move every 8 clocks (80 ns at 100 MHz). Rising power moves the
+bank codes ahead of the weight, and falling power steps the weight down first and moves the
+codes last, so no cell ever conducts into a load meant for fewer cells. With at most one unit
+on, the codes go straight to the target's. With more units on they move one mode at a time,
+ahead of each step up, so that no move changes the output by more than one unit's worth. A mode
+must read the same on two clocks after its two-flip-flop synchroniser before it is taken.
+Leaving mode 0 turns the bias on and waits 32 clocks (320 ns), in which the bias settles within
+123 to 173 ns over the corners, and mode 0 steps the weight to zero before it turns the bias
+off, leaving the codes where they are.
 
 | Change | Moves | Time from the first move to the last |
 |---|---|---|
-| mode 1 to 7 | six times the next mode's codes and a step up | 880 ns |
-| mode 7 to 1 | six times a step down and the codes below | 880 ns |
-| mode 0 to 7 after reset | bias on, a step to weight 1, then six codes and steps | 1280 ns |
+| mode 1 to 7 | codes, then six steps up | 480 ns |
+| mode 7 to 1 | six steps down, then codes | 480 ns |
+| mode 3 to 7 | four times the next mode's codes and a step up | 560 ns |
+| mode 7 to 3 | four steps down, then four code moves | 560 ns |
+| mode 0 to 7 after reset | bias on, codes, seven steps up | 320 ns + 560 ns |
 | one mode up or down | codes and one step | 80 ns |
+
+A code move with two or more units on glitches the output, because a bank switch turns on
+faster than it turns off. A trial that moved the codes at every weight fell 1.5 dB below its
+levels at the moves between modes 5 and 6. The whole run, which moves the codes only at one
+unit, does not cover changes between two modes above mode 1.
 
 Through every step of the whole run (mode 1 to 7 and back, -15 dBm tone, the sequencer in
 Verilator through d_cosim), the output falls at most 0.90 dB below the lower of its two levels
