@@ -95,17 +95,18 @@ def test_figure_line_is_required():
 
 
 BUGS = {
-    "stall_at_target": (
-        "codes are applied only on the way up, so the state can stall at (1, 7)",
-        "end else if ({c1, c2} == bank_codes(target)) begin",
-        "end else if ({c1, c2} == bank_codes(target) || cell_en >= target) begin"),
+    "stall_above_target": (
+        "above one unit the codes never move down, so the state can stall at (3, 7)",
+        "end else if (cap_mode > target) begin",
+        "end else if (1'b0) begin"),
     "weight_before_codes": (
         "the weight steps up before the codes move",
-        "end else if ({c1, c2} == bank_codes(target)) begin",
-        "end else if (cell_en < target) begin\n"
-        "            cell_en    <= cell_en + 3'd1;\n"
-        "            wait_count <= STEP_WAIT;\n"
-        "        end else if ({c1, c2} == bank_codes(target)) begin"),
+        "end else if (cell_en < cap_mode && cell_en < target) begin",
+        "end else if (cell_en < target) begin"),
+    "far_code_move": (
+        "above one unit the codes jump straight to the target's",
+        "step_codes(cap_mode + 3'd1);",
+        "step_codes(target);"),
     "short_step_wait": (
         "moves 7 clocks apart",
         "STEP_WAIT = 5'd7;",
@@ -163,8 +164,7 @@ def test_bench_catches_null_wait():
     work = BUILD / "bug" / "null_wait"
     rtl = edited_rtl(work, "Deliberate test bug: a mode that shares the applied codes still waits "
                      "8 clocks, with mode 6 on mode 7's codes",
-                     [SHARED_CODES, ("end else if ({c1, c2} == bank_codes(target)) begin",
-                                     "end else if (cap_mode == target) begin")])
+                     [SHARED_CODES, ("if ({c1, c2} !== bank_codes(next)) begin", "if (1'b1) begin")])
     assert bench_figure("bench", rtl, work) > 0
 
 

@@ -65,10 +65,19 @@ module hoyden_pa_sequencer_tb;
     endfunction
 
     // Sequencing rules
+    // The mode whose codes a code move applies
+    function automatic int next_cap(input int target, input int weight, input int cap);
+        if (weight <= 1)
+            return target;
+        return cap > target ? cap - 1 : cap + 1;
+    endfunction
+
     typedef enum int {NO_MOVE, BIAS_ON, BIAS_OFF, STEP_UP, STEP_DOWN, CODES} move_kind;
 
+    // With at most one unit on, the codes go straight to the target's, and with more on they
+    // move one mode at a time, ahead of each step up
     function automatic move_kind due_move(input int target, input logic bias, input int weight,
-                                          input logic [5:0] codes);
+                                          input int cap, input logic [5:0] codes);
         if (target == 0 && weight != 0)
             return STEP_DOWN;
         if (target == 0 && bias)
@@ -79,10 +88,12 @@ module hoyden_pa_sequencer_tb;
             return BIAS_ON;
         if (weight > target)
             return STEP_DOWN;
-        if (codes !== codes_of(target))
-            return CODES;
-        if (weight < target)
+        if (cap != target && weight <= 1)
+            return codes === codes_of(target) ? NO_MOVE : CODES;
+        if (weight < cap && weight < target)
             return STEP_UP;
+        if (cap != target)
+            return codes === codes_of(next_cap(target, weight, cap)) ? NO_MOVE : CODES;
         return NO_MOVE;
     endfunction
 
@@ -113,11 +124,14 @@ module hoyden_pa_sequencer_tb;
     int         last_move  = -1000;
     int         wake_start = -1000;
 
-    // The target that the sequencer acts on at an edge is the one it held before the edge
-    logic [2:0] target_before;
+    // The target and cap mode that the sequencer acts on at an edge are those it held before
+    // the edge
+    logic [2:0] target_before, cap_before;
 
-    always @(posedge clk)
+    always @(posedge clk) begin
         target_before <= dut.target;
+        cap_before    <= dut.cap_mode;
+    end
 
     // Outputs are unknown until the first reset, which starts the checks
     always @(negedge rst_n) begin
@@ -168,7 +182,7 @@ module hoyden_pa_sequencer_tb;
                     else if ({c1, c2} != codes_last)
                         seen = CODES;
 
-                    due = due_move(target_before, bias_last, weight_last, codes_last);
+                    due = due_move(target_before, bias_last, weight_last, cap_before, codes_last);
                     if (cycle_now() - last_move < STEP_CLOCKS || cycle_now() - wake_start < WAKE_CLOCKS) begin
                         if (changes > 0)
                             fail($sformatf("move %0d clocks after the last one and %0d after the bias came on",
@@ -183,8 +197,9 @@ module hoyden_pa_sequencer_tb;
                         else if (changes == 1)
                             fail($sformatf("%s where %s is due towards mode %0d", seen.name(), due.name(), target_before));
                     end
-                    if (seen == CODES && {c1, c2} !== codes_of(target_before))
-                        fail($sformatf("codes c1=%0d c2=%0d are not those of mode %0d", c1, c2, target_before));
+                    if (seen == CODES && {c1, c2} !== codes_of(next_cap(target_before, weight_last, cap_before)))
+                        fail($sformatf("codes c1=%0d c2=%0d are not those of mode %0d", c1, c2,
+                                       next_cap(target_before, weight_last, cap_before)));
 
                     if (changes > 0) begin
                         worth = unit_worth_mw(weight_last, output_last);
@@ -402,12 +417,12 @@ module hoyden_pa_sequencer_tb;
         clocks(10);
         mode = 3'd6;
         wait_move(40, at);
-        // Modes 6 and 7 may share codes, and then the first move after the wake is the
-        // first weight step
+        // Modes 6 and 7 may share codes, and then the cap mode moves silently on the first
+        // clock after the wake and the first weight step comes on the next
         if (codes_of(6) !== codes_of(7)) begin
             if ({c1, c2} !== codes_of(6) || at - previous != WAKE_CLOCKS)
                 fail($sformatf("wake: first move %0d clocks after the bias is not the mode 6 codes", at - previous));
-        end else if (cell_en !== 3'd1 || at - previous != WAKE_CLOCKS)
+        end else if (cell_en !== 3'd1 || at - previous != WAKE_CLOCKS + 1)
             fail($sformatf("wake: first move %0d clocks after the bias is not weight 1", at - previous));
         settle("change during wake", 6, 6);
         mode = 3'd0;
@@ -446,7 +461,7 @@ module hoyden_pa_sequencer_tb;
         wait_weight(3'd4);
         clocks(3);
         mode = 3'd0;
-        settle("mode 0 in mid-step", 0, 7);
+        settle("mode 0 in mid-step", 0, 4);
         mode = 3'd2;
         settle("up from mode 0", 2, 2);
 
