@@ -508,7 +508,7 @@ Power step at a far code move
    fell 1.48 and 1.54 dB below its levels against the 1 dB row, at the code moves of modes 5
    and 6 with five units on. There the codes of bank_c2 go from 011 to 100, and a bank switch
    turns on faster than it turns off (its gate crosses threshold at about 0.3 of the 22 ns
-   gate time constant going up and at about 1.3 going down), so for some nanoseconds all three
+   gate time constant going up and at about 1.3 going down), so for about 15 ns all three
    units conduct and the load drops. At weight 1 the same glitch lies inside a step of 4 dB and
    does not show.
 
