@@ -1,17 +1,17 @@
 * bank_c2: antenna-side switched shunt bank of the output match
 
-.subckt bank_c2 top vdd vss b2 b1 b0
+.subckt bank_c2 top vdd vss t0 t1 t2 t3 t4 t5 t6
 
-* Binary units from identical cells. Their p-wells, and those of the two
-* dummies at the ends of the row, share one deep n-well (dnw) split by n-well
-* fences.
-xb0 top vdd vss b0 dnw bank_c2_cell
-xb1a top vdd vss b1 dnw bank_c2_cell
-xb1b top vdd vss b1 dnw bank_c2_cell
-xb2a top vdd vss b2 dnw bank_c2_cell
-xb2b top vdd vss b2 dnw bank_c2_cell
-xb2c top vdd vss b2 dnw bank_c2_cell
-xb2d top vdd vss b2 dnw bank_c2_cell
+* Seven identical cells on a thermometer code: code k turns on t0 to t(k-1), so a code
+* move only adds cells or only removes them. Their p-wells, and those of the two
+* dummies at the ends of the row, share one deep n-well (dnw) split by n-well fences.
+xt0 top vdd vss t0 dnw bank_c2_cell
+xt1 top vdd vss t1 dnw bank_c2_cell
+xt2 top vdd vss t2 dnw bank_c2_cell
+xt3 top vdd vss t3 dnw bank_c2_cell
+xt4 top vdd vss t4 dnw bank_c2_cell
+xt5 top vdd vss t5 dnw bank_c2_cell
+xt6 top vdd vss t6 dnw bank_c2_cell
 
 .ends bank_c2
 
