@@ -1,7 +1,7 @@
 hoyden-pa switched banks: settling after a code change
 
-* Each bank is built twice, one switching its largest unit on and one switching
-* it off, so that the final state of each is the steady state the other starts
+* Each bank is built twice, one switching its first four cells on (code 0 to 4)
+* and one switching them off, so that the final state of each is the steady state the other starts
 * from. Every bit passes through inv_1 and inv_4 as in the amplifier, and a
 * 50 mV tone at 2.44 GHz reaches top through 50 ohm.
 
@@ -12,49 +12,81 @@ vlow low 0 0
 vrise rise 0 pwl(0 0 5n 0 5.1n {vdd})
 vfall fall 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 
-* drain-side bank, largest unit on
+* drain-side bank, code 0 to 4
 vc1onsrc c1onsrc 0 dc {vdd} sin({vdd} 50m 2.44e9)
 rc1onsrc c1onsrc c1ontop 50
-xc1onb2a rise 0 0 vdd vdd c1onb2n sky130_fd_sc_hd__inv_1
-xc1onb2b c1onb2n 0 0 vdd vdd c1onb2 sky130_fd_sc_hd__inv_4
-xc1onb1a low 0 0 vdd vdd c1onb1n sky130_fd_sc_hd__inv_1
-xc1onb1b c1onb1n 0 0 vdd vdd c1onb1 sky130_fd_sc_hd__inv_4
-xc1onb0a low 0 0 vdd vdd c1onb0n sky130_fd_sc_hd__inv_1
-xc1onb0b c1onb0n 0 0 vdd vdd c1onb0 sky130_fd_sc_hd__inv_4
-xc1on c1ontop vdd 0 c1onb2 c1onb1 c1onb0 bank_c1
+xc1ont0a rise 0 0 vdd vdd c1ont0n sky130_fd_sc_hd__inv_1
+xc1ont0b c1ont0n 0 0 vdd vdd c1ont0 sky130_fd_sc_hd__inv_4
+xc1ont1a rise 0 0 vdd vdd c1ont1n sky130_fd_sc_hd__inv_1
+xc1ont1b c1ont1n 0 0 vdd vdd c1ont1 sky130_fd_sc_hd__inv_4
+xc1ont2a rise 0 0 vdd vdd c1ont2n sky130_fd_sc_hd__inv_1
+xc1ont2b c1ont2n 0 0 vdd vdd c1ont2 sky130_fd_sc_hd__inv_4
+xc1ont3a rise 0 0 vdd vdd c1ont3n sky130_fd_sc_hd__inv_1
+xc1ont3b c1ont3n 0 0 vdd vdd c1ont3 sky130_fd_sc_hd__inv_4
+xc1ont4a low 0 0 vdd vdd c1ont4n sky130_fd_sc_hd__inv_1
+xc1ont4b c1ont4n 0 0 vdd vdd c1ont4 sky130_fd_sc_hd__inv_4
+xc1ont5a low 0 0 vdd vdd c1ont5n sky130_fd_sc_hd__inv_1
+xc1ont5b c1ont5n 0 0 vdd vdd c1ont5 sky130_fd_sc_hd__inv_4
+xc1ont6a low 0 0 vdd vdd c1ont6n sky130_fd_sc_hd__inv_1
+xc1ont6b c1ont6n 0 0 vdd vdd c1ont6 sky130_fd_sc_hd__inv_4
+xc1on c1ontop vdd 0 c1ont0 c1ont1 c1ont2 c1ont3 c1ont4 c1ont5 c1ont6 bank_c1
 
-* drain-side bank, largest unit off
+* drain-side bank, code 4 to 0
 vc1offsrc c1offsrc 0 dc {vdd} sin({vdd} 50m 2.44e9)
 rc1offsrc c1offsrc c1offtop 50
-xc1offb2a fall 0 0 vdd vdd c1offb2n sky130_fd_sc_hd__inv_1
-xc1offb2b c1offb2n 0 0 vdd vdd c1offb2 sky130_fd_sc_hd__inv_4
-xc1offb1a low 0 0 vdd vdd c1offb1n sky130_fd_sc_hd__inv_1
-xc1offb1b c1offb1n 0 0 vdd vdd c1offb1 sky130_fd_sc_hd__inv_4
-xc1offb0a low 0 0 vdd vdd c1offb0n sky130_fd_sc_hd__inv_1
-xc1offb0b c1offb0n 0 0 vdd vdd c1offb0 sky130_fd_sc_hd__inv_4
-xc1off c1offtop vdd 0 c1offb2 c1offb1 c1offb0 bank_c1
+xc1offt0a fall 0 0 vdd vdd c1offt0n sky130_fd_sc_hd__inv_1
+xc1offt0b c1offt0n 0 0 vdd vdd c1offt0 sky130_fd_sc_hd__inv_4
+xc1offt1a fall 0 0 vdd vdd c1offt1n sky130_fd_sc_hd__inv_1
+xc1offt1b c1offt1n 0 0 vdd vdd c1offt1 sky130_fd_sc_hd__inv_4
+xc1offt2a fall 0 0 vdd vdd c1offt2n sky130_fd_sc_hd__inv_1
+xc1offt2b c1offt2n 0 0 vdd vdd c1offt2 sky130_fd_sc_hd__inv_4
+xc1offt3a fall 0 0 vdd vdd c1offt3n sky130_fd_sc_hd__inv_1
+xc1offt3b c1offt3n 0 0 vdd vdd c1offt3 sky130_fd_sc_hd__inv_4
+xc1offt4a low 0 0 vdd vdd c1offt4n sky130_fd_sc_hd__inv_1
+xc1offt4b c1offt4n 0 0 vdd vdd c1offt4 sky130_fd_sc_hd__inv_4
+xc1offt5a low 0 0 vdd vdd c1offt5n sky130_fd_sc_hd__inv_1
+xc1offt5b c1offt5n 0 0 vdd vdd c1offt5 sky130_fd_sc_hd__inv_4
+xc1offt6a low 0 0 vdd vdd c1offt6n sky130_fd_sc_hd__inv_1
+xc1offt6b c1offt6n 0 0 vdd vdd c1offt6 sky130_fd_sc_hd__inv_4
+xc1off c1offtop vdd 0 c1offt0 c1offt1 c1offt2 c1offt3 c1offt4 c1offt5 c1offt6 bank_c1
 
-* antenna-side bank, largest unit on
+* antenna-side bank, code 0 to 4
 vc2onsrc c2onsrc 0 dc 0 sin(0 50m 2.44e9)
 rc2onsrc c2onsrc c2ontop 50
-xc2onb2a rise 0 0 vdd vdd c2onb2n sky130_fd_sc_hd__inv_1
-xc2onb2b c2onb2n 0 0 vdd vdd c2onb2 sky130_fd_sc_hd__inv_4
-xc2onb1a low 0 0 vdd vdd c2onb1n sky130_fd_sc_hd__inv_1
-xc2onb1b c2onb1n 0 0 vdd vdd c2onb1 sky130_fd_sc_hd__inv_4
-xc2onb0a low 0 0 vdd vdd c2onb0n sky130_fd_sc_hd__inv_1
-xc2onb0b c2onb0n 0 0 vdd vdd c2onb0 sky130_fd_sc_hd__inv_4
-xc2on c2ontop vdd 0 c2onb2 c2onb1 c2onb0 bank_c2
+xc2ont0a rise 0 0 vdd vdd c2ont0n sky130_fd_sc_hd__inv_1
+xc2ont0b c2ont0n 0 0 vdd vdd c2ont0 sky130_fd_sc_hd__inv_4
+xc2ont1a rise 0 0 vdd vdd c2ont1n sky130_fd_sc_hd__inv_1
+xc2ont1b c2ont1n 0 0 vdd vdd c2ont1 sky130_fd_sc_hd__inv_4
+xc2ont2a rise 0 0 vdd vdd c2ont2n sky130_fd_sc_hd__inv_1
+xc2ont2b c2ont2n 0 0 vdd vdd c2ont2 sky130_fd_sc_hd__inv_4
+xc2ont3a rise 0 0 vdd vdd c2ont3n sky130_fd_sc_hd__inv_1
+xc2ont3b c2ont3n 0 0 vdd vdd c2ont3 sky130_fd_sc_hd__inv_4
+xc2ont4a low 0 0 vdd vdd c2ont4n sky130_fd_sc_hd__inv_1
+xc2ont4b c2ont4n 0 0 vdd vdd c2ont4 sky130_fd_sc_hd__inv_4
+xc2ont5a low 0 0 vdd vdd c2ont5n sky130_fd_sc_hd__inv_1
+xc2ont5b c2ont5n 0 0 vdd vdd c2ont5 sky130_fd_sc_hd__inv_4
+xc2ont6a low 0 0 vdd vdd c2ont6n sky130_fd_sc_hd__inv_1
+xc2ont6b c2ont6n 0 0 vdd vdd c2ont6 sky130_fd_sc_hd__inv_4
+xc2on c2ontop vdd 0 c2ont0 c2ont1 c2ont2 c2ont3 c2ont4 c2ont5 c2ont6 bank_c2
 
-* antenna-side bank, largest unit off
+* antenna-side bank, code 4 to 0
 vc2offsrc c2offsrc 0 dc 0 sin(0 50m 2.44e9)
 rc2offsrc c2offsrc c2offtop 50
-xc2offb2a fall 0 0 vdd vdd c2offb2n sky130_fd_sc_hd__inv_1
-xc2offb2b c2offb2n 0 0 vdd vdd c2offb2 sky130_fd_sc_hd__inv_4
-xc2offb1a low 0 0 vdd vdd c2offb1n sky130_fd_sc_hd__inv_1
-xc2offb1b c2offb1n 0 0 vdd vdd c2offb1 sky130_fd_sc_hd__inv_4
-xc2offb0a low 0 0 vdd vdd c2offb0n sky130_fd_sc_hd__inv_1
-xc2offb0b c2offb0n 0 0 vdd vdd c2offb0 sky130_fd_sc_hd__inv_4
-xc2off c2offtop vdd 0 c2offb2 c2offb1 c2offb0 bank_c2
+xc2offt0a fall 0 0 vdd vdd c2offt0n sky130_fd_sc_hd__inv_1
+xc2offt0b c2offt0n 0 0 vdd vdd c2offt0 sky130_fd_sc_hd__inv_4
+xc2offt1a fall 0 0 vdd vdd c2offt1n sky130_fd_sc_hd__inv_1
+xc2offt1b c2offt1n 0 0 vdd vdd c2offt1 sky130_fd_sc_hd__inv_4
+xc2offt2a fall 0 0 vdd vdd c2offt2n sky130_fd_sc_hd__inv_1
+xc2offt2b c2offt2n 0 0 vdd vdd c2offt2 sky130_fd_sc_hd__inv_4
+xc2offt3a fall 0 0 vdd vdd c2offt3n sky130_fd_sc_hd__inv_1
+xc2offt3b c2offt3n 0 0 vdd vdd c2offt3 sky130_fd_sc_hd__inv_4
+xc2offt4a low 0 0 vdd vdd c2offt4n sky130_fd_sc_hd__inv_1
+xc2offt4b c2offt4n 0 0 vdd vdd c2offt4 sky130_fd_sc_hd__inv_4
+xc2offt5a low 0 0 vdd vdd c2offt5n sky130_fd_sc_hd__inv_1
+xc2offt5b c2offt5n 0 0 vdd vdd c2offt5 sky130_fd_sc_hd__inv_4
+xc2offt6a low 0 0 vdd vdd c2offt6n sky130_fd_sc_hd__inv_1
+xc2offt6b c2offt6n 0 0 vdd vdd c2offt6 sky130_fd_sc_hd__inv_4
+xc2off c2offtop vdd 0 c2offt0 c2offt1 c2offt2 c2offt3 c2offt4 c2offt5 c2offt6 bank_c2
 
 * Gear keeps the floating bias nodes free of trapezoidal ringing. The step is
 * held to 1/48 of a cycle and the waveform is resampled at 1/96 of a cycle,

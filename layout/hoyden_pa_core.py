@@ -226,6 +226,9 @@ def mim(sheet, x, y, side):
 
 # Banks
 
+# thermometer bits, one a cell
+BITS = [f"t{index}" for index in range(7)]
+
 def level_height(wf):
     return 4 * nfet_height(wf) - DEVICE_GAP
 
@@ -238,7 +241,7 @@ def bank(layout, name, sizes):
     bank's met3 lines at the bottom."""
     sheet = Sheet(layout, name)
     levels, resistors = sizes["levels"], sizes["resistors"]
-    order = ["dummy", "b0", "b1", "b1", "b2", "b2", "b2", "b2", "dummy"]
+    order = ["dummy"] + BITS + ["dummy"]
 
     # column plan of one cell
     trunks_left = [1.0 + COLUMN * j for j in range(6)]
@@ -252,7 +255,7 @@ def bank(layout, name, sizes):
     longest = max(resistors.values())
     head_top = 0.0
     lines_top = head_top - longest - 2 * HEAD - 3.0
-    names = ["s1", "s2", "vss", "b0", "b1", "b2", "vdd"]
+    names = ["s1", "s2", "vss"] + BITS + ["vdd"]
     lines = {net: lines_top - 1.6 * k for k, net in enumerate(names)}
     substrate_y = lines["vdd"] - 2.0
     dnw_bottom = head_top + 3.5
@@ -275,7 +278,7 @@ def bank(layout, name, sizes):
     def hole(x0, y0, x1, y1):
         holes.insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(dbu))
 
-    instances = instance_names(order, {"b0": ["xb0"], "b1": ["xb1a", "xb1b"], "b2": ["xb2a", "xb2b", "xb2c", "xb2d"]})
+    instances = instance_names(order, {bit: [f"x{bit}"] for bit in BITS})
     for index, role in enumerate(order):
         x0 = index * cell_width
         c = [x0 + x for x in trunks_left + trunks_right]
@@ -398,7 +401,7 @@ def bank(layout, name, sizes):
     # substrate tap row and the bank's lines
     tap_strip(sheet, left_edge + 1.0, substrate_y, right_edge - 1.0, substrate_y + 0.29, "psdm")
     metal_strip(sheet, left_edge + 1.0, substrate_y, right_edge - 1.0, substrate_y + 0.29)
-    for net in ("vss", "b0", "b1", "b2", "vdd"):
+    for net in ["vss"] + BITS + ["vdd"]:
         sheet.box("met3", left_edge, lines[net] - 0.4, right_edge, lines[net] + 0.4)
         sheet.label("met3", net, left_edge + 0.5, lines[net])
     sheet.box("met3", left_edge, top_bus, right_edge, top_bus + 2.0)

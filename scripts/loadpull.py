@@ -54,13 +54,21 @@ vdd vdd 0 {{vdd}}
 AC_DECK = HEAD + """.include {root}/spice/hoyden_pa.spice
 .func bit(x,n) {{floor(x/2**n) - 2*floor(x/2**(n+1))}}
 .param code=0 weight=1
-vc1_2 c1_2 0 {{vdd*bit(floor(code/8),2)}}
-vc1_1 c1_1 0 {{vdd*bit(floor(code/8),1)}}
-vc1_0 c1_0 0 {{vdd*bit(floor(code/8),0)}}
-vc2_2 c2_2 0 {{vdd*bit(code,2)}}
-vc2_1 c2_1 0 {{vdd*bit(code,1)}}
-vc2_0 c2_0 0 {{vdd*bit(code,0)}}
-xnetwork drain out vdd 0 c1_2 c1_1 c1_0 c2_2 c2_1 c2_0 pi_network
+vc1_0 c1_0 0 {{floor(code/8) > 0 ? vdd : 0}}
+vc1_1 c1_1 0 {{floor(code/8) > 1 ? vdd : 0}}
+vc1_2 c1_2 0 {{floor(code/8) > 2 ? vdd : 0}}
+vc1_3 c1_3 0 {{floor(code/8) > 3 ? vdd : 0}}
+vc1_4 c1_4 0 {{floor(code/8) > 4 ? vdd : 0}}
+vc1_5 c1_5 0 {{floor(code/8) > 5 ? vdd : 0}}
+vc1_6 c1_6 0 {{floor(code/8) > 6 ? vdd : 0}}
+vc2_0 c2_0 0 {{code - 8*floor(code/8) > 0 ? vdd : 0}}
+vc2_1 c2_1 0 {{code - 8*floor(code/8) > 1 ? vdd : 0}}
+vc2_2 c2_2 0 {{code - 8*floor(code/8) > 2 ? vdd : 0}}
+vc2_3 c2_3 0 {{code - 8*floor(code/8) > 3 ? vdd : 0}}
+vc2_4 c2_4 0 {{code - 8*floor(code/8) > 4 ? vdd : 0}}
+vc2_5 c2_5 0 {{code - 8*floor(code/8) > 5 ? vdd : 0}}
+vc2_6 c2_6 0 {{code - 8*floor(code/8) > 6 ? vdd : 0}}
+xnetwork drain out vdd 0 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 pi_network
 inetwork 0 drain dc 0 ac 1m
 rload out 0 50
 
@@ -105,7 +113,7 @@ SWEEP_DECK = HEAD + """.include {root}/spice/hoyden_pa.spice
 .param c1_m1={c1} c1_m2={c1} c1_m3={c1} c1_m4={c1} c1_m5={c1} c1_m6={c1} c1_m7={c1}
 .param c2_m1={c2} c2_m2={c2} c2_m3={c2} c2_m4={c2} c2_m5={c2} c2_m6={c2} c2_m7={c2}
 .include {root}/benches/include/state.spice
-xdut rf_in rf_out vdd 0 bias_en cell_en2 cell_en1 cell_en0 c1_2 c1_1 c1_0 c2_2 c2_1 c2_0 hoyden_pa
+xdut rf_in rf_out vdd 0 bias_en cell_en2 cell_en1 cell_en0 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 hoyden_pa
 .param f0={f0} tstep={tstep} tsettle={tsettle} pfirst={pfirst} spacing={spacing} offset={offset}
 bemf emf 0 v = (time > tsettle) * sqrt(0.4*pow(10, (floor((time - tsettle)/tstep) < 1 ? pfirst - offset : pfirst + spacing*(floor((time - tsettle)/tstep) - 1))/10)) * sin(2*pi*f0*(time - tsettle))
 rsource emf rf_in 50

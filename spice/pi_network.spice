@@ -1,11 +1,11 @@
 * Output network: drain choke, CLC pi with switched shunt banks
-.subckt pi_network drain rf_out vdd vss c1_2 c1_1 c1_0 c2_2 c2_1 c2_0
+.subckt pi_network drain rf_out vdd vss c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6
 
 * drain feed, 1.4 nH drops about 0.17 V at 80 mA
 xlchoke vdd drain inductor l=1.4n
 
 * drain-side bank
-xc1 drain vdd vss c1_2 c1_1 c1_0 bank_c1
+xc1 drain vdd vss c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 bank_c1
 
 * series branch: 40 pF block in 2 pF plates, then the series inductor
 xcblk0 drain blk sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -31,7 +31,7 @@ xcblk19 drain blk sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xlser blk antenna inductor l=1.55n
 
 * antenna-side bank
-xc2 antenna vdd vss c2_2 c2_1 c2_0 bank_c2
+xc2 antenna vdd vss c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 bank_c2
 
 * output damping, 0.12 nH across 22 ohm
 * Above about 5 GHz bank_c2 makes the output a nearly lossless short, and mu falls

@@ -5,18 +5,26 @@ hoyden-pa bank_c2 alone: least Q at 2.44 GHz over its codes
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 rsrc src top 1
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-xdut top vdd 0 b2 b1 b0 bank_c2
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+vt6 t6 0 0
+xdut top vdd 0 t0 t1 t2 t3 t4 t5 t6 bank_c2
 
 .control
 let high = vhigh
 set qmin = 1e9
 foreach code 0 1 2 3 4 5 6 7
-  alter vb2 dc = high*floor($code/4)
-  alter vb1 dc = high*(floor($code/2) - 2*floor($code/4))
-  alter vb0 dc = high*($code - 2*floor($code/2))
+  alter vt0 dc = high*($code gt 0)
+  alter vt1 dc = high*($code gt 1)
+  alter vt2 dc = high*($code gt 2)
+  alter vt3 dc = high*($code gt 3)
+  alter vt4 dc = high*($code gt 4)
+  alter vt5 dc = high*($code gt 5)
+  alter vt6 dc = high*($code gt 6)
   ac lin 1 2.44e9 2.44e9
   let y = -i(vsrc)/v(top)
   let q = imag(y)/real(y)

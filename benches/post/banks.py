@@ -12,7 +12,7 @@ FREQ = 2.44e9
 PERIOD = 1 / FREQ
 STOP = 40 * PERIOD
 BANKS = ("c1", "c2")
-CELLS = ("xb0", "xb1a", "xb2a")
+CELLS = ("xt0", "xt3", "xt6")
 NETS = ("plate", "s1", "s2", "gtop", "gmid", "glow", "ptop", "pmid", "plow")
 
 # stack levels: drain, gate, source, p-well; the deep n-well is the bank's own
@@ -43,7 +43,7 @@ def admittance(folder, code):
 
 
 def stress(folder, code):
-    # signoff flattens xc1.xb0.plate to xc1.xb0_plate when the banks are extracted
+    # signoff flattens xc1.xt0.plate to xc1.xt0_plate when the banks are extracted
     with open(os.path.join(folder, f"banks_stress{code}.txt")) as file:
         joint = "_" if f"x{BANKS[0]}.{CELLS[0]}_{NETS[0]}" in file.readline() else "."
 

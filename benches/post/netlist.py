@@ -62,7 +62,7 @@ def devices(subcircuits, master, path, nets, kinds):
 def amplifier_nets():
     """Top-level connection of the bench's xdut instance."""
     ports = ("rf_in rf_out vdd vss bias_en cell_en2 cell_en1 cell_en0 "
-             "c1_2 c1_1 c1_0 c2_2 c2_1 c2_0").split()
+             "c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6").split()
     nets = {port: port for port in ports}
     nets["vss"] = "0"
     return nets

@@ -22,7 +22,7 @@ LIMIT = 1.98
 
 # One unit of each cell and one bank cell of each unit are probed; the others are identical
 # instances in parallel. Every unit's switch current is probed for the off cells' share.
-PROBED = re.compile(r"\.xstage\.xu[046]\.|\.xnet\.xc[12]\.xb(0|1a|2a)\.")
+PROBED = re.compile(r"\.xstage\.xu[046]\.|\.xnet\.xc[12]\.xt(0|3|6)\.")
 UNITS = [f"xu{index}" for index in range(7)]
 UNIT_WEIGHT = {"xu0": 2, "xu1": 2, "xu2": 2, "xu3": 2, "xu4": 1, "xu5": 1, "xu6": 0}
 CELLS = extracted_cells()
