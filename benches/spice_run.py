@@ -94,11 +94,16 @@ def finish(process, log):
 
 
 def stop(processes):
+    """Kill and reap the runs that are still going.
+
+    Popen.kill() reaps a run that has already ended and then sends nothing, so a bare waitpid
+    after it would raise ECHILD and hide the error that ended the bench. poll() and wait()
+    keep Popen's own record of the child.
+    """
     for process in processes:
-        if process.returncode is None:
+        if process.poll() is None:
             process.kill()
-            os.waitpid(process.pid, 0)
-            process.returncode = -9
+            process.wait()
 
 
 def run(deck, log, folder):
