@@ -219,8 +219,10 @@ def body():
         powers, transistors = results[("sweep", mode)]
         points[mode] = model_point(icarus, codes, mode, powers.pavs, vdd)
         note(f"mode {mode}: the transistors compress at {transistors.ocp1db_dbm:.2f} dBm out,"
-             f" the model at {points[mode].ocp1db_dbm:.2f} dBm")
+             f" the model at {points[mode].ocp1db_dbm:.2f} dBm, with {transistors.small_signal_gain_db:.2f}"
+             f" and {points[mode].small_signal_gain_db:.2f} dB of small-signal gain")
         report(f"ocp1db_m{mode}_dbm", points[mode].ocp1db_dbm)
+        report(f"gain_m{mode}_db", points[mode].small_signal_gain_db)
         report(f"ocp1db_error_m{mode}_db", abs(points[mode].ocp1db_dbm - transistors.ocp1db_dbm))
     report("imd3_dbc", imd3(icarus, codes, fits[7], points[7].ocp1db_dbm - BACKOFF_DB))
 
