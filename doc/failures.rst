@@ -494,7 +494,15 @@ A fault the model cannot follow
    stretch row failed (-20.7 dBc). The driver's cascode at 36 um moved mode 7 to 13.67 dBm, and
    the model followed within 0.02 dB. The model is refitted at every run from the same circuit,
    so a slip shows in its rows only where the curve leaves the model's form (a Rapp curve with
-   a bounded expansion term). The fault stays open in signoff/pending.
+   a bounded expansion term).
+
+   The model bench therefore also prints the model's own compression points and small-signal
+   gains of modes 1 and 7, and the rows model_ocp1db_m7, model_ocp1db_m1, model_gain_m7 and
+   model_gain_m1 hold them to the transistor rows' limits. The driver slip above is now the
+   planted fault (tests/faults/driver_width.patch). On a copy with it applied, a single run of
+   signoff sim model at tt gave the model -11.66 dB of small-signal gain in mode 1 (11.23 dB
+   without the slip) and -0.70 dB in mode 7, while its compression points still followed the
+   transistors within 0.39 dB.
 
 Power step at a far code move
    With the model's tt fit, the sequencer testbench found 41 moves whose output power step
@@ -519,3 +527,15 @@ Power step at a far code move
    make code moves with several units on, whose bank glitch the whole run does not cover. A
    bank switch whose turn-on waits for the turn-off of the others would mend it, and is not
    built.
+
+Bench tools
+-----------
+
+An error hidden by the bench's clean-up
+   A whole run of modes 7, 0 and 7 ended with only '[Errno 10] No child processes'. The
+   transient had failed, and spice_run.stop() then called Popen.kill() on the reference run,
+   which had already finished. kill() first polls, so it reaped the run and sent nothing, and
+   the os.waitpid() that followed raised ECHILD over the real error. stop() now polls and waits
+   through Popen, and tests/test_spice_run.py runs a failing deck beside a finished one and
+   expects the failing deck's own error.
+

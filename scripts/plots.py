@@ -15,8 +15,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import compression
 import whole
-from hoyden_measure import (cycle_envelope, edwards_sinsky_mu, read_wrdata, sparameters_from_runs,
-                            staircase_powers)
+from hoyden_measure import (compression_point, cycle_envelope, edwards_sinsky_mu, read_wrdata,
+                            sparameters_from_runs, staircase_powers)
 
 VDD_TT = 1.8
 MODES = range(1, 8)
@@ -64,6 +64,75 @@ def compression_plot(run, output):
         axis.grid(True, alpha=0.3)
     pae_axis.legend(fontsize="small")
     save(figure, "Compression sweeps at tt, 2.44 GHz", output)
+
+
+# Best PAE over the modes at back-off
+# Each mode's curve joins the steps of its coarse pass and its sweep up to its own compression
+# point. The coarse steps run 24 cycles with 5% of supply drift allowed, so the curve is a guide
+# and the ratios are read to two digits only.
+BACKOFF_DB = (3, 6, 10, 15)
+
+
+def mode_curve(folder, mode):
+    """Output power in dBm and PAE in % of one mode up to its compression point, by rising output."""
+    runs = []
+    coarse = sorted(folder.glob(f"m{mode}_coarse_*.txt"), key=lambda path: int(path.stem.rsplit("_", 1)[1]))
+    if not coarse:
+        raise FileNotFoundError(f"{folder}: no coarse pass of mode {mode}")
+    passes = ((coarse[-1], compression.COARSE, compression.COARSE_STEPS + 1),
+              (last_sweep(folder, mode), compression.SWEEP, compression.SWEEP_POINTS + 1))
+    for path, kind, steps in passes:
+        waves = read_wrdata(path, required=compression.VECTORS)
+        runs.append(staircase_powers(waves["time"], waves["v(emf)"], waves["v(rf_out)"], waves["i(vdd)"], VDD_TT,
+                                     f0=compression.F0, steps=steps, cycles=kind.cycles,
+                                     t_start=compression.TSETTLE, drawn=-1, window_cycles=kind.window,
+                                     settle_tolerance=kind.tolerance))
+    point = compression_point(runs[1].pavs, runs[1].pout, runs[1].pdc)
+    pout = np.concatenate([np.asarray(run.pout)[1:] for run in runs])
+    pavs = np.concatenate([np.asarray(run.pavs)[1:] for run in runs])
+    pdc = np.concatenate([np.asarray(run.pdc)[1:] for run in runs])
+    order = np.argsort(pout)
+    output, pae = dbm(pout[order]), 100 * (pout[order] - pavs[order]) / pdc[order]
+    keep = output <= point.ocp1db_dbm
+    return output[keep], pae[keep], point.ocp1db_dbm
+
+
+def best_pae(curves, output_dbm):
+    """Best PAE over the modes that reach output_dbm, and that mode."""
+    best, best_mode = -np.inf, None
+    for mode, (output, pae, _) in curves.items():
+        if output[0] <= output_dbm <= output[-1]:
+            value = float(np.interp(output_dbm, output, pae))
+            if value > best:
+                best, best_mode = value, mode
+    return best, best_mode
+
+
+def backoff_plot(run, output, table):
+    folder = run / "compression_modes" / "tt"
+    curves = {mode: mode_curve(folder, mode) for mode in MODES}
+    top = curves[7][2]
+    grid = np.linspace(curves[7][0][0], top, 200)
+    best = np.array([best_pae(curves, level)[0] for level in grid])
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(grid, best, label="best mode")
+    axis.plot(curves[7][0], curves[7][1], linestyle="--", label="mode 7")
+    axis.set(xlabel="Output power (dBm)", ylabel="PAE, driver and bias counted (%)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize="small")
+    save(figure, "Best PAE over the modes at tt, each up to its own compression point", output)
+
+    rows = ["| Back-off from mode 7's compression point | Output | Best mode | Its PAE | Mode 7's PAE | Ratio |",
+            "|---|---|---|---|---|---|"]
+    for backoff in BACKOFF_DB:
+        level = top - backoff
+        value, mode = best_pae(curves, level)
+        seven = float(np.interp(level, curves[7][0], curves[7][1]))
+        if mode is None or not curves[7][0][0] <= level:
+            raise ValueError(f"no mode reaches {level:.2f} dBm in {folder}")
+        rows.append(f"| {backoff} dB | {level:.1f} dBm | {mode} | {value:.1f} % | {seven:.1f} % | {value / seven:.2f} |")
+    table.write_text(f"<!-- made by scripts/plots.py from {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder} -->\n"
+                     + "\n".join(rows) + "\n")
 
 
 # S-parameters and mu
@@ -116,6 +185,7 @@ def main():
     arguments = parser.parse_args()
     arguments.output.mkdir(parents=True, exist_ok=True)
     compression_plot(arguments.run, arguments.output / "compression.png")
+    backoff_plot(arguments.run, arguments.output / "backoff.png", arguments.output / "backoff.md")
     sparams_plot(arguments.run, arguments.output / "sparams.png")
     whole_plot(arguments.run, arguments.output / "whole.png")
 
