@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
@@ -52,7 +53,7 @@ class Sheet:
         self.box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """An array of square cuts centred in a box."""
+        """An array of square cuts centred in a box; returns their number."""
         pitch = size + space
         columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
@@ -62,22 +63,48 @@ class Sheet:
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
                 self.box(layer, x, y, x + size, y + size)
+        return columns * rows
 
-    def via1(self, x, y):
-        """met1 to met2 at a trunk crossing, two cuts along y."""
-        self.box("met1", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        self.cuts("via", x - 0.1, y - 0.2, x + 0.1, y + 0.2, 0.15, 0.17)
-        self.box("met2", x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
+    def array(self, cut, x0, y0, x1, y1):
+        """As many cuts of one level as the box holds inside both metals' enclosures."""
+        size, space, inset = CUTS[cut]
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        return self.cuts(cut, x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
 
-    def via2(self, x, y):
-        self.box("met2", x - TRUNK / 2, y - 0.3, x + TRUNK / 2, y + 0.3)
-        self.cuts("via2", x - 0.12, y - 0.24, x + 0.12, y + 0.24, 0.2, 0.2)
-        self.box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metal on every level from low to high over one box, joined by full cut arrays.
+        Returns the cut count of each level."""
+        order = ["met1", "met2", "met3", "met4"]
+        counts = {}
+        for lower, upper in zip(order[order.index(low):order.index(high)], order[order.index(low) + 1:order.index(high) + 1]):
+            self.box(lower, x0, y0, x1, y1)
+            self.box(upper, x0, y0, x1, y1)
+            counts[VIA_BETWEEN[lower]] = self.array(VIA_BETWEEN[lower], x0, y0, x1, y1)
+        return counts
 
-    def via3(self, x, y):
-        self.box("met3", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
-        self.cuts("via3", x - 0.25, y - 0.25, x + 0.25, y + 0.25, 0.2, 0.2)
-        self.box("met4", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+    def via1(self, x, y, width=TRUNK, height=0.5):
+        """met1 to met2 on a trunk, a full array of cuts."""
+        self.box("met1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.box("met2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        return self.array("via", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def via2(self, x, y, width=TRUNK, height=0.6):
+        self.box("met2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.box("met3", x - max(width, 0.6) / 2, y - height / 2, x + max(width, 0.6) / 2, y + height / 2)
+        return self.array("via2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def via3(self, x, y, width=0.7, height=0.7):
+        self.box("met3", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.box("met4", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        return self.array("via3", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+# met3 cleared around an island where a bus climbs through another net's plate (wide met3 spacing)
+WINDOW = 0.45
+# cut size, space and the inset that keeps both metals' enclosures
+CUTS = {"mcon": (0.17, 0.19, 0.06), "via": (0.15, 0.17, 0.085), "via2": (0.2, 0.2, 0.1), "via3": (0.2, 0.2, 0.1)}
+VIA_BETWEEN = {"met1": "via", "met2": "via2", "met3": "via3"}
 
 
 # Netlist parameters
@@ -117,32 +144,38 @@ def bank_sizes(path, name):
 
 # Devices
 
-def nfet(sheet, x, y, nf, wf, gate_to, drain_to, source_to, implant="nsdm"):
+def nfet(sheet, x, y, nf, wf, gate_to, drain_to=None, source_to=None, implant="nsdm", bus=0.5, strap=False, ext=0.0):
     """Fingers along x, drains up to a met1 bus above, sources down to one below, gate strap below
-    the channel taken left on met1. Returns the bus centre lines (drain, source, gate)."""
+    the channel taken left on met1. A bus reaches a trunk at drain_to or source_to, or stays over the
+    device. With strap, met2 doubles every source and drain strip and both buses, joined by via1
+    along them. ext lengthens the gate strap's contact to the left. Returns the gate's centre line
+    and the boxes and cut counts of the two buses."""
     width = nf * FINGER_PITCH + SOURCE_DRAIN
     sheet.box("diff", x, y, x + width, y + wf)
     sheet.box(implant, x - 0.125, y - 0.125, x + width + 0.125, y + wf + 0.125)
+    low = 0.85 + bus
 
     # gates and strap
     last = x + width - SOURCE_DRAIN
     for finger in range(nf):
         gx = x + SOURCE_DRAIN + finger * FINGER_PITCH
         sheet.box("poly", gx, y - 0.6, gx + GATE_LENGTH, y + wf + 0.13)
-    sheet.box("poly", x - 1.0, y - 0.6, last, y - 0.13)
-    count = int((last - 0.05 - (x - 0.95) - 0.17) / 0.34) + 1
+    sheet.box("poly", x - 1.0 - ext, y - 0.6, last, y - 0.13)
+    count = int((last - 0.05 - (x - 0.95 - ext) - 0.17) / 0.34) + 1
     for step in range(count):
-        cx = x - 0.95 + step * 0.34
+        cx = x - 0.95 - ext + step * 0.34
         sheet.box("licon", cx, y - 0.45, cx + 0.17, y - 0.28)
-    sheet.box("npc", x - 1.05, y - 0.55, last + 0.05, y - 0.18)
-    sheet.box("li", x - 1.03, y - 0.45, x - 0.95 + (count - 1) * 0.34 + 0.25, y - 0.28)
-    sheet.box("mcon", x - 0.95, y - 0.45, x - 0.78, y - 0.28)
+    sheet.box("npc", x - 1.05 - ext, y - 0.55, last + 0.05, y - 0.18)
+    sheet.box("li", x - 1.03 - ext, y - 0.45, x - 0.95 - ext + (count - 1) * 0.34 + 0.25, y - 0.28)
+    gate_cuts = sheet.cuts("mcon", x - 0.95 - ext, y - 0.45, x - 0.78, y - 0.28, 0.17, 0.19)
     sheet.box("met1", gate_to - 0.25, y - 0.51, x - 0.72, y - 0.22)
 
     # source and drain strips
     rows = int((wf - 0.12 - 0.17) / 0.34 + 1e-6) + 1
     cuts = int((wf - 0.2 - 0.17) / 0.36 + 1e-6) + 1
     li_top = max(0.06 + (rows - 1) * 0.34 + 0.25, 0.27 + (cuts - 1) * 0.36)
+    mcons = {"drain": 0, "source": 0}
+    vias = {"drain": 0, "source": 0}
     for strip in range(nf + 1):
         sx = x + strip * FINGER_PITCH
         for row in range(rows):
@@ -151,20 +184,30 @@ def nfet(sheet, x, y, nf, wf, gate_to, drain_to, source_to, implant="nsdm"):
         for row in range(cuts):
             sheet.box("mcon", sx + 0.06, y + 0.1 + row * 0.36, sx + 0.23, y + 0.27 + row * 0.36)
         top = y + 0.27 + (cuts - 1) * 0.36 + 0.06
-        if strip % 2:
-            sheet.box("met1", sx + 0.015, y + 0.04, sx + 0.275, y + wf + 0.8)
+        side = "drain" if strip % 2 else "source"
+        mcons[side] += cuts
+        if side == "drain":
+            strip_box = (sx + 0.015, y + 0.04, sx + 0.275, y + wf + 0.3 + bus)
         else:
-            sheet.box("met1", sx + 0.015, y - 1.35, sx + 0.275, top)
-    if drain_to < x:
-        sheet.box("met1", drain_to - 0.25, y + wf + 0.3, x + width, y + wf + 0.8)
-    else:
-        sheet.box("met1", x, y + wf + 0.3, drain_to + 0.25, y + wf + 0.8)
-    sheet.box("met1", x, y - 1.35, source_to + 0.25, y - 0.85)
-    return y + wf + 0.55, y - 1.1, y - 0.365
+            strip_box = (sx + 0.015, y - low, sx + 0.275, top)
+        sheet.box("met1", *strip_box)
+        if strap:
+            sheet.box("met2", *strip_box)
+            # cuts along the strip over the diffusion; the bus has its own
+            reach_top = y + wf - 0.1 if side == "drain" else top - 0.1
+            vias[side] += sheet.cuts("via", sx + 0.07, y + 0.1, sx + 0.22, reach_top, 0.15, 0.17)
+    drain_box = (x, y + wf + 0.3, x + width, y + wf + 0.3 + bus)
+    source_box = (x, y - low, x + width, y - 0.85)
+    for box, to in ((drain_box, drain_to), (source_box, source_to)):
+        sheet.box("met1", *box)
+        if to is not None:
+            sheet.box("met1", min(box[0], to - 0.25), box[1], max(box[2], to + 0.25), box[3])
+    return {"gate": y - 0.365, "drain": drain_box, "source": source_box, "mcon": mcons, "strip_via": vias,
+            "gate_mcon": gate_cuts, "strips": {"drain": nf // 2, "source": nf // 2 + 1}}
 
 
-def nfet_height(wf):
-    return wf + 2.15 + DEVICE_GAP
+def nfet_height(wf, bus=0.5):
+    return wf + 2 * bus + 1.15 + DEVICE_GAP
 
 
 def tap_ring(sheet, x0, y0, x1, y1, kind):
@@ -229,8 +272,17 @@ def mim(sheet, x, y, side):
 # thermometer bits, one a cell
 BITS = [f"t{index}" for index in range(7)]
 
-def level_height(wf):
-    return 4 * nfet_height(wf) - DEVICE_GAP
+# bus height of a bank switch, and the bank's vss band and top bus (each met3 under met4)
+BANK_BUS = 0.8
+BANK_VSS = 8.0
+BANK_TOP = 8.0
+# each level's drain and source nets, and the metal each net's plate is drawn on
+BANK_NETS = {"top": ("plate", "s1"), "mid": ("s1", "s2"), "low": ("s2", "vss")}
+BANK_PLATES = {"plate": "met4", "s1": "met3", "s2": "met4", "vss": "met3"}
+
+
+def level_height(wf, bus=BANK_BUS):
+    return 4 * nfet_height(wf, bus) - DEVICE_GAP
 
 
 def bank(layout, name, sizes):
@@ -238,10 +290,15 @@ def bank(layout, name, sizes):
 
     Each cell is a column: its MIM on top, the p-wells of the top, middle and low switches in the
     deep n-well below, then its bias resistors, each under the met2 trunk that feeds it, and the
-    bank's met3 lines at the bottom."""
+    bank's vss band and lines at the bottom. The RF current of a cell runs through plates of met3
+    and met4 over its switches: the MIM's top plate down over the top level on met4, s1 over the
+    top and middle levels on met3, s2 over the middle and low levels on met4, and vss from the low
+    level down to the vss band on met3. Each bus climbs to its plate on full cut arrays, through a
+    met3 island cut out of the other net's plate where it goes to met4."""
     sheet = Sheet(layout, name)
     levels, resistors = sizes["levels"], sizes["resistors"]
     order = ["dummy"] + BITS + ["dummy"]
+    bus = BANK_BUS
 
     # column plan of one cell
     trunks_left = [1.0 + COLUMN * j for j in range(6)]
@@ -255,8 +312,10 @@ def bank(layout, name, sizes):
     longest = max(resistors.values())
     head_top = 0.0
     lines_top = head_top - longest - 2 * HEAD - 3.0
-    names = ["s1", "s2", "vss"] + BITS + ["vdd"]
-    lines = {net: lines_top - 1.6 * k for k, net in enumerate(names)}
+    band = (lines_top - BANK_VSS, lines_top)
+    lines = {"vss": (band[0] + band[1]) / 2}
+    for k, net in enumerate(["s1", "s2", "bit", "vdd"]):
+        lines[net] = band[0] - 1.0 - 1.6 * k
     substrate_y = lines["vdd"] - 2.0
     dnw_bottom = head_top + 3.5
     level_y = {}
@@ -264,6 +323,7 @@ def bank(layout, name, sizes):
     for key in ("low", "mid", "top"):
         level_y[key] = y
         y += level_height(levels[key]["wf"]) + 1.39 + 2.0 + 1.39
+    level_top = {key: level_y[key] + level_height(levels[key]["wf"]) for key in level_y}
     dnw_top = y - 2.0 - 1.39 + 3.0
     landing = dnw_top + 2.0
     cap_bottom = landing + 2.2
@@ -278,76 +338,116 @@ def bank(layout, name, sizes):
     def hole(x0, y0, x1, y1):
         holes.insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(dbu))
 
+    def region(x0, y0, x1, y1):
+        return db.Region(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(dbu))
+
     instances = instance_names(order, {bit: [f"x{bit}"] for bit in BITS})
+    record = None
     for index, role in enumerate(order):
         x0 = index * cell_width
         c = [x0 + x for x in trunks_left + trunks_right]
         dummy = role == "dummy"
-        top_source = {}
+        top_source, top_drain = {}, {}
+        plate_x = (x0 + device_x - 1.5, x0 + cell_width - 0.45)
+        plates = {"met3": db.Region(), "met4": db.Region()}
+        windows = db.Region()
+        counts = defaultdict(int)
+        plate_nets = {"plate": (level_y["top"] - 0.3, level_top["top"] + 0.3),
+                      "s1": (level_y["mid"] - 0.3, level_top["top"] + 0.3),
+                      "s2": (level_y["low"] - 0.3, level_top["mid"] + 0.3),
+                      "vss": (band[1] - 0.5, level_top["low"] + 0.3)}
 
-        # switches, one p-well a level
+        # switches, one p-well a level, each bus up to its net's plate
         for j, key in enumerate(("top", "mid", "low")):
             nf, wf = levels[key]["nf"], levels[key]["wf"]
             xd, y0 = x0 + device_x, level_y[key]
             drain_to, source_to = {"top": (c[6], c[7]), "mid": (c[7], c[9]), "low": (c[9], c[11])}[key]
             for k in range(4):
-                drain, source, gate = nfet(sheet, xd, y0 + 1.35 + k * nfet_height(wf), nf, wf,
-                                           c[j], drain_to, source_to)
-                sheet.via1(drain_to, drain)
-                sheet.via1(source_to, source)
-                sheet.via1(c[j], gate)
-                top_source[key] = source
+                fet = nfet(sheet, xd, y0 + 0.85 + bus + k * nfet_height(wf, bus), nf, wf, c[j], drain_to, source_to,
+                           bus=bus)
+                for side, to in (("drain", drain_to), ("source", source_to)):
+                    box = fet[side]
+                    centre = (box[1] + box[3]) / 2
+                    sheet.via1(to, centre)
+                    net = BANK_NETS[key][0 if side == "drain" else 1]
+                    high = "met3" if dummy else BANK_PLATES[net]
+                    for cut, n in sheet.stack(*box, "met1", high).items():
+                        counts[(net, cut)] += n
+                    for m in ("met1", "met2"):
+                        counts[(net, m + " bus")] = bus
+                    if high == "met4":
+                        windows.insert(db.DBox(*box).enlarged(WINDOW, WINDOW).to_itype(dbu))
+                    if side == "drain":
+                        top_drain[key] = centre
+                    else:
+                        top_source[key] = centre
+                sheet.via1(c[j], fet["gate"])
             inner = (xd - 1.63, y0 - 0.6, xd + widths[key] + 0.6, y0 + level_height(wf) + 0.6)
             tap_ring(sheet, *inner, "p")
             hole(inner[0] - 0.79, inner[1] - 0.79, inner[2] + 0.79, inner[3] + 0.79)
-            body_y = y0 + 2 * nfet_height(wf) - 0.3
+            body_y = y0 + 2 * nfet_height(wf, bus) - 0.3
             ring_x = inner[0] - 0.145
             sheet.box("mcon", ring_x - 0.085, body_y - 0.085, ring_x + 0.085, body_y + 0.085)
             sheet.box("met1", c[3 + j], body_y - 0.25, ring_x + 0.145, body_y + 0.25)
             sheet.via1(c[3 + j], body_y)
+            # the cross-section of the plate at this level: its margins beside the windows
+            margin = (xd - 0.3 - plate_x[0]) + (plate_x[1] - xd - widths[key] - 0.3)
+            for net in BANK_NETS[key]:
+                counts[(net, "plate")] = min(counts.get((net, "plate"), 1e9), margin)
 
-        # capacitor and its top-plate drop to the plate trunk
+        # capacitor: bottom plate up to the top bus, top plate down to the top level
         side = sizes["side"]
         cap_x = c[6] + 0.35 - side
         mim(sheet, cap_x, cap_bottom, side)
-        sheet.box("met4", c[6] - 0.35, landing - 0.35, c[6] + 0.35, cap_bottom + 0.5)
-        sheet.via3(c[6], landing)
-        sheet.via2(c[6], landing)
         if dummy:
+            sheet.box("met4", c[6] - 0.35, landing - 0.35, c[6] + 0.35, cap_bottom + 0.5)
+            sheet.via3(c[6], landing)
             sheet.box("met3", cap_x - 0.14, landing - 0.35, cap_x + side + 0.14, cap_bottom)
+            plates["met3"].insert(region(plate_x[0], band[1] - 0.5, plate_x[1], landing))
         else:
             sheet.box("met3", cap_x - 0.14, cap_bottom + side, cap_x + side + 0.14, top_bus)
+            plates["met4"].insert(region(cap_x + 0.5, level_top["top"], cap_x + side - 0.5, cap_bottom + 0.5))
+            for net, (low, high) in plate_nets.items():
+                plates[BANK_PLATES[net]].insert(region(plate_x[0], low, plate_x[1], high))
+        for layer, shapes in plates.items():
+            if layer == "met3":
+                shapes = shapes - windows
+            sheet.shapes[layer].insert(shapes.merged())
 
-        # the low level's sources reach the substrate tap row through the vss line
+        # the low level's sources reach the substrate tap row through the vss band
         sheet.box("met2", c[11] - TRUNK / 2, substrate_y, c[11] + TRUNK / 2, top_source["low"])
         sheet.via2(c[11], lines["vss"])
         sheet.via1(c[11], substrate_y + 0.145)
 
         if dummy:
             # every node of a dummy on vss
-            top_gate = level_y["top"] + 1.35 + 3 * nfet_height(levels["top"]["wf"])
-            sheet.box("met2", c[0] - 0.25, lines["vss"], c[5] + 0.25, top_gate)
-            sheet.box("met2", c[6] - 0.25, lines["vss"], c[11] + 0.25, landing)
+            top_gate = level_y["top"] + 0.85 + bus + 3 * nfet_height(levels["top"]["wf"], bus) - 0.365
+            sheet.box("met2", c[0] - 0.25, lines["vss"], c[5] + 0.25, top_gate + 0.25)
+            sheet.box("met2", c[6] - 0.25, lines["vss"], c[11] + 0.25, top_drain["top"] + 0.25)
             for x in (c[0], c[5], c[6], c[10]):
                 sheet.via2(x, lines["vss"])
             continue
+        if record is None:
+            record = dict(counts)
+            record["riser"] = side + 0.28
+            record["drop"] = side - 1.0
 
         # trunks down to the resistor heads
         head = head_top - HEAD / 2
-        sheet.box("met2", c[6] - 0.25, head, c[6] + 0.25, landing)
+        sheet.box("met2", c[6] - 0.25, head, c[6] + 0.25, top_drain["top"])
         sheet.box("met2", c[7] - 0.25, lines["s1"], c[7] + 0.25, top_source["top"])
         sheet.box("met2", c[9] - 0.25, lines["s2"], c[9] + 0.25, top_source["mid"])
         sheet.via2(c[7], lines["s1"])
         sheet.via2(c[9], lines["s2"])
         for j, key in enumerate(("top", "mid", "low")):
             wf = levels[key]["wf"]
-            gate_top = level_y[key] + 1.35 + 3 * nfet_height(wf) - 0.365
-            body_y = level_y[key] + 2 * nfet_height(wf) - 0.3
+            gate_top = level_y[key] + 0.85 + bus + 3 * nfet_height(wf, bus) - 0.365
+            body_y = level_y[key] + 2 * nfet_height(wf, bus) - 0.3
             sheet.box("met2", c[j] - 0.25, head, c[j] + 0.25, gate_top)
             sheet.box("met2", c[3 + j] - 0.25, head, c[3 + j] + 0.25, body_y)
 
-        # bias resistors: column, resistor, net at the bottom
-        plan = [(0, "rgtop", role), (1, "rgmid", role), (2, "rglow", role), (3, "rbtop", "s1"),
+        # bias resistors: column, resistor, net at the bottom; the gates' to this cell's bit
+        plan = [(0, "rgtop", "bit"), (1, "rgmid", "bit"), (2, "rglow", "bit"), (3, "rbtop", "s1"),
                 (4, "rbmid", "s2"), (5, "rblow", "vss"), (6, "rdtop", "s1"), (8, "rdmid", "s2"),
                 (10, "rdlow", "vss"), (12, "rdnw", "vdd")]
         for column, key, net in plan:
@@ -366,9 +466,11 @@ def bank(layout, name, sizes):
             resistor_implants(sheet, c[group[0]] - 0.175, c[group[1]] + 0.175, low - 2 * HEAD - 0.08,
                               head_top + 0.08)
 
-        # this cell's own pieces of the s1 and s2 lines
+        # this cell's own pieces of the s1 and s2 lines, and its own bit line with its pin
         sheet.box("met3", c[3] - 0.4, lines["s1"] - 0.4, c[7] + 0.4, lines["s1"] + 0.4)
         sheet.box("met3", c[4] - 0.4, lines["s2"] - 0.4, c[9] + 0.4, lines["s2"] + 0.4)
+        sheet.box("met3", c[0] - 0.4, lines["bit"] - 0.4, c[2] + 0.4, lines["bit"] + 0.4)
+        sheet.label("met3", role, c[1], lines["bit"])
 
         # inner nets named as in the schematic, for probes on the extracted netlist
         for column, net in enumerate(("gtop", "gmid", "glow", "ptop", "pmid", "plow", "plate")):
@@ -386,27 +488,49 @@ def bank(layout, name, sizes):
     metal_strip(sheet, dnw.left + 1.0, dnw.bottom + 1.0, dnw.right - 1.0, dnw.bottom + 1.29)
     sheet.label("met1", "dnw", dnw.left + 2.0, dnw.bottom + 1.145)
 
-    # fixed capacitor: top plate up to the top line, bottom plate down to vss
+    # fixed capacitor: top plate up to the top bus, bottom plate down to the vss band
     if sizes["fixed"]:
         side = sizes["fixed"]
         x = -2.0
         mim(sheet, x - side, cap_bottom, side)
-        sheet.box("met4", x - side, cap_bottom + side, x, top_bus + 2.0)
-        sheet.cuts("via3", x - side + 0.3, top_bus + 0.3, x - 0.3, top_bus + 1.7, 0.2, 0.2)
-        sheet.box("met3", x - side - 0.14, landing - 0.35, x + 0.14, cap_bottom)
-        sheet.via2(x - 0.65, landing)
-        sheet.box("met2", x - 0.9, lines["vss"], x - 0.4, landing)
-        sheet.via2(x - 0.65, lines["vss"])
+        sheet.box("met4", x - side, cap_bottom + side, x, top_bus + BANK_TOP)
+        sheet.box("met3", x - side - 0.14, band[1] - 0.5, x + 0.14, cap_bottom)
 
-    # substrate tap row and the bank's lines
+    # substrate tap row, the vss band and the top bus, each met3 strapped by met4, and the lines
     tap_strip(sheet, left_edge + 1.0, substrate_y, right_edge - 1.0, substrate_y + 0.29, "psdm")
     metal_strip(sheet, left_edge + 1.0, substrate_y, right_edge - 1.0, substrate_y + 0.29)
-    for net in ["vss"] + BITS + ["vdd"]:
-        sheet.box("met3", left_edge, lines[net] - 0.4, right_edge, lines[net] + 0.4)
-        sheet.label("met3", net, left_edge + 0.5, lines[net])
-    sheet.box("met3", left_edge, top_bus, right_edge, top_bus + 2.0)
-    sheet.label("met3", "top", left_edge + 1.0, top_bus + 1.0)
+    for low, high in (band, (top_bus, top_bus + BANK_TOP)):
+        sheet.box("met3", left_edge, low, right_edge, high)
+        sheet.box("met4", left_edge, low, right_edge, high)
+        strap(sheet, left_edge, low, right_edge, high)
+    sheet.label("met3", "vss", (left_edge + right_edge) / 2, lines["vss"])
+    sheet.label("met3", "top", (left_edge + right_edge) / 2, top_bus + BANK_TOP / 2)
+    sheet.box("met3", left_edge, lines["vdd"] - 0.4, right_edge, lines["vdd"] + 0.4)
+    sheet.label("met3", "vdd", left_edge + 0.5, lines["vdd"])
+    record.update({"band": BANK_VSS, "top bus": BANK_TOP, "cell width": cell_width,
+                   "band via3": strap_count(left_edge, band[0], right_edge, band[1]) // 7})
+    WIRING[name] = record
     return sheet.cell
+
+
+# geometry of each drawn cell's current paths, for the wiring table
+WIRING = {}
+STRAP_PITCH = 8.0
+
+
+def strap(sheet, x0, y0, x1, y1):
+    """via3 patches 2 um wide every STRAP_PITCH um along a met3 bus under its met4 strap."""
+    x = x0 + 1.0
+    while x + 2.0 <= x1 - 1.0:
+        sheet.array("via3", x, y0, x + 2.0, y1)
+        x += STRAP_PITCH
+
+
+def strap_count(x0, y0, x1, y1):
+    size, space, inset = CUTS["via3"]
+    pitch = size + space
+    per = (int((2.0 - 2 * inset - size) / pitch + 1e-6) + 1) * (int((y1 - y0 - 2 * inset - size) / pitch + 1e-6) + 1)
+    return per * int((x1 - x0 - 4.0) / STRAP_PITCH + 1)
 
 
 def instance_names(order, names):
@@ -483,6 +607,20 @@ UNIT_COLUMNS = {"gcas": 1.0, "gate": 2.5, "gsw": 4.0, "en": 5.0, "enb": 6.0, "gs
                 "src": 34.5, "vss": 36.0}
 UNIT_WIDTH = 44.0
 
+# power rows' bus height; vss band, drive bus and drain bus heights (met3 under met4, drive on met4)
+STAGE_BUS = 1.2
+STAGE_VSS = 12.0
+STAGE_DRIVE = 4.0
+STAGE_DRAIN = 12.0
+# each net's plate over the rows, the plates' right edge and the drain trunk's span in a unit
+STAGE_PLATES = {"vss": "met4", "src": "met3", "mid": "met4", "drain": "met3"}
+STAGE_PLATE_RIGHT = 30.0
+STAGE_TRUNK = (32.0, 43.0)
+GATE_TRUNK = 1.0
+# the power gate's strap reaches further left for more contacts; the switch row's ring makes room
+GATE_EXT = 2.0
+DUMMY_VDD = 40.0
+
 # isolated p-well rules
 TAP_TO_NWELL = 0.13
 NWELL_OVERLAP = 0.4
@@ -516,87 +654,145 @@ def power_stage(layout, sizes):
     substrate_rows = [("xsw", "src", "vss", "gsw")] * 2 + [("xcs", "mid", "src", "gate")] * 2
     cascode_rows = [("xcas", "drain", "mid", "gcas")] * 2
     rows = substrate_rows + cascode_rows
-    block = mim_row + max(mims["xcsw"], mims["xcbyp"]) + 2.0
-    row_y, y = [], block + 1.35
+    vband = (mim_row + max(mims["xcsw"], mims["xcbyp"]) + 1.5, mim_row + max(mims["xcsw"], mims["xcbyp"]) + 1.5 + STAGE_VSS)
+    block = vband[1] + 1.5
+    bus = STAGE_BUS
+    row_y, y = [], block + 0.85 + bus
     for name, *_ in substrate_rows:
         row_y.append(y)
-        y += nfet_height(fets[name]["wf"])
-    substrate_top = y - 1.35 - DEVICE_GAP + 0.6
+        y += nfet_height(fets[name]["wf"], bus)
+    substrate_top = y - 0.85 - bus - DEVICE_GAP + 0.6
 
     # deep n-well band: p-tap to n-well, n-well over the deep n-well edge, deep n-well around the p-wells
     dnwell_bottom = substrate_top + 0.29 + TAP_TO_NWELL + NWELL_OVERLAP
     pwell_bottom = dnwell_bottom + DNWELL_ENCLOSURE
-    y = pwell_bottom + PWELL_MARGIN + 1.95
+    y = pwell_bottom + PWELL_MARGIN + 1.45 + bus
     for name, *_ in cascode_rows:
         row_y.append(y)
-        y += nfet_height(fets[name]["wf"])
-    block_top = y - 1.35 - DEVICE_GAP
+        y += nfet_height(fets[name]["wf"], bus)
+    block_top = y - 0.85 - bus - DEVICE_GAP
     pwell_top = block_top + 0.6 + PWELL_MARGIN
     dnwell_top = pwell_top + DNWELL_ENCLOSURE
     well_tie = pwell_top + 0.18
     coupling = block_top + 3.0
     holes = db.Region()
     drive = coupling + mims["xcc"] + 1.0
-    drain = drive + 5.0
+    drain = drive + STAGE_DRIVE + 2.0
+    dbu = layout.dbu
+
+    def region(x0, y0, x1, y1):
+        return db.Region(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(dbu))
 
     instances = instance_names(order, {"en2": ["xu0", "xu1", "xu2", "xu3"], "en1": ["xu4", "xu5"], "en0": ["xu6"]})
+    record = None
     for index, role in enumerate(order):
         x0 = index * UNIT_WIDTH
         c = {key: x0 + x for key, x in UNIT_COLUMNS.items()}
         dummy = role == "dummy"
 
-        # switch and power rows in the substrate, cascode rows in the unit's own p-well
+        # switch and power rows in the substrate, cascode rows in the unit's own p-well; every bus
+        # climbs to its net's plate, through a met3 island where the plate is on met4
         reach = {}
         widest = {"xsw": 0.0, "xcas": 0.0}
+        spans = []
+        windows = db.Region()
+        counts = defaultdict(int)
         for (name, d, s, g), y in zip(rows, row_y):
             nf, wf = fets[name]["nf"] // 2, fets[name]["wf"]
             group = "xcas" if name == "xcas" else "xsw"
             widest[group] = max(widest[group], nf * FINGER_PITCH + SOURCE_DRAIN)
-            dy, sy, gy = nfet(sheet, x0 + device_x, y, nf, wf, c[g], c[d], c[s])
-            for net, at in ((d, dy), (s, sy), (g, gy)):
-                sheet.via1(c[net], at)
-                low, high = reach.get(net, (at, at))
-                reach[net] = (min(low, at), max(high, at))
-        if device_x + max(widest.values()) + 0.6 + 0.29 + 0.5 > UNIT_COLUMNS["drain"] - 0.25:
+            fet = nfet(sheet, x0 + device_x, y, nf, wf, c[g], bus=bus, strap=True, ext=GATE_EXT if name == "xcs" else 0.0)
+            spans.append((fet["source"][1], fet["drain"][3]))
+            for side, net in (("drain", d), ("source", s)):
+                high = "met3" if dummy else STAGE_PLATES[net]
+                for cut, n in sheet.stack(*fet[side], "met1", high).items():
+                    counts[(net, cut)] += n
+                if high == "met4":
+                    windows.insert(db.DBox(*fet[side]).enlarged(WINDOW, WINDOW).to_itype(dbu))
+                counts[(net, "mcon")] += fet["mcon"][side]
+                counts[(net, "strip via")] += fet["strip_via"][side]
+                counts[(net, "strips")] += fet["strips"][side]
+            gy = fet["gate"]
+            if g == "gate":
+                sheet.via1(c[g], gy, width=GATE_TRUNK, height=1.2)
+                counts[("gate", "mcon")] += fet["gate_mcon"]
+                counts[("gate", "via")] += sheet.array("via", c[g] - GATE_TRUNK / 2, gy - 0.6, c[g] + GATE_TRUNK / 2, gy + 0.6)
+            else:
+                sheet.via1(c[g], gy)
+            low, high = reach.get(g, (gy, gy))
+            reach[g] = (min(low, gy), max(high, gy))
+        if device_x + max(widest.values()) + 0.6 + 0.29 + 0.5 > STAGE_PLATE_RIGHT:
             raise SystemExit("pa_unit: the power devices no longer fit beside the drain trunk")
-        inner = (x0 + device_x - 1.63, block - 0.6, x0 + device_x + widest["xsw"] + 0.6, substrate_top)
+        inner = (x0 + device_x - 1.63 - GATE_EXT, block - 0.6, x0 + device_x + widest["xsw"] + 0.6, substrate_top)
         pwell = (inner[0], pwell_bottom + PWELL_MARGIN, x0 + device_x + widest["xcas"] + 0.6, pwell_top - PWELL_MARGIN)
         holes.insert(db.DBox(*pwell).enlarged(PWELL_MARGIN, PWELL_MARGIN).to_itype(layout.dbu))
         for ring, net in ((inner, "vss"), (pwell, "mid")):
             tap_ring(sheet, *ring, "p")
             stub = ring[1] - 0.145
             sheet.box("mcon", ring[2] - 0.6, stub - 0.085, ring[2] - 0.43, stub + 0.085)
-            sheet.box("met1", ring[2] - 0.66, stub - 0.2, c[net] + 0.25, stub + 0.2)
-            sheet.via1(c[net], stub)
+            if net == "vss":
+                sheet.box("met1", ring[2] - 0.66, stub - 0.2, c[net] + 0.25, stub + 0.2)
+                sheet.via1(c[net], stub)
+            else:
+                # the cascode p-well on mid: a met3 island between the src and drain plates
+                sheet.box("met1", ring[2] - 0.66, stub - 0.2, ring[2] + 0.5, stub + 0.2)
+                body = (ring[2] + 0.3, ring[1] - 1.0, ring[2] + 2.3, ring[1] - 0.15)
+                sheet.stack(*body, "met1", "met3" if dummy else "met4")
+                windows.insert(db.DBox(*body).enlarged(WINDOW, WINDOW).to_itype(dbu))
+                mid_label = ((body[0] + body[2]) / 2, (body[1] + body[3]) / 2)
 
-        # vss trunk down to the line and the substrate tap row
-        sheet.box("met2", c["vss"] - 0.25, lines["vss"] - 2.0, c["vss"] + 0.25, reach["vss"][1])
+        # plates: vss on met4 over the switch rows down into the vss band, src on met3 over the switch
+        # and power rows, mid on met4 over the power and cascode rows, drain on met3 over the cascode
+        # rows and up the unit's right side to the drain bus
+        left, right = x0 + device_x - 1.5, x0 + STAGE_PLATE_RIGHT
+        plates = {"met3": db.Region(), "met4": db.Region()}
+        if dummy:
+            plates["met3"].insert(region(left, vband[1] - 0.5, right, spans[5][1] + 0.3))
+        else:
+            plates["met4"].insert(region(left, vband[0], right, spans[1][1] + 0.05))
+            plates["met3"].insert(region(left, spans[0][0] - 0.3, right, spans[3][1] + 0.3))
+            plates["met4"].insert(region(left, spans[2][0] - 0.05, right, spans[5][1] + 0.3))
+            plates["met3"].insert(region(left, spans[4][0] - 0.3, x0 + STAGE_TRUNK[1], spans[5][1] + 0.3))
+            plates["met3"].insert(region(x0 + STAGE_TRUNK[0], spans[4][0] - 0.3, x0 + STAGE_TRUNK[1], drain + 0.5))
+        for layer, shapes in plates.items():
+            if layer == "met3":
+                shapes = shapes - windows
+            sheet.shapes[layer].insert(shapes.merged())
+
+        # vss column down to the line and the substrate tap row, and into the vss band
+        sheet.box("met2", c["vss"] - 0.25, lines["vss"] - 2.0, c["vss"] + 0.25, inner[1] - 0.145)
         sheet.via2(c["vss"], lines["vss"])
+        sheet.via2(c["vss"], (vband[0] + vband[1]) / 2, height=STAGE_VSS - 0.4)
         sheet.via1(c["vss"], lines["vss"] - 1.855)
 
         if dummy:
-            # the row's n-well tie reaches vdd at both ends
-            sheet.box("met2", c["vdd"] - 0.25, lines["vdd"] - 0.1, c["vdd"] + 0.25, well_tie + 0.145)
-            sheet.via2(c["vdd"], lines["vdd"] - 0.1)
-            sheet.via1(c["vdd"], well_tie + 0.145)
+            # the row's n-well tie reaches vdd at both ends, beside the rows
+            riser = x0 + DUMMY_VDD
+            sheet.box("met2", riser - 0.25, lines["vdd"] - 0.1, riser + 0.25, well_tie + 0.145)
+            sheet.via2(riser, lines["vdd"] - 0.1)
+            sheet.via1(riser, well_tie + 0.145)
+            sheet.box("met1", riser - 0.25, well_tie - 0.055, riser + 0.25, well_tie + 0.345)
             sheet.box("met2", c["gcas"] - 0.25, lines["vss"], c["gsw"] + 0.25, reach["gcas"][1])
-            sheet.box("met2", c["drain"] - 0.25, reach["vss"][0], c["vss"] + 0.25, reach["drain"][1])
             for x in (c["gcas"], c["gsw"]):
                 sheet.via2(x, lines["vss"])
             continue
 
-        for net in ("drain", "mid", "src"):
-            sheet.box("met2", c[net] - 0.25, reach[net][0], c[net] + 0.25, reach[net][1])
-        named = {"mid": (c["mid"], reach["mid"][0]), "src": (c["src"], reach["src"][0])}
+        if record is None:
+            record = dict(counts)
+            margins = {}
+            for key, group in (("xsw", spans[0:2]), ("xcs", spans[2:4]), ("xcas", spans[4:6])):
+                margins[key] = (device_x - 0.3 - (device_x - 1.5)) + (STAGE_PLATE_RIGHT - device_x - widest["xsw" if key != "xcas" else "xcas"] - 0.3)
+            record["margins"] = margins
+        named = {"mid": mid_label, "src": (right - 1.0, (spans[2][0] + spans[1][1]) / 2)}
 
         # coupling capacitor: top plate up to the drive bus, bottom plate to the gate trunk
         side = mims["xcc"]
         mim(sheet, x0 + 3.0, coupling, side)
         sheet.box("met4", x0 + 3.0, coupling + side, x0 + 3.0 + side, drive)
-        sheet.box("met3", c["gate"] - 0.4, coupling, x0 + 3.0, coupling + 1.0)
-        sheet.via2(c["gate"], coupling + 0.5)
-        sheet.box("met2", c["drain"] - 0.25, reach["drain"][0], c["drain"] + 0.25, drain + 2.0)
-        sheet.via2(c["drain"], drain + 2.0)
+        sheet.box("met3", c["gate"] - GATE_TRUNK / 2, coupling, x0 + 3.0, coupling + 3.0)
+        n = sheet.via2(c["gate"], coupling + 1.5, width=GATE_TRUNK, height=3.0)
+        if record.get(("gate", "via2")) is None:
+            record[("gate", "via2")] = n
 
         # switch capacitor (gsw over vss) and cascode bypass (gcas over stab)
         bypass = mims["xcbyp"]
@@ -619,7 +815,7 @@ def power_stage(layout, sizes):
         # gate trunks: cascode and switch gates down to their resistors, power gate up to its MIM too
         head = head_top - HEAD / 2
         sheet.box("met2", c["gcas"] - 0.25, head, c["gcas"] + 0.25, reach["gcas"][1])
-        sheet.box("met2", c["gate"] - 0.25, head, c["gate"] + 0.25, coupling + 0.5)
+        sheet.box("met2", c["gate"] - GATE_TRUNK / 2, head, c["gate"] + GATE_TRUNK / 2, coupling + 3.0)
         sheet.box("met2", c["gsw"] - 0.25, head, c["gsw"] + 0.25, reach["gsw"][1])
 
         # bias resistors under their trunks
@@ -656,7 +852,8 @@ def power_stage(layout, sizes):
                 well_bottom = y - 1.0
             g, d, s = plan[name]
             implant = "psdm" if name in ("xinvp", "xpup", "xsnp", "xsnap") else "nsdm"
-            dy, sy, gy = nfet(sheet, x0 + logic_x, y, fet["nf"], fet["wf"], c[g], c[d], c[s], implant)
+            fet_ = nfet(sheet, x0 + logic_x, y, fet["nf"], fet["wf"], c[g], c[d], c[s], implant)
+            dy, sy, gy = (fet_["drain"][1] + fet_["drain"][3]) / 2, (fet_["source"][1] + fet_["source"][3]) / 2, fet_["gate"]
             for net, at in ((d, dy), (s, sy), (g, gy)):
                 sheet.via1(c[net], at)
                 lowest, highest = reach.get(net, (at, at))
@@ -707,11 +904,11 @@ def power_stage(layout, sizes):
         sheet.via1(c["vss"], bottom_pad)
 
         # inner nets named as in the schematic, for probes on the extracted netlist
-        named |= {"gcas": (c["gcas"], mim_row + bypass / 2), "gate": (c["gate"], coupling + 0.5), "gsw": (c["gsw"], band),
+        named |= {"gcas": (c["gcas"], mim_row + bypass / 2), "gate": (c["gate"], coupling + 1.5), "gsw": (c["gsw"], band),
                   "stab": (c["stab"], mim_row - 0.7), "en_b": (c["enb"], bar), "rise": (c["rise"], rise - 0.15),
                   "snap": (c["snap"], reach["snap"][0])}
         for net, (x, y) in named.items():
-            sheet.label("met2", f"{instances[index]}_{net}", x, y)
+            sheet.label({"mid": "met4", "src": "met3"}.get(net, "met2"), f"{instances[index]}_{net}", x, y)
 
     # one deep n-well under the cascode p-wells, its n-well fences and the tie row above them
     box = holes.bbox().to_dtype(layout.dbu)
@@ -720,17 +917,27 @@ def power_stage(layout, sizes):
     sheet.shapes["nwell"].insert(db.Region(dnwell.enlarged(NWELL_OVERLAP, NWELL_OVERLAP).to_itype(layout.dbu)) - holes)
     tap_strip(sheet, dnwell.left, well_tie, dnwell.right, well_tie + 0.29, "nsdm")
     metal_strip(sheet, dnwell.left, well_tie, dnwell.right, well_tie + 0.29)
+    sheet.box("met1", 1.0, well_tie + 0.145 - 0.2, right_edge - 1.0, well_tie + 0.145 + 0.2)
 
     # buses and lines along the row
     tap_strip(sheet, 1.0, lines["vss"] - 2.0, right_edge - 1.0, lines["vss"] - 1.71, "psdm")
     metal_strip(sheet, 1.0, lines["vss"] - 2.0, right_edge - 1.0, lines["vss"] - 1.71)
     for net in names:
         sheet.box("met3", 0, lines[net] - 0.4, right_edge, lines[net] + 0.4)
-        sheet.label("met3", net, 0.5, lines[net])
-    sheet.box("met4", 0, drive, right_edge, drive + 3.0)
-    sheet.label("met4", "drive", 0.5, drive + 1.5)
-    sheet.box("met3", 0, drain, right_edge, drain + 4.0)
-    sheet.label("met3", "drain", 0.5, drain + 2.0)
+        if net != "vss":
+            sheet.label("met3", net, 0.5, lines[net])
+    sheet.box("met4", 0, drive, right_edge, drive + STAGE_DRIVE)
+    sheet.label("met4", "drive", right_edge / 2, drive + STAGE_DRIVE / 2)
+    for net, (low, high) in (("vss", vband), ("drain", (drain, drain + STAGE_DRAIN))):
+        sheet.box("met3", 0, low, right_edge, high)
+        sheet.box("met4", 0, low, right_edge, high)
+        strap(sheet, 0, low, right_edge, high)
+        sheet.label("met3", net, right_edge / 2, (low + high) / 2)
+    record.update({"vss band": STAGE_VSS, "drain bus": STAGE_DRAIN, "drive bus": STAGE_DRIVE, "unit width": UNIT_WIDTH,
+                   "trunk": STAGE_TRUNK[1] - STAGE_TRUNK[0], "bus": bus, "gate trunk": GATE_TRUNK,
+                   "band via3": strap_count(0, vband[0], right_edge, vband[1]) // 7,
+                   "drain via3": strap_count(0, drain, right_edge, drain + STAGE_DRAIN) // 7})
+    WIRING["power_stage"] = record
     return sheet.cell
 
 
