@@ -9,7 +9,7 @@ CORNER ?= tt
 
 include mk/sequencer.mk
 
-.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings plots clean
+.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings plots rc clean
 
 all: build
 
@@ -57,6 +57,12 @@ loads: build
 # Outside CI: the shortest benches where the corners cross, recorded in doc/crossings.rst.
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# Outside CI: the drawn cells' own rows with Magic's R+C extraction and with the capacitance-only
+# netlists, at tt and ss_hot, recorded in layout/rc_figures.json and shown in doc/wiring.rst.
+rc: build
+	$(PYTHON) scripts/rc_check.py
+	$(PYTHON_EXE) layout/hoyden_pa_core.py build/layout
 
 # Datasheet plots from the tt runs that make test leaves in build/signoff
 plots:

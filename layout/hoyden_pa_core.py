@@ -203,7 +203,7 @@ def nfet(sheet, x, y, nf, wf, gate_to, drain_to=None, source_to=None, implant="n
         if to is not None:
             sheet.box("met1", min(box[0], to - 0.25), box[1], max(box[2], to + 0.25), box[3])
     return {"gate": y - 0.365, "drain": drain_box, "source": source_box, "mcon": mcons, "strip_via": vias,
-            "gate_mcon": gate_cuts, "strips": {"drain": nf // 2, "source": nf // 2 + 1}}
+            "gate_mcon": gate_cuts, "strips": {"drain": (nf + 1) // 2, "source": nf // 2 + 1}}
 
 
 def nfet_height(wf, bus=0.5):
@@ -373,8 +373,7 @@ def bank(layout, name, sizes):
                     high = "met3" if dummy else BANK_PLATES[net]
                     for cut, n in sheet.stack(*box, "met1", high).items():
                         counts[(net, cut)] += n
-                    for m in ("met1", "met2"):
-                        counts[(net, m + " bus")] = bus
+                    counts[(net, "mcon")] += fet["mcon"][side]
                     if high == "met4":
                         windows.insert(db.DBox(*box).enlarged(WINDOW, WINDOW).to_itype(dbu))
                     if side == "drain":
@@ -431,6 +430,7 @@ def bank(layout, name, sizes):
             record = dict(counts)
             record["riser"] = side + 0.28
             record["drop"] = side - 1.0
+            record["s2 plate"] = plate_x[1] - plate_x[0]
 
         # trunks down to the resistor heads
         head = head_top - HEAD / 2
@@ -572,8 +572,8 @@ def unit_sizes(path):
         values = parts[name][2]
         fingers = int(values.get("nf", 1))
         fets[name] = {"nf": fingers, "wf": snap(values["w"] / fingers)}
-        if name in ("xcs", "xcas", "xsw") and fingers % 2:
-            raise SystemExit(f"{path}: {name} is drawn in two rows and needs an even nf")
+        if name in ROWS and fingers % ROWS[name]:
+            raise SystemExit(f"{path}: {name} is drawn in {ROWS[name]} rows and needs nf a multiple of it")
     for name in ("xcc", "xcsw", "xcbyp", "xcx"):
         if parts[name][2]["w"] != parts[name][2]["l"]:
             raise SystemExit(f"{path}: {name} is drawn square and needs w equal to l")
@@ -617,8 +617,10 @@ STAGE_PLATES = {"vss": "met4", "src": "met3", "mid": "met4", "drain": "met3"}
 STAGE_PLATE_RIGHT = 30.0
 STAGE_TRUNK = (32.0, 43.0)
 GATE_TRUNK = 1.0
+# rows of each power device: short rows keep the gate strap's resistance low
+ROWS = {"xsw": 2, "xcs": 4, "xcas": 2}
 # the power gate's strap reaches further left for more contacts; the switch row's ring makes room
-GATE_EXT = 2.0
+GATE_EXT = 3.0
 DUMMY_VDD = 40.0
 
 # isolated p-well rules
@@ -651,8 +653,9 @@ def power_stage(layout, sizes):
     head_top = logic_bottom + max(logic_height, max(res.values()) + 2 * HEAD + 1.0) + 1.0
     band = head_top + 2.5
     mim_row = band + 3.0
-    substrate_rows = [("xsw", "src", "vss", "gsw")] * 2 + [("xcs", "mid", "src", "gate")] * 2
-    cascode_rows = [("xcas", "drain", "mid", "gcas")] * 2
+    substrate_rows = [("xsw", "src", "vss", "gsw")] * ROWS["xsw"] + [("xcs", "mid", "src", "gate")] * ROWS["xcs"]
+    cascode_rows = [("xcas", "drain", "mid", "gcas")] * ROWS["xcas"]
+    sw, cs = ROWS["xsw"], ROWS["xsw"] + ROWS["xcs"]
     rows = substrate_rows + cascode_rows
     vband = (mim_row + max(mims["xcsw"], mims["xcbyp"]) + 1.5, mim_row + max(mims["xcsw"], mims["xcbyp"]) + 1.5 + STAGE_VSS)
     block = vband[1] + 1.5
@@ -698,7 +701,7 @@ def power_stage(layout, sizes):
         windows = db.Region()
         counts = defaultdict(int)
         for (name, d, s, g), y in zip(rows, row_y):
-            nf, wf = fets[name]["nf"] // 2, fets[name]["wf"]
+            nf, wf = fets[name]["nf"] // ROWS[name], fets[name]["wf"]
             group = "xcas" if name == "xcas" else "xsw"
             widest[group] = max(widest[group], nf * FINGER_PITCH + SOURCE_DRAIN)
             fet = nfet(sheet, x0 + device_x, y, nf, wf, c[g], bus=bus, strap=True, ext=GATE_EXT if name == "xcs" else 0.0)
@@ -747,13 +750,13 @@ def power_stage(layout, sizes):
         left, right = x0 + device_x - 1.5, x0 + STAGE_PLATE_RIGHT
         plates = {"met3": db.Region(), "met4": db.Region()}
         if dummy:
-            plates["met3"].insert(region(left, vband[1] - 0.5, right, spans[5][1] + 0.3))
+            plates["met3"].insert(region(left, vband[1] - 0.5, right, spans[-1][1] + 0.3))
         else:
-            plates["met4"].insert(region(left, vband[0], right, spans[1][1] + 0.05))
-            plates["met3"].insert(region(left, spans[0][0] - 0.3, right, spans[3][1] + 0.3))
-            plates["met4"].insert(region(left, spans[2][0] - 0.05, right, spans[5][1] + 0.3))
-            plates["met3"].insert(region(left, spans[4][0] - 0.3, x0 + STAGE_TRUNK[1], spans[5][1] + 0.3))
-            plates["met3"].insert(region(x0 + STAGE_TRUNK[0], spans[4][0] - 0.3, x0 + STAGE_TRUNK[1], drain + 0.5))
+            plates["met4"].insert(region(left, vband[0], right, spans[sw - 1][1] + 0.05))
+            plates["met3"].insert(region(left, spans[0][0] - 0.3, right, spans[cs - 1][1] + 0.3))
+            plates["met4"].insert(region(left, spans[sw][0] - 0.05, right, spans[-1][1] + 0.3))
+            plates["met3"].insert(region(left, spans[cs][0] - 0.3, x0 + STAGE_TRUNK[1], spans[-1][1] + 0.3))
+            plates["met3"].insert(region(x0 + STAGE_TRUNK[0], spans[cs][0] - 0.3, x0 + STAGE_TRUNK[1], drain + 0.5))
         for layer, shapes in plates.items():
             if layer == "met3":
                 shapes = shapes - windows
@@ -780,10 +783,10 @@ def power_stage(layout, sizes):
         if record is None:
             record = dict(counts)
             margins = {}
-            for key, group in (("xsw", spans[0:2]), ("xcs", spans[2:4]), ("xcas", spans[4:6])):
+            for key in ("xsw", "xcs", "xcas"):
                 margins[key] = (device_x - 0.3 - (device_x - 1.5)) + (STAGE_PLATE_RIGHT - device_x - widest["xsw" if key != "xcas" else "xcas"] - 0.3)
             record["margins"] = margins
-        named = {"mid": mid_label, "src": (right - 1.0, (spans[2][0] + spans[1][1]) / 2)}
+        named = {"mid": mid_label, "src": (right - 1.0, (spans[sw][0] + spans[sw - 1][1]) / 2)}
 
         # coupling capacitor: top plate up to the drive bus, bottom plate to the gate trunk
         side = mims["xcc"]
@@ -928,17 +931,182 @@ def power_stage(layout, sizes):
             sheet.label("met3", net, 0.5, lines[net])
     sheet.box("met4", 0, drive, right_edge, drive + STAGE_DRIVE)
     sheet.label("met4", "drive", right_edge / 2, drive + STAGE_DRIVE / 2)
+    # the vss band and the drain bus each have a pin over every unit
     for net, (low, high) in (("vss", vband), ("drain", (drain, drain + STAGE_DRAIN))):
         sheet.box("met3", 0, low, right_edge, high)
         sheet.box("met4", 0, low, right_edge, high)
         strap(sheet, 0, low, right_edge, high)
-        sheet.label("met3", net, right_edge / 2, (low + high) / 2)
+        for index in range(1, len(order) - 1):
+            sheet.label("met3", net, (index + 0.5) * UNIT_WIDTH, (low + high) / 2)
     record.update({"vss band": STAGE_VSS, "drain bus": STAGE_DRAIN, "drive bus": STAGE_DRIVE, "unit width": UNIT_WIDTH,
                    "trunk": STAGE_TRUNK[1] - STAGE_TRUNK[0], "bus": bus, "gate trunk": GATE_TRUNK,
                    "band via3": strap_count(0, vband[0], right_edge, vband[1]) // 7,
                    "drain via3": strap_count(0, drain, right_edge, drain + STAGE_DRAIN) // 7})
     WIRING["power_stage"] = record
     return sheet.cell
+
+
+# Wiring table
+
+# the kit's limits at 90 C (technology LEF of sky130_fd_sc_hd): mA a um average and RMS, mA a cut
+METAL_LIMITS = {"met1": (2.8, 6.1), "met2": (2.8, 6.1), "met3": (6.8, 14.9), "met4": (6.8, 14.9)}
+CUT_LIMITS = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48}
+CUT_NAMES = {"mcon": "mcon", "via": "via1", "via2": "via2", "via3": "via3"}
+# a unit's power gate: about 1.9 fF/um of gate (oxide and overlaps) over the power device's width
+GATE_FF_PER_UM = 1.9
+
+
+def wiring_rows(sizes):
+    """Every path of each drawn cell: (cell, path, element, metal widths or cut count, share, basis).
+    A share is the part of the basis current that one element carries."""
+    unit = WIRING["power_stage"]
+    rows = []
+    for net in ("drain", "mid", "src", "vss"):
+        strips = unit[(net, "strips")]
+        rows.append(("power_stage", f"unit {net}", "source/drain strips", {"met1": 0.26, "met2": 0.26}, 1 / strips, "unit"))
+        rows.append(("power_stage", f"unit {net}", f"{unit[(net, 'mcon')]} mcon", ("mcon", unit[(net, "mcon")]), 1, "unit"))
+        vias = unit[(net, "via")] + unit[(net, "strip via")]
+        rows.append(("power_stage", f"unit {net}", f"{vias} via1", ("via", vias), 1, "unit"))
+        rows.append(("power_stage", f"unit {net}", f"{unit[(net, 'via2')]} via2", ("via2", unit[(net, "via2")]), 1, "unit"))
+        if STAGE_PLATES[net] == "met4":
+            rows.append(("power_stage", f"unit {net}", f"{unit[(net, 'via3')]} via3", ("via3", unit[(net, "via3")]), 1, "unit"))
+    margins = unit["margins"]
+    plate = STAGE_PLATE_RIGHT - 7.5 + 1.5
+    rows += [
+        ("power_stage", "unit src", "met3 plate beside the switch rows", {"met3": min(margins["xsw"], margins["xcs"])}, 1, "unit"),
+        ("power_stage", "unit vss", "met4 plate", {"met4": plate}, 1, "unit"),
+        ("power_stage", "unit mid", "met4 plate", {"met4": plate}, 1, "unit"),
+        ("power_stage", "unit drain", "met3 trunk", {"met3": unit["trunk"]}, 1, "unit"),
+        ("power_stage", "stage vss", "band, met3 under met4", {"met3": unit["vss band"], "met4": unit["vss band"]}, 1, "stage"),
+        ("power_stage", "stage drain", "bus, met3 under met4", {"met3": unit["drain bus"], "met4": unit["drain bus"]}, 1, "stage"),
+        ("power_stage", "unit gate", f"{unit[('gate', 'via2')]} via2 at the coupling MIM", ("via2", unit[("gate", "via2")]), 1, "gate"),
+        ("power_stage", "unit gate", "met2 trunk", {"met2": unit["gate trunk"]}, 1, "gate"),
+        ("power_stage", "unit gate", f"{unit[('gate', 'via')]} via1 at the rows", ("via", unit[("gate", "via")]), 1, "gate"),
+        ("power_stage", "unit gate", f"{unit[('gate', 'mcon')]} mcon on the gate straps", ("mcon", unit[("gate", "mcon")]), 1, "gate"),
+        ("power_stage", "stage drive", "met4 bus", {"met4": unit["drive bus"]}, 7, "gate"),
+    ]
+    for bank in ("bank_c1", "bank_c2"):
+        cell = WIRING[bank]
+        rows.append((bank, "top", "bus, met3 under met4", {"met3": cell["top bus"], "met4": cell["top bus"]}, 1, "bank"))
+        rows.append((bank, "top", "met3 riser to the MIM's bottom plate", {"met3": cell["riser"]}, 1, "cell"))
+        rows.append((bank, "plate", "met4 drop from the MIM's top plate", {"met4": cell["drop"]}, 1, "cell"))
+        for net in ("plate", "s1", "s2", "vss"):
+            for cut in ("mcon", "via", "via2", "via3"):
+                n = cell.get((net, cut))
+                if n:
+                    rows.append((bank, net, f"{n} {CUT_NAMES[cut]}", (cut, n), 1, "cell"))
+        rows.append((bank, "s1", "met3 plate beside the windows", {"met3": cell[("s1", "plate")]}, 1, "cell"))
+        rows.append((bank, "s2", "met4 plate", {"met4": cell["s2 plate"]}, 1, "cell"))
+        rows.append((bank, "vss", "met3 plate beside the windows", {"met3": cell[("vss", "plate")]}, 1, "cell"))
+        rows.append((bank, "vss", "band, met3 under met4", {"met3": cell["band"], "met4": cell["band"]}, 1, "bank"))
+    return rows
+
+
+def write_wiring(path, sizes):
+    """doc/wiring.rst from the drawn geometry and the recorded currents; stops on any path over its limit."""
+    import json
+    record = json.loads((ROOT / "layout" / "wiring_currents.json").read_text())
+    worst = record["worst"]
+    gate_ff = GATE_FF_PER_UM * sizes["fets"]["xcs"]["nf"] * sizes["fets"]["xcs"]["wf"]
+    gate_rms = 2 * math.pi * 2.44e9 * gate_ff * 1e-15 * record.get("gate_v_peak", 1.2) / math.sqrt(2) * 1e3
+    basis = {  # (average, RMS) in mA
+        "unit": (worst["unit_avg"], worst["unit_rms"]),
+        "stage": (worst["stage_avg"], worst["stage_rms"]),
+        "gate": (0.0, gate_rms),
+    }
+    lines = [
+        ".. Generated by layout/hoyden_pa_core.py from its own geometry and layout/wiring_currents.json;",
+        "   do not edit. `make layout` writes it again.",
+        "",
+        "Wiring of the drawn core",
+        "========================",
+        "",
+        "Each path of each drawn cell with the current it carries and the kit's limit at 90 C (technology",
+        "LEF of sky130_fd_sc_hd: met1 and met2 2.8 mA/um average and 6.1 RMS, met3 and met4 6.8 and 14.9;",
+        "mcon 0.36 mA a cut, via1 0.29, via2 and via3 0.48). The layout script stops when a path is over its",
+        "limit. A unit's currents are its source switch's, which carries the whole unit; a bank cell's is",
+        "its MIM's. The banks and the gates carry RF alone, so their RMS current is held to the metals' RMS",
+        "limit and, per cut, to the cuts' average limit (the LEF gives no RMS limit for cuts).",
+        "",
+        f"Currents: {record['run']}",
+        "",
+        ".. list-table:: Largest currents over the corners, every mode at its compression point and 5 dB past it",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Unit average / RMS (mA)",
+        "     - Stage average / RMS (mA)",
+        "     - bank_c1 cell RMS (mA)",
+        "     - bank_c2 cell RMS (mA)",
+    ]
+    for name, c in record["corners"].items():
+        lines += [f"   * - {name}",
+                  f"     - {c['unit_avg']:.1f} / {c['unit_rms']:.1f} ({c['where']['unit_avg']})",
+                  f"     - {c['stage_avg']:.1f} / {c['stage_rms']:.1f} ({c['where']['stage_avg']})",
+                  f"     - {c['bank_c1']['cell_rms']:.2f} ({c['where']['bank_c1_cell']})",
+                  f"     - {c['bank_c2']['cell_rms']:.2f} ({c['where']['bank_c2_cell']})"]
+    lines += ["",
+              f"The gate path's RMS current is an estimate, {gate_rms:.1f} mA a unit: {GATE_FF_PER_UM} fF/um over the "
+              f"power device's {sizes['fets']['xcs']['nf'] * sizes['fets']['xcs']['wf']:.0f} um ({gate_ff / 1000:.2f} pF) "
+              f"at {record.get('gate_v_peak', 1.2):.2f} V peak, the largest gate swing that run saw. A bank's total "
+              "is bounded by seven times its worst cell.", ""]
+    for bank in ("bank_c1", "bank_c2"):
+        basis[f"{bank}:cell"] = (0.0, worst[f"{bank}_cell_rms"])
+        basis[f"{bank}:bank"] = (0.0, worst[f"{bank}_bank_rms"])
+
+    over = []
+    table = {}
+    for cell, route, element, size, share, key in wiring_rows(sizes):
+        avg, rms = basis[key if cell == "power_stage" else f"{cell}:{key}"]
+        avg, rms = avg * share, rms * share
+        if isinstance(size, dict):
+            width = " + ".join(f"{w:.2f} um {layer}" for layer, w in size.items())
+            cap_avg = sum(METAL_LIMITS[layer][0] * w for layer, w in size.items())
+            cap_rms = sum(METAL_LIMITS[layer][1] * w for layer, w in size.items())
+            total = sum(size.values())
+            density = f"{avg / total:.2f} / {rms / total:.2f} mA/um"
+            ratio = max(avg / cap_avg, rms / cap_rms)
+            limit = f"{cap_avg:.1f} / {cap_rms:.1f} mA"
+        else:
+            cut, n = size
+            width = f"{n} {CUT_NAMES[cut]}"
+            per = avg / n if avg else rms / n
+            density = f"{per:.3f} mA a cut"
+            ratio = per / CUT_LIMITS[cut]
+            limit = f"{CUT_LIMITS[cut] * n:.1f} mA ({CUT_LIMITS[cut]} a cut)"
+        current = f"{avg:.2f} / {rms:.2f}" if avg else f"{rms:.2f} RMS"
+        table.setdefault(cell, []).append((route, element, width, current, density, limit, ratio))
+        if ratio > 1:
+            over.append(f"{cell} {route} {element}: {ratio:.2f} times its limit")
+    for cell, entries in table.items():
+        worst_entry = max(entries, key=lambda e: e[6])
+        lines += [cell, "-" * len(cell), "",
+                  f"Worst path: {worst_entry[0]}, {worst_entry[1]}, at {worst_entry[6]:.2f} of its limit.", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Path", "     - Element", "     - Metal or cuts", "     - Current (mA, average / RMS)",
+                  "     - Density", "     - Limit (average / RMS)", "     - Of the limit"]
+        for route, element, width, current, density, limit, ratio in entries:
+            lines += [f"   * - {route}", f"     - {element}", f"     - {width}", f"     - {current}",
+                      f"     - {density}", f"     - {limit}", f"     - {ratio:.2f}"]
+        lines.append("")
+    figures = ROOT / "layout" / "rc_figures.json"
+    if figures.exists():
+        rc = json.loads(figures.read_text())
+        lines += ["Resistance of the wiring", "------------------------", "",
+                  "Each drawn cell's own row with the capacitance-only netlist that the models configuration",
+                  "simulates and with signoff's Magic R+C extraction (parasitics = \"rc\"), single runs of",
+                  "`signoff sim` at each corner (scripts/rc_check.py, `make rc`).", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Figure", "     - Corner", "     - Capacitance only", "     - R+C", "     - Row",
+                  "     - R+C deck", "     - Run"]
+        for entry in rc["figures"]:
+            lines += [f"   * - {entry['figure']}", f"     - {entry['corner']}", f"     - {entry['c']}",
+                      f"     - {entry['rc']}", f"     - {entry['row']}",
+                      f"     - {entry['resistors']} resistors, {entry['minutes']} min", f"     - {entry['run']}"]
+        lines += [""] + rc.get("notes", []) + [""]
+    Path(path).write_text("\n".join(lines))
+    if over:
+        raise SystemExit("wiring over its limit:\n  " + "\n  ".join(over))
 
 
 def main(folder):
@@ -953,10 +1121,12 @@ def main(folder):
         print(f"{name}: {box.width():.1f} x {box.height():.1f} um")
     layout = db.Layout()
     layout.dbu = 0.001
-    top = power_stage(layout, unit_sizes(ROOT / "spice" / "pa_unit.spice"))
+    sizes = unit_sizes(ROOT / "spice" / "pa_unit.spice")
+    top = power_stage(layout, sizes)
     layout.write(str(folder / "power_stage.gds"))
     box = top.dbbox()
     print(f"power_stage: {box.width():.1f} x {box.height():.1f} um")
+    write_wiring(ROOT / "doc" / "wiring.rst", sizes)
 
 
 if __name__ == "__main__":

@@ -53,7 +53,7 @@ def window(time, step):
 
 
 def corner(folder):
-    result = {"unit_avg": 0.0, "unit_rms": 0.0, "stage_avg": 0.0, "stage_rms": 0.0, "where": {},
+    result = {"unit_avg": 0.0, "unit_rms": 0.0, "stage_avg": 0.0, "stage_rms": 0.0, "gate_v_peak": 0.0, "where": {},
               "bank_c1": {"cell_rms": 0.0, "bank_rms": 0.0}, "bank_c2": {"cell_rms": 0.0, "bank_rms": 0.0}}
     for mode in range(1, 8):
         path = Path(folder) / f"stress-m{mode}"
@@ -77,6 +77,12 @@ def corner(folder):
                 if rms > result["unit_rms"]:
                     result["unit_rms"] = rms
                     result["where"]["unit_rms"] = f"mode {mode}, {step}, xu{unit}"
+            for unit in ("xu0", "xu4", "xu6"):
+                gate = waves.get(f"v(xdut.xstage.{unit}_gate)")
+                if gate is not None:
+                    swing = float(np.ptp(gate[inside])) / 2
+                    if swing > result["gate_v_peak"]:
+                        result["gate_v_peak"], result["where"]["gate_v_peak"] = swing, f"mode {mode}, {step}, {unit}"
             avg, rms = float(stage.mean()), float(np.sqrt((stage ** 2).mean()))
             if avg > result["stage_avg"]:
                 result["stage_avg"], result["where"]["stage_avg"] = avg, f"mode {mode}, {step}"
@@ -114,10 +120,12 @@ def main(note, pairs):
         "stage_avg": max(c["stage_avg"] for c in corners.values()),
         "stage_rms": max(c["stage_rms"] for c in corners.values()),
     }
+    gate = max(c["gate_v_peak"] for c in corners.values())
     for bank in BANK_TOP:
         worst[f"{bank}_cell_rms"] = max(c[bank]["cell_rms"] for c in corners.values())
         worst[f"{bank}_bank_rms"] = max(c[bank]["bank_rms"] for c in corners.values())
-    record = {"run": note, "corners": corners, "worst": {k: round(v, 3) for k, v in worst.items()}}
+    record = {"run": note, "gate_v_peak": round(gate, 3), "corners": corners,
+              "worst": {k: round(v, 3) for k, v in worst.items()}}
     out = ROOT / "layout" / "wiring_currents.json"
     out.write_text(json.dumps(record, indent=1) + "\n")
     print(json.dumps(record["worst"], indent=1))
