@@ -480,6 +480,30 @@ Idle current that rose with temperature
    current and fell 1.6 dB at ss_hot and 1.4 dB at ff_hot, with 1.0 dB left over its row at
    ss_rc_low.
 
+Wiring that could not carry its currents
+   The first drawn core had one cut in each via1 and via2, 0.5 um met2 trunks in the units and a
+   0.8 um met3 vss line with its pin at one end. Against the kit's limits at 90 C, mode 1's only
+   unit put about 30 times the limit through each drain and vss via2, and the vss line carried
+   17 times its limit in mode 7. Its resistance was as bad. With Magic's R+C extraction stage_gm
+   fell from 132 to 28.4 mS at tt and bank_c2's Q at ss_hot from 26.6 to 3.55, while every RF
+   bench ran on the capacitance-only netlist and could not see it (Review of the drawn core,
+   findings 24 and 25).
+
+   The wiring is now drawn from the currents of the stress bench (every mode at its compression
+   point and 5 dB past it, at tt, ss_hot and ff_cold). Every bus climbs to plates of met3 and
+   met4 over the devices on full cut arrays, the power rows have met2 over every source and
+   drain strip, and the vss band and drain bus are 12 um of met3 under 12 um of met4 with a pin
+   over every unit. The layout script writes the wiring table (Wiring of the drawn core) from
+   its own geometry and stops when a path is over its limit. The worst path is now the power
+   gate's met2 trunk at 0.79 of its RMS limit.
+
+   The resistance is smaller but not negligible. With R+C, stage_gm is 106.5 mS at tt and 79.2
+   mS at ss_hot against 90, where the capacitance-only netlist gives 127.1 and 93.1 mS (make
+   rc), and bank_c2's Q at ss_hot is 17.1 against 27.0 with capacitance only, so both rows stay
+   open in the pending list. The plates also add capacitance. The drain net's wiring grew from
+   about 0.44 to 1.16 pF and each bank's top from about 0.20 to 0.26 pF (sum of the extracted
+   capacitances on the net), so the loads and the load-pull must be taken again.
+
 Behavioural model
 -----------------
 

@@ -1028,7 +1028,7 @@ def write_wiring(path, sizes):
         "its MIM's. The banks and the gates carry RF alone, so their RMS current is held to the metals' RMS",
         "limit and, per cut, to the cuts' average limit (the LEF gives no RMS limit for cuts).",
         "",
-        f"Currents: {record['run']}",
+        f"The currents come from {record['run']}.",
         "",
         ".. list-table:: Largest currents over the corners, every mode at its compression point and 5 dB past it",
         "   :header-rows: 1",
