@@ -615,6 +615,7 @@ STAGE_DRAIN = 12.0
 # each net's plate over the rows, the plates' right edge and the drain trunk's span in a unit
 STAGE_PLATES = {"vss": "met4", "src": "met3", "mid": "met4", "drain": "met3"}
 STAGE_PLATE_RIGHT = 30.0
+MID_SPINE = (1.5, 7.0)
 STAGE_TRUNK = (32.0, 43.0)
 GATE_TRUNK = 1.0
 # rows of each power device: short rows keep the gate strap's resistance low
@@ -754,7 +755,14 @@ def power_stage(layout, sizes):
         else:
             plates["met4"].insert(region(left, vband[0], right, spans[sw - 1][1] + 0.05))
             plates["met3"].insert(region(left, spans[0][0] - 0.3, right, spans[cs - 1][1] + 0.3))
-            plates["met4"].insert(region(left, spans[sw][0] - 0.05, right, spans[-1][1] + 0.3))
+            # mid over the cascode rows only on their source buses, joined by a spine at the left, so that
+            # it does not lie over the drain plate
+            plates["met4"].insert(region(left, spans[sw][0] - 0.05, right, spans[cs - 1][1] + 0.3))
+            plates["met4"].insert(region(x0 + MID_SPINE[0], spans[cs - 1][1], x0 + MID_SPINE[1], spans[-1][1] + 0.3))
+            plates["met4"].insert(region(x0 + MID_SPINE[0], body[1], body[2], body[3]))
+            for k in range(cs, len(spans)):
+                plates["met4"].insert(region(x0 + MID_SPINE[0], spans[k][0] - 0.3, x0 + device_x + widest["xcas"] + 0.3,
+                                             spans[k][0] + bus + 0.3))
             plates["met3"].insert(region(left, spans[cs][0] - 0.3, x0 + STAGE_TRUNK[1], spans[-1][1] + 0.3))
             plates["met3"].insert(region(x0 + STAGE_TRUNK[0], spans[cs][0] - 0.3, x0 + STAGE_TRUNK[1], drain + 0.5))
         for layer, shapes in plates.items():
@@ -975,7 +983,7 @@ def wiring_rows(sizes):
     rows += [
         ("power_stage", "unit src", "met3 plate beside the switch rows", {"met3": min(margins["xsw"], margins["xcs"])}, 1, "unit"),
         ("power_stage", "unit vss", "met4 plate", {"met4": plate}, 1, "unit"),
-        ("power_stage", "unit mid", "met4 plate", {"met4": plate}, 1, "unit"),
+        ("power_stage", "unit mid", "met4 spine beside the cascode rows", {"met4": MID_SPINE[1] - MID_SPINE[0]}, 1, "unit"),
         ("power_stage", "unit drain", "met3 trunk", {"met3": unit["trunk"]}, 1, "unit"),
         ("power_stage", "stage vss", "band, met3 under met4", {"met3": unit["vss band"], "met4": unit["vss band"]}, 1, "stage"),
         ("power_stage", "stage drain", "bus, met3 under met4", {"met3": unit["drain bus"], "met4": unit["drain bus"]}, 1, "stage"),
