@@ -497,12 +497,15 @@ Wiring that could not carry its currents
    its own geometry and stops when a path is over its limit. The worst path is now the power
    gate's met2 trunk at 0.79 of its RMS limit.
 
-   The resistance is smaller but not negligible. With R+C, stage_gm is 106.5 mS at tt and 79.2
-   mS at ss_hot against 90, where the capacitance-only netlist gives 127.1 and 93.1 mS (make
-   rc), and bank_c2's Q at ss_hot is 17.1 against 27.0 with capacitance only, so both rows stay
-   open in the pending list. The plates also add capacitance. The drain net's wiring grew from
-   about 0.44 to 1.16 pF and each bank's top from about 0.20 to 0.26 pF (sum of the extracted
-   capacitances on the net), so the loads and the load-pull must be taken again.
+   The resistance is smaller but not negligible. With signoff's R+C extraction stage_gm is 107.7
+   mS at tt and 81.0 mS at ss_hot against 90, where the capacitance-only netlist gives 127.6 and
+   93.8 mS, and bank_c2's Q at ss_hot is 17.1 against 27.0 (make rc). Most of the stage's loss
+   sits in the 57 to 159 ohm that the extraction puts between each source or drain strip and its
+   metal. With only those contact resistors scaled down the stage gives 122.5 and 90.8 mS, so
+   the drawn wiring itself costs about 3 mS at ss_hot. Both rows are open in the pending list.
+   The plates also add capacitance. The drain net's wiring grew from about 0.44 to 0.96 pF and
+   each bank's top from about 0.20 to 0.26 pF (sum of the extracted capacitances on the net), so
+   the loads and the load-pull must be taken again.
 
 Behavioural model
 -----------------

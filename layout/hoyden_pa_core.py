@@ -1105,11 +1105,11 @@ def write_wiring(path, sizes):
                   "simulates and with signoff's Magic R+C extraction (parasitics = \"rc\"), single runs of",
                   "`signoff sim` at each corner (scripts/rc_check.py, `make rc`).", "",
                   ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Figure", "     - Corner", "     - Capacitance only", "     - R+C", "     - Row",
-                  "     - R+C deck", "     - Run"]
+                  "   * - Figure", "     - Corner", "     - Capacitance only", "     - R+C",
+                  "     - R+C, contact resistors scaled", "     - Row", "     - R+C deck", "     - Run"]
         for entry in rc["figures"]:
             lines += [f"   * - {entry['figure']}", f"     - {entry['corner']}", f"     - {entry['c']}",
-                      f"     - {entry['rc']}", f"     - {entry['row']}",
+                      f"     - {entry['rc']}", f"     - {entry.get('rc_no_contacts') or 'not run'}", f"     - {entry['row']}",
                       f"     - {entry['resistors']} resistors, {entry['minutes']} min", f"     - {entry['run']}"]
         lines += [""] + rc.get("notes", []) + [""]
     Path(path).write_text("\n".join(lines))

@@ -42,6 +42,41 @@ def configurations():
     return paths
 
 
+def without_contacts(out, bench, corner, figure):
+    """The R+C deck again with every resistor above 20 ohm at a transistor terminal scaled by 1e-3.
+
+    Magic's R+C extraction puts tens to hundreds of ohm between each source or drain strip and its
+    metal, where the strip's own mcon and licon come to a few ohm. This run shows what the drawn
+    wiring costs without that, and it drops the fingers' poly resistance as well."""
+    folder = out / "spec" / bench / corner
+    lines = (folder / "cells.spice").read_text().splitlines()
+    terminals = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx" and any("fet_01v8" in word for word in words):
+            terminals.update(words[1:5])
+    scaled = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Rr" and len(words) >= 4 and terminals & {words[1], words[2]}:
+            try:
+                if float(words[3]) > 20:
+                    words[3] = f"{float(words[3]) * 1e-3:.6g}"
+                    line = " ".join(words)
+            except ValueError:
+                pass
+        scaled.append(line)
+    (folder / "cells_contacts.spice").write_text("\n".join(scaled) + "\n")
+    deck = re.sub(r"(?m)^\.include cells\.spice$", ".include cells_contacts.spice", (folder / "run.sp").read_text())
+    (folder / "contacts.sp").write_text(deck)
+    (folder / ".spiceinit").write_text((out / "spice" / ".spiceinit").read_text())
+    result = subprocess.run(["ngspice", "-b", "contacts.sp"], cwd=folder, capture_output=True, text=True)
+    found = re.search(rf"^{figure} = ([-\d.eE+]+)", result.stdout, re.M)
+    if not found:
+        raise SystemExit(f"{folder}/contacts.sp: no {figure}")
+    return float(found[1])
+
+
 def run(config, bench, corner, tag):
     out = ROOT / "build" / "signoff" / f"rc_{tag}_{bench}_{corner}"
     start = time.time()
@@ -55,7 +90,8 @@ def run(config, bench, corner, tag):
         raise SystemExit(f"{bench} {corner} ({tag}): no {figure} in\n{result.stdout}\n{result.stderr}")
     netlist = out / "spec" / bench / corner / "cells.spice"
     resistors = sum(1 for line in netlist.read_text().splitlines() if line[:1] in "Rr") if netlist.exists() else 0
-    return float(found[1]), minutes, resistors
+    contacts = without_contacts(out, bench, corner, figure) if tag == "rc" and bench == "stage_gm" else None
+    return float(found[1]), minutes, resistors, contacts
 
 
 def main(benches):
@@ -75,18 +111,20 @@ def main(benches):
     for bench in benches:
         figure, unit, row = BENCHES[bench]
         for corner in CORNERS:
-            c, _, _ = found[(bench, corner, "c")]
-            rc, minutes, resistors = found[(bench, corner, "rc")]
+            c = found[(bench, corner, "c")][0]
+            rc, minutes, resistors, contacts = found[(bench, corner, "rc")]
             kept.append({"bench": bench, "figure": f"{bench}.{figure}", "corner": corner,
                          "c": f"{c:.4g} {unit}".strip(), "rc": f"{rc:.4g} {unit}".strip(),
-                         "row": row, "minutes": round(minutes, 1), "resistors": resistors, "run": note})
+                         "row": row, "minutes": round(minutes, 1), "resistors": resistors, "run": note,
+                         "rc_no_contacts": f"{contacts:.4g} {unit}".strip() if contacts is not None else ""})
     order = list(BENCHES)
     kept.sort(key=lambda entry: (order.index(entry["bench"]), CORNERS.index(entry["corner"])))
     record["figures"] = kept
     record_path.write_text(json.dumps(record, indent=1) + "\n")
     for entry in kept:
         print(f"{entry['figure']} {entry['corner']}: C only {entry['c']}, R+C {entry['rc']} "
-              f"({entry['resistors']} resistors, {entry['minutes']} min)")
+              f"({entry['resistors']} resistors, {entry['minutes']} min), R+C without the contact resistors "
+              f"{entry.get('rc_no_contacts') or '-'}")
 
 
 if __name__ == "__main__":
