@@ -503,9 +503,13 @@ Wiring that could not carry its currents
    sits in the 57 to 159 ohm that the extraction puts between each source or drain strip and its
    metal. With only those contact resistors scaled down the stage gives 122.5 and 90.8 mS, so
    the drawn wiring itself costs about 3 mS at ss_hot. Both rows are open in the pending list.
-   The plates also add capacitance. The drain net's wiring grew from about 0.44 to 0.96 pF and
-   each bank's top from about 0.20 to 0.26 pF (sum of the extracted capacitances on the net), so
-   the loads and the load-pull must be taken again.
+
+   The plates and the strapped strips also add capacitance. The drain net's wiring grew from
+   about 0.44 to 0.96 pF, most of it to mid, and each bank's top from about 0.20 to 0.26 pF (sum
+   of the extracted capacitances on the net). This moves the loads. With c1 = 0 and c2 = 0 the
+   drain now sees 22.5 ohm at -14 degrees instead of 27.5 ohm at +2 degrees, and the loads
+   bench's mode 1 target fell from 27.5 to 17.1 ohm (`signoff sim signoff/hoyden_pa.toml loads
+   --corner tt`, not kept). bank_c1's fixed part and the load-pull must be taken again.
 
 Behavioural model
 -----------------
