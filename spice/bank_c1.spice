@@ -2,8 +2,8 @@
 
 .subckt bank_c1 top vdd vss t0 t1 t2 t3 t4 t5 t6
 
-* fixed part, 0.62 pF, bottom plate (c1) on vss
-xfixed top vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+* fixed part, 0.10 pF, bottom plate (c1) on vss
+xfixed top vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * Seven identical cells on a thermometer code: code k turns on t0 to t(k-1), so a code
 * move only adds cells or only removes them. Their p-wells, and those of the two
