@@ -480,6 +480,37 @@ Idle current that rose with temperature
    current and fell 1.6 dB at ss_hot and 1.4 dB at ff_hot, with 1.0 dB left over its row at
    ss_rc_low.
 
+Wiring that could not carry its currents
+   The first drawn core had one cut in each via1 and via2, 0.5 um met2 trunks in the units and a
+   0.8 um met3 vss line with its pin at one end. Against the kit's limits at 90 C, mode 1's only
+   unit put about 30 times the limit through each drain and vss via2, and the vss line carried
+   17 times its limit in mode 7. Its resistance was as bad. With Magic's R+C extraction stage_gm
+   fell from 132 to 28.4 mS at tt and bank_c2's Q at ss_hot from 26.6 to 3.55, while every RF
+   bench ran on the capacitance-only netlist and could not see it (Review of the drawn core,
+   findings 24 and 25).
+
+   The wiring is now drawn from the currents of the stress bench (every mode at its compression
+   point and 5 dB past it, at tt, ss_hot and ff_cold). Every bus climbs to plates of met3 and
+   met4 over the devices on full cut arrays, the power rows have met2 over every source and
+   drain strip, and the vss band and drain bus are 12 um of met3 under 12 um of met4 with a pin
+   over every unit. The layout script writes the wiring table (Wiring of the drawn core) from
+   its own geometry and stops when a path is over its limit. The worst path is now the power
+   gate's met2 trunk at 0.79 of its RMS limit.
+
+   The resistance is smaller but not negligible. With signoff's R+C extraction stage_gm is 107.7
+   mS at tt and 81.0 mS at ss_hot against 90, where the capacitance-only netlist gives 127.6 and
+   93.8 mS, and bank_c2's Q at ss_hot is 17.1 against 27.0 (make rc). Most of the stage's loss
+   sits in the 57 to 159 ohm that the extraction puts between each source or drain strip and its
+   metal. With only those contact resistors scaled down the stage gives 122.5 and 90.8 mS, so
+   the drawn wiring itself costs about 3 mS at ss_hot. Both rows are open in the pending list.
+
+   The plates and the strapped strips also add capacitance. The drain net's wiring grew from
+   about 0.44 to 0.96 pF, most of it to mid, and each bank's top from about 0.20 to 0.26 pF (sum
+   of the extracted capacitances on the net). This moves the loads. With c1 = 0 and c2 = 0 the
+   drain now sees 22.5 ohm at -14 degrees instead of 27.5 ohm at +2 degrees, and the loads
+   bench's mode 1 target fell from 27.5 to 17.1 ohm (`signoff sim signoff/hoyden_pa.toml loads
+   --corner tt`, not kept). bank_c1's fixed part and the load-pull must be taken again.
+
 Behavioural model
 -----------------
 
