@@ -9,7 +9,7 @@ CORNER ?= tt
 
 include mk/sequencer.mk
 
-.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings plots clean
+.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings stress-mismatch plots clean
 
 all: build
 
@@ -57,6 +57,10 @@ loads: build
 # Outside CI: the shortest benches where the corners cross, recorded in doc/crossings.rst.
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# Outside CI: stress into 25 and 100 ohm at the three corners, recorded in doc/stress.rst.
+stress-mismatch: build
+	$(PYTHON) scripts/stress_record.py
 
 # Datasheet plots from the tt runs that make test leaves in build/signoff
 plots:
