@@ -157,6 +157,17 @@ def largest_safe(levels, peaks, limit):
     return float(levels[over[0] - 1]), "inside"
 
 
+def drive_limited(peaks, reference_steps, limit):
+    """Kinds within the limit over the first steps, where the drive is negligible.
+
+    A device over the limit there (a gate held at a supply of exactly the limit) is not
+    relieved by less drive, so it cannot set the largest safe drive and is reported apart.
+    """
+    if not peaks:
+        raise MeasurementError("no device kinds given")
+    return sorted(kind for kind, values in peaks.items() if np.max(values[:reference_steps]) <= limit)
+
+
 def check_levels(levels, first, spacing, tolerance=0.02):
     """The staircase steps at the levels that the deck says it applied."""
     expected = first + spacing * np.arange(len(levels))

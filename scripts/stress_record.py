@@ -1,4 +1,4 @@
-"""Device stress at 2:1 mismatch (25 and 100 ohm) at the three corners, into doc/stress.rst."""
+"""Device stress into 50 ohm and at 2:1 mismatch (25 and 100 ohm) at the three corners, into doc/stress.rst."""
 
 import datetime
 import re
@@ -10,11 +10,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/hoyden_pa.toml"
-BENCH = "stress_mismatch"
+# The 50 ohm runs are the rows' own bench; the mismatched loads start further under the knee.
+BENCHES = {50: "stress", 25: "stress_mismatch", 100: "stress_mismatch"}
 RECORD = Path("doc/stress.rst")
 OUT = Path("build/stress_mismatch")
 CORNERS = ("tt", "ss_hot", "ff_cold")
-LOADS = (25, 100)
+LOADS = (50, 25, 100)
 MODES = range(1, 8)
 JOBS = 2
 TIMEOUT_S = 60 * 60
@@ -32,8 +33,9 @@ KINDS = {
 
 def simulate(corner, load):
     folder = OUT / f"{corner}_{load}"
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--at", f"rload={load}",
-               "--samples", "0", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, BENCHES[load], "--corner", corner, "--samples", "0", "--out", str(folder)]
+    if BENCHES[load] == "stress_mismatch":
+        command[4:4] = ["--at", f"rload={load}"]
     start = time.monotonic()
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -59,7 +61,7 @@ def simulate(corner, load):
 
 
 def run_all():
-    jobs = [(corner, load) for corner in CORNERS for load in LOADS]
+    jobs = [(corner, load) for load in LOADS for corner in CORNERS]
     results = {}
     lock = threading.Lock()
 

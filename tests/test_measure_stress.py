@@ -11,6 +11,7 @@ from hoyden_measure.stress import (  # noqa: E402
     any_pair_series,
     channel_series,
     check_levels,
+    drive_limited,
     compression_level,
     first_step_at,
     junction_forward_series,
@@ -158,3 +159,12 @@ def test_levels_checked_against_the_deck():
     check_levels([-4, -3.75, -3.5], -4, 0.25)
     with pytest.raises(MeasurementError):
         check_levels([-4, -3.5, -3.0], -4, 0.25)
+
+
+def test_a_device_over_the_limit_without_drive_does_not_set_the_safe_drive():
+    peaks = {"switch": np.array([1.9802, 1.9802, 1.984]), "cascode": np.array([1.0, 1.0, 1.99])}
+    assert drive_limited(peaks, 2, 1.98) == ["cascode"]
+    peaks["switch"] = np.array([1.97, 1.97, 1.984])
+    assert drive_limited(peaks, 2, 1.98) == ["cascode", "switch"]
+    with pytest.raises(MeasurementError):
+        drive_limited({}, 2, 1.98)

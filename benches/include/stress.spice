@@ -35,7 +35,7 @@ let coarse_steps = 8
 let coarse_first = -15
 let coarse_spacing = 3
 let fine_cycles = 8
-let above = 5.5
+let above = 6.5
 
 foreach m 1 2 3 4 5 6 7
   alterparam mode=$m
@@ -43,7 +43,7 @@ foreach m 1 2 3 4 5 6 7
   alterparam capmode=$m
 
   * Coarse pass: output swing over the last half of each step, against the second reference step
-  alterparam cycles=8
+  alterparam nref=2
   alterparam pfirst=-15
   alterparam spacing=3
   reset
@@ -86,19 +86,21 @@ foreach m 1 2 3 4 5 6 7
 
   * Stress pass: fine steps from `below` dB under the coarse knee to `above` dB past it,
   * 0.25 dB in mode 7 for its overdrive margin and 0.5 dB in the others. The swing's peaks
-  * include the harmonics, so the coarse knee lies up to 1.5 dB past the fundamental's (mode 1
-  * at ff_cold), which the post reads from the fine steps; the range leans low to match.
+  * include the harmonics, so the coarse knee lies from 1.5 dB past the fundamental's (mode 1
+  * at ff_cold) to 0.5 dB before it (mode 7 at ff_cold). The post reads the knee from the fine
+  * steps against four reference steps, 32 cycles, since a soft knee moves with a reference
+  * that is still settling.
   let spacing = 0.5
   if $m = 7
     let spacing = 0.25
   end
   let first = icp - $below
   let steps = floor(($below + above)/spacing + 0.5) + 1
-  let tstop = tsettle + (steps + 2)*fine_cycles/f0
+  let tstop = tsettle + (steps + 4)*fine_cycles/f0
   echo "stress_first_m$m = $&first"
   echo "stress_spacing_m$m = $&spacing"
   echo "stress_steps_m$m = $&steps"
-  alterparam cycles=8
+  alterparam nref=4
   alterparam pfirst=$&first
   alterparam spacing=$&spacing
   destroy all

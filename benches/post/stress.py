@@ -12,14 +12,14 @@ from hoyden_measure import read_wrdata, MeasurementError
 from hoyden_measure.stress import (
     step_edges, step_slices, step_levels_dbm, step_gains_db, compression_level, first_step_at,
     channel_series, junction_reverse_series, junction_forward_series, any_pair_series,
-    step_maxima, step_means, largest_safe, check_levels,
+    step_maxima, step_means, largest_safe, check_levels, drive_limited,
 )
 
 MODES = range(1, 8)
 F0 = 2.44e9
 TSETTLE = 2e-9
 CYCLES = 8
-REFERENCE_STEPS = 2
+REFERENCE_STEPS = 4
 REFERENCE_DBM = -35
 WINDOW_CYCLES = 4
 PAST_DB = 5
@@ -139,7 +139,11 @@ class Mode:
         self.knee = REFERENCE_STEPS + first_step_at(self.levels, self.icp) + 1
         self.past = REFERENCE_STEPS + first_step_at(self.levels, self.icp + PAST_DB) + 1
 
-        every = np.max([self.peaks[kind] for kind in self.peaks], axis=0)[REFERENCE_STEPS:]
+        self.idle = max(float(values[:REFERENCE_STEPS].max()) for values in self.peaks.values())
+        live = drive_limited(self.peaks, REFERENCE_STEPS, LIMIT)
+        if not live:
+            raise MeasurementError(f"mode {mode}: every device is over {LIMIT} V with no drive")
+        every = np.max([self.peaks[kind] for kind in live], axis=0)[REFERENCE_STEPS:]
         self.safe, self.where = largest_safe(self.levels, every, LIMIT)
 
     def peak(self, kinds, span):
@@ -202,6 +206,7 @@ def body():
         report(f"{kind}_junction_v_max", max(float(f.body[kind][:f.past].max()) for f in modes.values()))
     report("driver_v_max", worst(["driver_cs", "driver_cascode"], "knee"))
     report("driver_v_past_max", worst(["driver_cs", "driver_cascode"], "past"))
+    report("idle_v_max", max(f.idle for f in modes.values()))
     report("overdrive_margin_m7_db", modes[7].safe - modes[7].icp)
     report("off_share_pct", 100 * max(float(f.share[:f.past].max()) for f in modes.values()))
 
