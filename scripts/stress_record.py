@@ -1,4 +1,4 @@
-"""Device stress into 50 ohm and at 2:1 mismatch (25 and 100 ohm) at the three corners, into doc/stress.rst."""
+"""Device stress at 2:1 mismatch (25 and 100 ohm) at the three corners, into doc/stress.rst."""
 
 import datetime
 import re
@@ -10,12 +10,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/hoyden_pa.toml"
-# The 50 ohm runs are the rows' own bench; the mismatched loads start further under the knee.
-BENCHES = {50: "stress", 25: "stress_mismatch", 100: "stress_mismatch"}
+BENCH = "stress_mismatch"
 RECORD = Path("doc/stress.rst")
 OUT = Path("build/stress_mismatch")
 CORNERS = ("tt", "ss_hot", "ff_cold")
-LOADS = (50, 25, 100)
+LOADS = (25, 100)
 MODES = range(1, 8)
 JOBS = 2
 TIMEOUT_S = 60 * 60
@@ -33,9 +32,8 @@ KINDS = {
 
 def simulate(corner, load):
     folder = OUT / f"{corner}_{load}"
-    command = ["signoff", "sim", CONFIG, BENCHES[load], "--corner", corner, "--samples", "0", "--out", str(folder)]
-    if BENCHES[load] == "stress_mismatch":
-        command[4:4] = ["--at", f"rload={load}"]
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--at", f"rload={load}",
+               "--samples", "0", "--out", str(folder)]
     start = time.monotonic()
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -149,10 +147,11 @@ def write(results, elapsed, made_at):
         "",
         "A hand near the antenna moves the load away from 50 ohm. We run the stress bench into",
         "25 ohm and into 100 ohm, the two real loads of a 2:1 mismatch, in every mode at the three",
-        "sign-off corners. The drive rises in a staircase from 6 dB under each mode's compression",
-        "point (found into the same load) to 6 dB past it, with 8 cycles a step and the carrier",
-        "ramped in over 3 cycles. Steps are 0.25 dB in mode 7 and 0.5 dB in the other modes, and",
-        "every cycle of every step is read.",
+        "sign-off corners. A coarse pass guesses each mode's compression point into the same load,",
+        "and the drive then rises in a staircase from 6 dB under the guess to 6.5 dB over it, with",
+        "8 cycles a step and the envelope ramped over the first 3 cycles of each. Steps are 0.25 dB",
+        "in mode 7 and 0.5 dB in the other modes, and every cycle of every step is read. The knee",
+        "column is the input compression point read from the fundamental of those steps.",
         "",
         "A device's figure is its largest Vds, Vgd, Vgs or Vgb, on and off units alike. An off bank",
         "switch counts every pair of its four terminals, body included. The junction figure is the",
@@ -160,7 +159,9 @@ def write(results, elapsed, made_at):
         "gives the peak up to the compression point, then the peak up to 5 dB past it. The safe",
         "input is the highest step before the first step in which any of these devices passes",
         "1.98 V. \"Under\" means that the first step of the staircase already passed it, and",
-        "\"or more\" that no step did.",
+        "\"or more\" that no step did. A device already past 1.98 V with the carrier at -35 dBm",
+        "(an on source switch at ff_cold, whose gate sits at vdd) is not relieved by less drive, so",
+        "it is left out of the safe input and shows only in its own column.",
         "",
         f"This record was made by ``make stress-mismatch`` at {made_at} on {today}. It took",
         f"{elapsed / 60:.0f} minutes of wall time with at most {JOBS} simulations at once. Every run is one",
