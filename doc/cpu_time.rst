@@ -31,9 +31,11 @@ runs were not kept. Every ngspice run is one thread.
      - an AC point, the coarse staircase and the 13-step sweep of one mode
      - 3 min 48 s and 3 min 33 s
    * - stress
-     - in each of the seven modes an 11-step coarse staircase, then 40 cycles at the compression
-       point and 40 cycles 5 dB past it with every stress probe saved
-     - about 4 min (by hand, power stage from its schematic)
+     - in each of the seven modes an 8-step coarse staircase, then 8-cycle steps (0.25 dB in
+       mode 7, 0.5 dB in the others) from 3 dB under its guess of the knee to 6.5 dB over it, with
+       every stress probe saved
+     - 5 min 0 s of analysis (signoff sim at commit 7529a4d; 300 s at ss_hot and 321 s at
+       ff_cold)
    * - sparams, steps, banks, bias_startup, bank_settle
      - AC runs of the modes and states, the banks, and the bias ramps
      - under a minute each (by hand)

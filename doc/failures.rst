@@ -152,6 +152,32 @@ Tests that took distinct codes for granted
    check expected reset to move an output. Both now allow the shared case, where the sequencer
    makes no code move and steps the weight at once.
 
+Stress read after the carrier's start
+   The stress deck started its carrier at full level and read only the last 20 of 40 cycles at
+   each mode's compression point and 5 dB past it, so the first cycles went unread (2.08 V in
+   mode 7 at ff_cold, in the design review of the drawn core). It also probed no driver device, no source switch and no gate to body, and
+   its largest safe input was a straight line between two points 5 dB apart. The drive is now a
+   staircase whose envelope ramps over 3 cycles at its start and at every step, every sample of
+   every step is read, and the safe input is the step before the first one past 1.98 V, in
+   0.25 dB steps in mode 7 and 0.5 dB in the others.
+
+Stress knee read from the swing's peaks
+   The stress deck placed each mode's knee from the peak-to-peak swing of rf_out, and at ff_cold
+   the harmonics lifted the peaks enough to put mode 1's knee 1.5 dB later than the fundamental's
+   (the fine staircase then started past it and the post refused the run). The guess for mode 7
+   came 0.5 dB early there. The coarse pass now only places the fine staircase, 3 dB under and
+   6.5 dB over its guess, and the post reads the knee from the fundamental of each fine step
+   against 32 cycles of reference. Two 8-cycle reference steps differed by 0.11 dB at ff_cold,
+   which moves a soft knee.
+
+Bias state of a run's first operating point
+   A stress run of mode 7 alone found its operating point with vbias_pa at 0.743 V and vcas at
+   1.598 V at tt, and its small-signal gain was 1.9 dB under that of the full run, where mode 1
+   comes first, ngspice steps gmin, and every mode starts from 0.757 V and 1.625 V. The full
+   run's mode 7 agrees with sparams (21.4 dB). The trials of the cascode bypass below ran one mode
+   alone, so they are compared only with each other. The cause is not found, and a bench that
+   begins with mode 7 may start from the lower state.
+
 Corners, off cells and the drawn core
 -------------------------------------
 
@@ -275,6 +301,78 @@ Cascode over 1.98 V at compression
    the drain peaks near 3.5 V at compression, and the cascode still sees 2.09 V (clean-clone
    CI run of commit 0e17452), because vcas stays near 1.55 V there while vdd is 1.98 V. This
    is the third attempt, and the row stays open.
+
+No room for overdrive
+   Mode 7 stayed within 1.98 V for only 0.24 dB past its compression point at ff_cold and 2.26 dB
+   at tt (stress at each corner with the ramped staircase and two reference steps, before this
+   change, made while the bench was written and not kept). At ff_cold the cascode takes the drain
+   peak (1.96 V of Vds at the knee, against at most 1.27 V across the common-source device), while
+   at tt the common-source device's Vdg limits (1.98 V near 2.3 dB past the knee, cascode at 1.85
+   V), because more drive is needed there and the gate swings lower. Trials of the bypass in
+   single-mode runs of mode 7 gave, at the same drive:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bypass
+        - tt, CS Vdg / cascode Vds at 0.2 dBm (V)
+        - ff_cold, CS Vdg / cascode Vds at -10.1 dBm (V)
+        - Small-signal gain change (dB)
+      * - 0.35 pF (13 um)
+        - 2.00 / 1.76
+        - 1.33 / 1.87
+        - -0.3
+      * - 0.46 pF (15 um)
+        - 1.98 / 1.86
+        - 1.30 / 1.98
+        - 0
+      * - 0.58 pF (17 um)
+        - 1.96 / 1.93
+        - 1.28 / 2.06
+        - +0.2
+
+   A smaller plate relieves ff_cold at little cost to tt, and a larger one only moves stress
+   onto the cascode. The layout script lands the plate's bottom contact only from 14 um up
+   (13 and 13.5 um left stab open, which the extraction check refused), so the bypass is now
+   14 um (0.40 pF). With it the stress at commit 7529a4d gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Margin of mode 7, before / after (dB)
+        - Cascode Vds at mode 7's knee (V)
+        - Power stage 5 dB past, every mode (V)
+      * - tt
+        - 2.26 / 2.02
+        - 1.82 / 1.78
+        - 2.23 / 2.22
+      * - ss_hot
+        - 5.33 or more / 6.33 or more
+        - 1.55 / 1.52
+        - 2.11 / 2.10
+      * - ff_cold
+        - 0.24 / 1.53
+        - 1.96 / 1.91
+        - 2.14 / 2.09
+
+   At ss_hot no step of the staircase reached 1.98 V, and the later staircase reaches 1 dB
+   further. The RF rows hold with the smaller plate (compression_m7, compression_m1, sparams and
+   steps at the three corners, run on the same sources): mode 7's small-signal gain is 21.30,
+   18.93 and 27.94 dB at tt, ss_hot and ff_cold, and the least mu is 1.063 at ss_hot.
+   Mode 7 compresses at 17.13, 15.03 and 15.95 dBm with 29.1, 23.5 and 26.1% PAE, and mode 1 at
+   6.56, 4.16 and 6.30 dBm with 8.6, 6.4 and 9.0% PAE.
+   One coupling ratio cannot serve both corners, because the drain peak sets ff_cold and the
+   gate's swing sets tt. The swing limiter is the fix, and overdrive_margin_m7 stays a printed
+   stretch row until then.
+
+Source switch gate at the supply
+   Once the stress bench probed the source switches, power_stress read 1.986 V at ff_cold
+   (stress at commit 7529a4d). The on switch's gate is driven to vdd, which is 1.98 V there,
+   and the switch's drain couples 3 to 9 mV of ripple onto it, rising with the drive. The
+   common-source devices and cascodes peak at 1.91 V at the knee. Less drive does not cure it,
+   so the safe input leaves out a device that is already past 1.98 V with the carrier at
+   -35 dBm. A gate held under vdd needs another switch drive, and the row is open.
 
 Back-off efficiency of mode 1
    Mode 1 is limited by its one unit's current and compresses near 6.5 dBm at tt, close to
