@@ -42,10 +42,7 @@ xrg vbias gate vss sky130_fd_pr__res_high_po_0p69 l=0.8
 
 * cascode gate: fed through 1.4 kohm, finite bypass so it follows part of the drain swing
 xrcas vcas gcas vss sky130_fd_pr__res_high_po_0p69 l=2
-* 0.4 pF: at 0.46 pF the cascode took about 0.7 V more of the drain peak than the common-source
-* device at ff_cold, and a smaller plate moves part of it down the stack for a little gain.
-* 14 um is the smallest plate whose bottom contact the core layout still lands.
-xcbyp gcas stab sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcbyp gcas stab sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * series damping of the bypass, about 10 ohm of plain poly
 xrstab stab vss sky130_fd_pr__res_generic_po w=2 l=0.42
 .ends pa_unit
