@@ -333,8 +333,8 @@ No room for overdrive
 
    A smaller plate relieves ff_cold at little cost to tt, and a larger one only moves stress
    onto the cascode. The layout script lands the plate's bottom contact only from 14 um up
-   (13 and 13.5 um left stab open, which the extraction check refused), so the bypass is now
-   14 um (0.40 pF). With it the stress at commit 7529a4d gives:
+   (13 and 13.5 um left stab open, which the extraction check refused), so 14 um (0.40 pF) was
+   tried in full. The stress at commit 7529a4d gave:
 
    .. list-table::
       :header-rows: 1
@@ -362,15 +362,19 @@ No room for overdrive
    18.93 and 27.94 dB at tt, ss_hot and ff_cold, and the least mu is 1.063 at ss_hot.
    Mode 7 compresses at 17.13, 15.03 and 15.95 dBm with 29.1, 23.5 and 26.1% PAE, and mode 1 at
    6.56, 4.16 and 6.30 dBm with 8.6, 6.4 and 9.0% PAE.
-   One coupling ratio cannot serve both corners, because the drain peak sets ff_cold and the
-   gate's swing sets tt. The swing limiter is the fix, and overdrive_margin_m7 stays a printed
-   stretch row until then.
+   The drawn core then failed its DRC, though: beside a 14 um plate the layout script leaves a
+   met3 strip under 0.3 um wide in every unit (m3.1, ``signoff run signoff/hoyden_pa_core.toml
+   --only drc,lvs``), while the 15 um plate passes. The bypass is back at 15 um until the layout
+   draws a smaller plate cleanly, which would take ff_cold from 0.24 to about 1.5 dB of margin.
+   Even then one coupling ratio cannot serve both corners, because the drain peak sets ff_cold
+   and the gate's swing sets tt. The swing limiter is the fix, and overdrive_margin_m7 stays a
+   printed stretch row until then.
 
 Source switch gate at the supply
    Once the stress bench probed the source switches, power_stress read 1.986 V at ff_cold
-   (stress at commit 7529a4d). The on switch's gate is driven to vdd, which is 1.98 V there,
+   (stress at commit 7529a4d, and the same with the 15 um bypass before it). The on switch's gate is driven to vdd, which is 1.98 V there,
    and the switch's drain couples 3 to 9 mV of ripple onto it, rising with the drive. The
-   common-source devices and cascodes peak at 1.91 V at the knee. Less drive does not cure it,
+   common-source devices and cascodes peak at 1.96 V at the knee. Less drive does not cure it,
    so the safe input leaves out a device that is already past 1.98 V with the carrier at
    -35 dBm. A gate held under vdd needs another switch drive, and the row is open.
 
