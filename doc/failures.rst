@@ -362,7 +362,7 @@ No room for overdrive
    18.93 and 27.94 dB at tt, ss_hot and ff_cold, and the least mu is 1.063 at ss_hot.
    Mode 7 compresses at 17.13, 15.03 and 15.95 dBm with 29.1, 23.5 and 26.1% PAE, and mode 1 at
    6.56, 4.16 and 6.30 dBm with 8.6, 6.4 and 9.0% PAE.
-   The drawn core then failed its DRC, though: beside a 14 um plate the layout script leaves a
+   The drawn core then failed its DRC. Beside a 14 um plate the layout script leaves a
    met3 strip under 0.3 um wide in every unit (m3.1, ``signoff run signoff/hoyden_pa_core.toml
    --only drc,lvs``), while the 15 um plate passes. The bypass is back at 15 um until the layout
    draws a smaller plate cleanly, which would take ff_cold from 0.24 to about 1.5 dB of margin.
