@@ -9,7 +9,7 @@ CORNER ?= tt
 
 include mk/sequencer.mk
 
-.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings plots rc clean
+.PHONY: all deps build layout probes test pytest signoff sim whole loadpull loads crossings stress-mismatch plots rc clean
 
 all: build
 
@@ -63,6 +63,10 @@ crossings: build
 rc: build
 	$(PYTHON) scripts/rc_check.py
 	$(PYTHON_EXE) layout/hoyden_pa_core.py build/layout
+
+# Outside CI: stress into 25 and 100 ohm at the three corners, recorded in doc/stress.rst.
+stress-mismatch: build
+	$(PYTHON) scripts/stress_record.py
 
 # Datasheet plots from the tt runs that make test leaves in build/signoff
 plots:
