@@ -364,8 +364,10 @@ No room for overdrive
    6.56, 4.16 and 6.30 dBm with 8.6, 6.4 and 9.0% PAE.
    The drawn core then failed its DRC. Beside a 14 um plate the layout script leaves a
    met3 strip under 0.3 um wide in every unit (m3.1, ``signoff run signoff/hoyden_pa_core.toml
-   --only drc,lvs``), while the 15 um plate passes. The bypass is back at 15 um until the layout
-   draws a smaller plate cleanly, which would take ff_cold from 0.24 to about 1.5 dB of margin.
+   --only drc,lvs``), while the 15 um plate passes, so the bypass went back to 15 um at first.
+   The stab landing under the plate now reaches well into it, which leaves no sliver, and the
+   redrawn core passes DRC and LVS with 14 um, so the bypass is 14 um. That takes ff_cold from
+   0.24 to about 1.5 dB of margin by the single runs above.
    Even then one coupling ratio cannot serve both corners, because the drain peak sets ff_cold
    and the gate's swing sets tt. The swing limiter is the fix, and overdrive_margin_m7 stays a
    printed stretch row until then.

@@ -811,7 +811,8 @@ def power_stage(layout, sizes):
         sheet.box("met4", c["gcas"] - 0.35, mim_row + bypass / 2 - 0.35, x0 + 3.0, mim_row + bypass / 2 + 0.35)
         sheet.via3(c["gcas"], mim_row + bypass / 2)
         sheet.via2(c["gcas"], mim_row + bypass / 2)
-        sheet.box("met3", c["stab"] - 0.4, mim_row - 1.2, c["stab"] + 0.4, mim_row)
+        # the landing reaches well into the plate, so a narrower bypass leaves no met3 sliver
+        sheet.box("met3", min(c["stab"] - 0.4, x0 + 2.0 + bypass), mim_row - 1.2, c["stab"] + 0.4, mim_row + 0.5)
         sheet.via2(c["stab"], mim_row - 0.7)
         switch = mims["xcsw"]
         sx = x0 + UNIT_WIDTH - 2.0 - switch

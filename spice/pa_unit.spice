@@ -42,7 +42,9 @@ xrg vbias gate vss sky130_fd_pr__res_high_po_0p69 l=0.8
 
 * cascode gate: fed through 1.4 kohm, finite bypass so it follows part of the drain swing
 xrcas vcas gcas vss sky130_fd_pr__res_high_po_0p69 l=2
-xcbyp gcas stab sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 0.40 pF: against 0.45 pF the cascode hands about 0.1 V of the drain peak to the
+* common-source device at ff_cold, for about 0.3 dB of gain
+xcbyp gcas stab sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * series damping of the bypass, about 10 ohm of plain poly
 xrstab stab vss sky130_fd_pr__res_generic_po w=2 l=0.42
 .ends pa_unit
