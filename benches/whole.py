@@ -1,4 +1,7 @@
-"""Whole amplifier on transistors with the sequencer in the loop, against a reference held by DC levels."""
+"""Whole amplifier on transistors with the sequencer in the loop, against a reference held by DC levels.
+
+Usage: whole.py MODE MODE ... (the modes that the run holds in turn, 1 7 1 when none are given)
+"""
 
 import math
 import os
@@ -56,15 +59,17 @@ HALF_WINDOW_DRIFT_DB = 0.02
 REFERENCE_START = SETTLE
 REFERENCE_STOP = REFERENCE_START + WINDOW + 1_000
 
-CONTROLS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",
-            "c1_2", "c1_1", "c1_0", "c2_2", "c2_1", "c2_0"]
-SEQUENCE = [(1, "m1_start"), (7, "m7"), (1, "m1_end")]
-REFERENCE_MODES = (1, 7)
+CELLS = 7
+CONTROLS = (["bias_en", "cell_en2", "cell_en1", "cell_en0"]
+            + [f"c1_{cell}" for cell in reversed(range(CELLS))]
+            + [f"c2_{cell}" for cell in reversed(range(CELLS))])
+DEFAULT_MODES = (1, 7, 1)
 
 
 class Window(NamedTuple):
     name: str
     mode: int
+    cap: int
     moves: tuple
     start: int
     stop: int
@@ -83,20 +88,53 @@ class State(NamedTuple):
 
 # Schedule
 
+def sequence_of(modes):
+    """Window names for a list of modes: m7 for a mode held once, m1_start and m1_end for one
+    held twice, and m1_0, m1_1 and so on beyond that."""
+    if not modes or any(mode not in range(8) for mode in modes):
+        raise BenchError(f"modes {list(modes)} must be one or more of 0 to 7")
+    if any(first == second for first, second in zip(modes, modes[1:])):
+        raise BenchError(f"modes {list(modes)} hold one mode twice in a row")
+    sequence = []
+    for index, mode in enumerate(modes):
+        count = modes.count(mode)
+        seen = modes[:index].count(mode)
+        if count == 1:
+            name = f"m{mode}"
+        elif count == 2:
+            name = f"m{mode}_{('start', 'end')[seen]}"
+        else:
+            name = f"m{mode}_{seen}"
+        sequence.append((mode, name))
+    return sequence
+
+
+SEQUENCE = sequence_of(DEFAULT_MODES)
+
+
 def edge_after(time):
     return FIRST_EDGE + ((time - FIRST_EDGE) // PERIOD + 1) * PERIOD
 
 
 def moves(first, bias_en, weight, cap, target, codes):
     """Times of the moves from a state to a target mode, the first one at `first`, and the
-    weight and cap mode that they end at.
+    bias, weight and cap mode that they end at.
 
     With at most one unit on, the codes go straight to the target's, and with more on they
     move one mode at a time, ahead of each step up. A cap mode whose codes are already
-    applied moves silently on one clock, with no wait.
+    applied moves silently on one clock, with no wait. Mode 0 steps the weight to zero and
+    then turns the bias off, leaving the codes.
     """
     times = []
     time = first
+    if target == 0:
+        while weight > 0:
+            times.append(time)
+            time += STEP_CLOCKS * PERIOD
+            weight -= 1
+        if bias_en:
+            times.append(time)
+        return times, 0, 0, cap
     if not bias_en:
         times.append(time)
         time += WAKE_CLOCKS * PERIOD
@@ -112,7 +150,7 @@ def moves(first, bias_en, weight, cap, target, codes):
             step = -1 if cap > target else 1
             moved, cap = codes[cap + step] != codes[cap], cap + step
         else:
-            return times, weight, cap
+            return times, 1, weight, cap
         if moved:
             times.append(time)
             time += STEP_CLOCKS * PERIOD
@@ -131,15 +169,15 @@ def schedule(codes, sequence=SEQUENCE):
         first = edge_after(change) + TAKE_EDGES * PERIOD
         if last_move and first - last_move < STEP_CLOCKS * PERIOD:
             raise BenchError(f"mode {mode} would move {first - last_move} ps after the last move")
-        times, weight, cap = moves(first, bias_en, weight, cap, mode, codes)
+        times, bias_en, weight, cap = moves(first, bias_en, weight, cap, mode, codes)
         if not times:
             raise BenchError(f"mode {mode} makes no move, so its window has no step to follow")
-        bias_en, last_move = 1, times[-1]
+        last_move = times[-1]
 
         start = last_move + SETTLE
         stop = start + WINDOW
         changes.append((change, mode))
-        windows.append(Window(name, mode, tuple(times), start, stop))
+        windows.append(Window(name, mode, cap, tuple(times), start, stop))
 
         # Modes change halfway between clock edges
         change = math.ceil(stop / PERIOD) * PERIOD
@@ -191,14 +229,45 @@ def window_writes(windows):
     return "\n".join(lines)
 
 
-def reference_levels():
-    return " ".join(f"v(m{mode}_{control})" for mode in REFERENCE_MODES for control in CONTROLS)
+def reference_modes(windows):
+    return sorted({window.mode for window in windows if window.mode != 0})
+
+
+def reference_levels(modes):
+    return " ".join(f"v(m{mode}_{control})" for mode in modes for control in CONTROLS)
+
+
+def reference_instances(modes):
+    """One amplifier a mode, each held in its state by DC levels."""
+    lines = []
+    for mode in modes:
+        nets = " ".join(f"m{mode}_{control}" for control in CONTROLS)
+        lines += [f"* Mode {mode}",
+                  f"xlevels_m{mode} {nets} state_levels weight={mode} c1={{c1_m{mode}}} c2={{c2_m{mode}}}",
+                  f"rsource_m{mode} emf m{mode}_in 50",
+                  f"rload_m{mode} m{mode}_out 0 50",
+                  f"xdut_m{mode} m{mode}_in m{mode}_out vdd 0 {nets} hoyden_pa",
+                  ""]
+    return "\n".join(lines)
+
+
+def reference_outputs(modes):
+    return " ".join(["v(emf)"] + [f"v(m{mode}_out)" for mode in modes])
 
 
 # Figures
 
-def expected_state(mode, codes):
+def expected_state(mode, codes, cap=None):
+    if mode == 0:
+        return State(0, 0, *codes[cap])
     return State(1, mode, *codes[mode])
+
+
+def cells(bits, bank):
+    """Cells on in a bank, or None where its lines are no thermometer code."""
+    lines = [bits[f"{bank}_{cell}"] for cell in range(CELLS)]
+    count = sum(lines)
+    return count if lines == [1] * count + [0] * (CELLS - count) else None
 
 
 def window_state(waves, window, vdd):
@@ -215,8 +284,7 @@ def window_state(waves, window, vdd):
         bits[control] = int(high[-1])
     state = State(bits["bias_en"],
                   4 * bits["cell_en2"] + 2 * bits["cell_en1"] + bits["cell_en0"],
-                  4 * bits["c1_2"] + 2 * bits["c1_1"] + bits["c1_0"],
-                  4 * bits["c2_2"] + 2 * bits["c2_1"] + bits["c2_0"])
+                  cells(bits, "c1"), cells(bits, "c2"))
     return state, problems
 
 
@@ -242,20 +310,22 @@ def transient_gain(folder, window, vdd, codes):
     gain = steady_gain(window.name, time, emf, output, window.start * 1e-12, window.stop * 1e-12)
 
     state, problems = window_state(waves, window, vdd)
-    expected = expected_state(window.mode, codes)
+    expected = expected_state(window.mode, codes, window.cap)
     if state != expected:
         problems.append(f"holds {state}, expected {expected}")
     return gain, [f"{window.name}: {problem}" for problem in problems]
 
 
-def reference_gains(folder, output, log_text, vdd, codes):
+def reference_gains(folder, output, log_text, vdd, codes, modes):
     problems = []
-    for mode in REFERENCE_MODES:
+    for mode in modes:
         state = expected_state(mode, codes)
         wanted = {"bias_en": 1}
-        for prefix, value in (("cell_en", state.weight), ("c1_", state.c1), ("c2_", state.c2)):
-            for bit in range(3):
-                wanted[f"{prefix}{bit}"] = (value >> bit) & 1
+        for bit in range(3):
+            wanted[f"cell_en{bit}"] = (state.weight >> bit) & 1
+        for bank, count in (("c1", state.c1), ("c2", state.c2)):
+            for cell in range(CELLS):
+                wanted[f"{bank}_{cell}"] = int(cell < count)
         for control, bit in wanted.items():
             name = f"v(m{mode}_{control})"
             match = re.search(rf"^{re.escape(name)} = (\S+)$", log_text, re.MULTILINE)
@@ -266,27 +336,30 @@ def reference_gains(folder, output, log_text, vdd, codes):
 
     check_end(log_text, REFERENCE_STOP, folder / "reference.log")
 
-    names = [f"v(m{mode}_out)" for mode in REFERENCE_MODES]
+    names = [f"v(m{mode}_out)" for mode in modes]
     waves = read_wrdata(folder / output, required=["time", "v(emf)"] + names)
     start, stop = REFERENCE_START * 1e-12, (REFERENCE_START + WINDOW) * 1e-12
     gains = {mode: steady_gain(f"reference mode {mode}", waves["time"], waves["v(emf)"], waves[name],
                                start, stop)
-             for mode, name in zip(REFERENCE_MODES, names)}
+             for mode, name in zip(modes, names)}
     return gains, problems
 
 
 def simulate(folder, header, netlist, changes, windows, stop):
     """Run both decks at once, one thread each, and return their logs."""
     common = dict(header=header, netlist=netlist, root=ROOT)
-    transient = fill(DECKS / "transient.sp", folder / "transient.sp", **common,
+    title = "modes " + " to ".join(str(window.mode) for window in windows)
+    transient = fill(DECKS / "transient.sp", folder / "transient.sp", **common, title=title,
                      cosim=COSIM.resolve(), clock_delay=f"{FIRST_EDGE}p",
                      reset_pwl=pwl([(0, level(1)), (RESET_LOW, level(1)), (RESET_LOW + EDGE, level(0)),
                                     (RESET_HIGH, level(0)), (RESET_HIGH + EDGE, level(1))]),
                      mode2_pwl=mode_pwl(changes, 2), mode1_pwl=mode_pwl(changes, 1),
                      mode0_pwl=mode_pwl(changes, 0), step=f"{STEP}p", stop=f"{stop}p",
                      window_writes=window_writes(windows))
+    modes = reference_modes(windows)
     reference = fill(DECKS / "reference.sp", folder / "reference.sp", **common, codes=CODES,
-                     levels=reference_levels(), waves="reference.txt",
+                     levels=reference_levels(modes), instances=reference_instances(modes),
+                     outputs=reference_outputs(modes), waves="reference.txt",
                      step=f"{STEP}p", stop=f"{REFERENCE_STOP}p")
 
     transient_log, reference_log = folder / "transient.log", folder / "reference.log"
@@ -333,22 +406,20 @@ def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):
     for window in windows:
         gains[window.name], found = transient_gain(folder, window, vdd, codes)
         problems += found
-    reference, found = reference_gains(folder, "reference.txt", reference_text, vdd, codes)
+    modes = reference_modes(windows)
+    reference, found = reference_gains(folder, "reference.txt", reference_text, vdd, codes, modes)
     problems += found
 
-    errors = [abs(gains[window.name] - reference[window.mode]) for window in windows]
+    errors = [abs(gains[window.name] - reference[window.mode]) for window in windows if window.mode != 0]
     dip, overshoot, settle = step_figures(folder, windows)
-    figures = {
-        "gain_m1_start_db": gains["m1_start"],
-        "gain_m7_db": gains["m7"],
-        "gain_m1_end_db": gains["m1_end"],
-        "reference_gain_m1_db": reference[1],
-        "reference_gain_m7_db": reference[7],
+    figures = {f"gain_{window.name}_db": gains[window.name] for window in windows}
+    figures.update({f"reference_gain_m{mode}_db": reference[mode] for mode in modes})
+    figures.update({
         "gain_error_max_db": max(errors),
         "step_dip_db": dip,
         "step_overshoot_db": overshoot,
         "step_settle_db": settle,
-    }
+    })
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is {value}")
@@ -364,7 +435,11 @@ def body():
     if not COSIM.is_file():
         raise BenchError(f"{COSIM}: no sequencer library; run 'make -f mk/sequencer.mk cosim' first")
 
-    changes, windows, stop = schedule(codes)
+    try:
+        modes = [int(argument) for argument in sys.argv[1:]] if sys.argv[1:] else list(DEFAULT_MODES)
+    except ValueError as error:
+        raise BenchError(f"modes must be whole numbers ({error})") from error
+    changes, windows, stop = schedule(codes, sequence_of(modes))
     transient_text, reference_text = simulate(folder, header, netlist, changes, windows, stop)
     figures, problems = measure(folder, windows, stop, vdd, codes, transient_text, reference_text)
 

@@ -1,7 +1,8 @@
 // Real-number model of hoyden-pa at one corner. The state comes from the sequencer's
 // outputs: the enabled cells give the weight w, and the applied bank codes give the mode k
-// whose load is in the network. Every state with 0 < w <= k is scaled from mode k's own
-// fit, because the drain current follows the weight while the load stays that of mode k:
+// whose load is in the network (each bank takes one line a cell, as a thermometer code).
+// Every state with 0 < w <= k is scaled from mode k's own fit, because the drain current
+// follows the weight while the load stays that of mode k:
 //
 //   g(w, k)     = g_k * w / k                         small-signal voltage gain
 //   a_sat(w, k) = a_sat_k * w / k                     saturation amplitude at the output
@@ -19,8 +20,8 @@
 module hoyden_pa_model (
     input  logic       bias_en,
     input  logic [2:0] cell_en,
-    input  logic [2:0] c1,
-    input  logic [2:0] c2,
+    input  logic [6:0] c1,
+    input  logic [6:0] c2,
     input  real        a_in,
     output real        a_out,
     output real        i_dd_ma,
@@ -95,6 +96,14 @@ module hoyden_pa_model (
     end
 
     // State
+    // Lines that are no thermometer code match no mode, so the state is unknown
+    function automatic int cells(input logic [6:0] lines);
+        for (int count = 0; count <= 7; count++)
+            if (lines === 7'((8'd1 << count) - 8'd1))
+                return count;
+        return -1;
+    endfunction
+
     assign weight = {cell_en[2], 2'b00} + {1'b0, cell_en[1], 1'b0} + {2'b00, cell_en[0]};
 
     always @* begin
@@ -102,7 +111,7 @@ module hoyden_pa_model (
         state_known = 1'b0;
         if (loaded)
             for (int mode_index = 1; mode_index <= 7; mode_index++)
-                if (!state_known && c1 == 3'(code_c1[mode_index]) && c2 == 3'(code_c2[mode_index])) begin
+                if (!state_known && cells(c1) == code_c1[mode_index] && cells(c2) == code_c2[mode_index]) begin
                     cap_mode    = 3'(mode_index);
                     state_known = 1'b1;
                 end

@@ -1,12 +1,12 @@
 // The power sequencer of hoyden-pa turns the 3-bit power mode into the bias enable, the
-// enables of the cells of weight 4, 2 and 1 and the codes of the two shunt banks, and it
-// makes at most one move every 8 clocks. The weight steps down first, the bank codes move
-// next, and the weight then steps up, so the weight never exceeds the mode whose codes are in
-// the network. With at most one unit on, the codes go straight to the target's. With more on,
-// they move one mode at a time, ahead of each step up, so that no code move changes the output
-// by more than one unit. A mode whose codes are already applied costs no wait. Mode 0 steps
-// the weight to zero before it turns the bias off, and leaving mode 0 turns the bias on 32
-// clocks ahead of the first move.
+// enables of the cells of weight 4, 2 and 1 and the gate lines of the seven cells of each
+// shunt bank, and it makes at most one move every 8 clocks. The weight steps down first, the
+// bank codes move next, and the weight then steps up, so the weight never exceeds the mode
+// whose codes are in the network. With at most one unit on, the codes go straight to the
+// target's. With more on, they move one mode at a time, ahead of each step up, so that no code
+// move changes the output by more than one unit. A mode whose codes are already applied costs
+// no wait. Mode 0 steps the weight to zero before it turns the bias off, and leaving mode 0
+// turns the bias on 32 clocks ahead of the first move.
 
 module hoyden_pa_sequencer (
     input  logic       clk,
@@ -14,14 +14,14 @@ module hoyden_pa_sequencer (
     input  logic [2:0] mode,
     output logic       bias_en,
     output logic [2:0] cell_en,
-    output logic [2:0] c1,
-    output logic [2:0] c2
+    output logic [6:0] c1,
+    output logic [6:0] c2
 );
 
     localparam logic [4:0] STEP_WAIT = 5'd7;
     localparam logic [4:0] WAKE_WAIT = 5'd31;
 
-    // Bank codes {c1, c2} of each mode
+    // Bank codes {c1, c2} of each mode, as cell counts
     // Best PAE at each mode's compression point among codes that keep the compression points
     // rising, from the tt load-pull of doc/loadpull.rst (make loadpull). The SPICE benches read
     // the table from this function through scripts/bank_codes.py, so it is kept only here.
@@ -36,6 +36,20 @@ module hoyden_pa_sequencer (
             3'd7:    return {3'd5, 3'd6};
             default: return {3'd0, 3'd0};
         endcase
+    endfunction
+
+    // Each bank's seven cells are identical, so a count of k turns on cells 0 to k-1. The
+    // lines come straight from flip-flops, because a decoder after the registers could glitch
+    // through other counts while a binary code changes. A move then only adds cells to a bank
+    // or only removes them, and never passes through an empty or a full bank.
+    function automatic logic [6:0] thermometer(input logic [2:0] count);
+        return 7'((8'd1 << count) - 8'd1);
+    endfunction
+
+    function automatic logic [13:0] bank_lines(input logic [2:0] cap_mode);
+        logic [5:0] codes;
+        codes = bank_codes(cap_mode);
+        return {thermometer(codes[5:3]), thermometer(codes[2:0])};
     endfunction
 
     // Reset synchroniser
@@ -83,8 +97,8 @@ module hoyden_pa_sequencer (
     // take the code move, where the benches see them.
     task automatic step_codes(input logic [2:0] next);
         cap_mode <= next;
-        if ({c1, c2} !== bank_codes(next)) begin
-            {c1, c2}   <= bank_codes(next);
+        if ({c1, c2} !== bank_lines(next)) begin
+            {c1, c2}   <= bank_lines(next);
             wait_count <= STEP_WAIT;
         end
     endtask
@@ -94,7 +108,7 @@ module hoyden_pa_sequencer (
             bias_en    <= 1'b0;
             cell_en    <= 3'd0;
             cap_mode   <= 3'd1;
-            {c1, c2}   <= bank_codes(3'd1);
+            {c1, c2}   <= bank_lines(3'd1);
             wait_count <= 5'd0;
         end else if (wait_count != 5'd0) begin
             wait_count <= wait_count - 5'd1;

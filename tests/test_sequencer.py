@@ -26,8 +26,9 @@ BUILD = ROOT / "build" / "test_sequencer"
 CLOCK_PERIOD = 10e-9
 STEP_CLOCKS = 8
 WAKE_CLOCKS = 32
-OUTPUTS = ["bias_en", "cell_en2", "cell_en1", "cell_en0",
-           "c1_2", "c1_1", "c1_0", "c2_2", "c2_1", "c2_0"]
+CELLS = 7
+OUTPUTS = (["bias_en", "cell_en2", "cell_en1", "cell_en0"]
+           + [f"{bank}_{cell}" for bank in ("c1", "c2") for cell in range(CELLS)])
 
 # Mode 6 takes mode 7's codes, so that 6 and 7 swap with no code move
 SHARED_CODES = ("3'd6:    return {3'd7, 3'd4};", "3'd6:    return {3'd5, 3'd6};")
@@ -127,9 +128,13 @@ BUGS = {
         "mode 0 turns the bias off with one cell still on",
         "            if (cell_en != 3'd0) begin\n                cell_en    <= cell_en - 3'd1;",
         "            if (cell_en > 3'd1) begin\n                cell_en    <= cell_en - 3'd1;"),
+    "binary_lines": (
+        "each bank's lines carry its binary count instead of a thermometer code",
+        "return 7'((8'd1 << count) - 8'd1);",
+        "return 7'(count);"),
     "codes_not_reset": (
         "reset leaves the codes unknown",
-        "            {c1, c2}   <= bank_codes(3'd1);\n",
+        "            {c1, c2}   <= bank_lines(3'd1);\n",
         ""),
 }
 
@@ -164,7 +169,7 @@ def test_bench_catches_null_wait():
     work = BUILD / "bug" / "null_wait"
     rtl = edited_rtl(work, "Deliberate test bug: a mode that shares the applied codes still waits "
                      "8 clocks, with mode 6 on mode 7's codes",
-                     [SHARED_CODES, ("if ({c1, c2} !== bank_codes(next)) begin", "if (1'b1) begin")])
+                     [SHARED_CODES, ("if ({c1, c2} !== bank_lines(next)) begin", "if (1'b1) begin")])
     assert bench_figure("bench", rtl, work) > 0
 
 
@@ -223,6 +228,9 @@ def replay_moves(rtl, whole, changes, stop, work):
     ("whole", False, None),
     ("long", False, [1, 7, 3, 6, 2, 5, 1]),
     ("shared", True, [1, 7, 6, 7, 3, 6, 1]),
+    ("high", False, [3, 7, 3]),
+    ("wake", False, [7, 0, 7]),
+    ("shutdowns", False, [2, 0, 5, 0, 1]),
 ])
 def test_whole_schedule_matches_rtl(name, shared, sequence):
     sys.path.insert(0, str(ROOT / "benches"))
@@ -238,10 +246,7 @@ def test_whole_schedule_matches_rtl(name, shared, sequence):
     codes = read_params(output)
     assert (codes[6] == codes[7]) == shared
 
-    if sequence is None:
-        sequence = whole.SEQUENCE
-    else:
-        sequence = [(mode, f"step{index}") for index, mode in enumerate(sequence)]
+    sequence = whole.SEQUENCE if sequence is None else whole.sequence_of(sequence)
     changes, windows, stop = whole.schedule(codes, sequence)
     predicted = [time for window in windows for time in window.moves]
     moves = replay_moves(rtl, whole, changes, stop, work)
@@ -250,7 +255,7 @@ def test_whole_schedule_matches_rtl(name, shared, sequence):
     # Each window holds its mode's state, and no move falls inside a window
     for window in windows:
         before = [move for move in moves if move[0] <= window.start]
-        assert before[-1][1:] == (1, window.mode, *codes[window.mode])
+        assert before[-1][1:] == tuple(whole.expected_state(window.mode, codes, window.cap))
         assert not [move for move in moves if window.start < move[0] <= window.stop]
 
     # A shared pair swaps weight only, with no move spent on codes
@@ -369,13 +374,27 @@ def test_crossings():
     assert list(directions) == [1, -1]
 
 
+def bank_cells(bits, bank):
+    """Cells on in a bank, or None where its lines are no thermometer code."""
+    lines = [bits[f"{bank}_{cell}"] for cell in range(CELLS)]
+    count = sum(lines)
+    return count if lines == [1] * count + [0] * (CELLS - count) else None
+
+
+def test_bank_cells():
+    bits = {f"c1_{cell}": int(cell < 3) for cell in range(CELLS)}
+    assert bank_cells(bits, "c1") == 3
+    bits["c1_5"] = 1
+    assert bank_cells(bits, "c1") is None
+    bits = {f"c1_{cell}": int(cell >= 4) for cell in range(CELLS)}
+    assert bank_cells(bits, "c1") is None
+
+
 def state_at(columns, time, names, threshold):
     """Outputs as (bias, weight, (c1, c2)) at a time, from the sampled waveforms."""
     bits = {name: int(np.interp(time, columns["time"], columns[name]) > threshold) for name in names}
     weight = 4 * bits["cell_en2"] + 2 * bits["cell_en1"] + bits["cell_en0"]
-    c1 = 4 * bits["c1_2"] + 2 * bits["c1_1"] + bits["c1_0"]
-    c2 = 4 * bits["c2_2"] + 2 * bits["c2_1"] + bits["c2_0"]
-    return bits["bias_en"], weight, (c1, c2)
+    return bits["bias_en"], weight, (bank_cells(bits, "c1"), bank_cells(bits, "c2"))
 
 
 def test_cosim_smoke():

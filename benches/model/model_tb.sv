@@ -1,12 +1,14 @@
 // Drives the model through a list of states and envelope amplitudes, one a line, and writes
-// its outputs. Input lines are "WEIGHT C1 C2 A_IN", output lines "A_OUT I_DD_MA STATE_KNOWN".
+// its outputs. Input lines are "WEIGHT C1 C2 A_IN" with the bank codes as cell counts, output
+// lines "A_OUT I_DD_MA STATE_KNOWN".
 
 `timescale 1ns / 1ps
 
 module model_tb;
 
     logic       bias_en;
-    logic [2:0] cell_en, c1, c2;
+    logic [2:0] cell_en;
+    logic [6:0] c1, c2;
     real        a_in, a_out, i_dd_ma;
     logic [2:0] weight, cap_mode;
     logic       state_known;
@@ -36,8 +38,8 @@ module model_tb;
             if (count == -1) break;
             if (count != 4) $fatal(1, "%s: line %0d does not read as four numbers", stimulus_path, lines + 1);
             cell_en = 3'(level);
-            c1      = 3'(code_1);
-            c2      = 3'(code_2);
+            c1      = 7'((8'd1 << 3'(code_1)) - 8'd1);
+            c2      = 7'((8'd1 << 3'(code_2)) - 8'd1);
             a_in    = amplitude;
             #1;
             $fdisplay(response, "%.12e %.12e %0d", a_out, i_dd_ma, state_known);

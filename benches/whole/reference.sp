@@ -1,4 +1,4 @@
-hoyden-pa steady-tone reference at 2.44 GHz, weight and cap mode 1 and 7 from DC levels
+hoyden-pa steady-tone reference at 2.44 GHz, the modes of the whole run held by DC levels
 .include ${header}
 .include ${netlist}
 .include ${root}/spice/inductor.spice
@@ -11,18 +11,27 @@ hoyden-pa steady-tone reference at 2.44 GHz, weight and cap mode 1 and 7 from DC
 .func bit(x,n) {floor(x/2**n) - 2*floor(x/2**(n+1))}
 
 * Control levels of one state, bias on, codes of the cap mode from the RTL table
-.subckt state_levels bias_en cell_en2 cell_en1 cell_en0 c1_2 c1_1 c1_0 c2_2 c2_1 c2_0
+.subckt state_levels bias_en cell_en2 cell_en1 cell_en0
++ c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
 + weight=1 c1=0 c2=0
 vbias_en bias_en 0 {vdd}
 vcell_en2 cell_en2 0 {vdd*bit(weight,2)}
 vcell_en1 cell_en1 0 {vdd*bit(weight,1)}
 vcell_en0 cell_en0 0 {vdd*bit(weight,0)}
-vc1_2 c1_2 0 {vdd*bit(c1,2)}
-vc1_1 c1_1 0 {vdd*bit(c1,1)}
-vc1_0 c1_0 0 {vdd*bit(c1,0)}
-vc2_2 c2_2 0 {vdd*bit(c2,2)}
-vc2_1 c2_1 0 {vdd*bit(c2,1)}
-vc2_0 c2_0 0 {vdd*bit(c2,0)}
+vc1_0 c1_0 0 {c1 > 0 ? vdd : 0}
+vc1_1 c1_1 0 {c1 > 1 ? vdd : 0}
+vc1_2 c1_2 0 {c1 > 2 ? vdd : 0}
+vc1_3 c1_3 0 {c1 > 3 ? vdd : 0}
+vc1_4 c1_4 0 {c1 > 4 ? vdd : 0}
+vc1_5 c1_5 0 {c1 > 5 ? vdd : 0}
+vc1_6 c1_6 0 {c1 > 6 ? vdd : 0}
+vc2_0 c2_0 0 {c2 > 0 ? vdd : 0}
+vc2_1 c2_1 0 {c2 > 1 ? vdd : 0}
+vc2_2 c2_2 0 {c2 > 2 ? vdd : 0}
+vc2_3 c2_3 0 {c2 > 3 ? vdd : 0}
+vc2_4 c2_4 0 {c2 > 4 ? vdd : 0}
+vc2_5 c2_5 0 {c2 > 5 ? vdd : 0}
+vc2_6 c2_6 0 {c2 > 6 ? vdd : 0}
 .ends state_levels
 
 * Bench supply
@@ -32,33 +41,18 @@ vdd vdd 0 {vdd}
 .param f0=2.44e9 pavs_dbm=-15
 vemf emf 0 sin(0 {sqrt(8*50*1e-3*10**(pavs_dbm/10))} {f0})
 
-* Mode 1
-xlevels_m1 m1_bias_en m1_cell_en2 m1_cell_en1 m1_cell_en0 m1_c1_2 m1_c1_1 m1_c1_0
-+ m1_c2_2 m1_c2_1 m1_c2_0 state_levels weight=1 c1={c1_m1} c2={c2_m1}
-rsource_m1 emf m1_in 50
-rload_m1 m1_out 0 50
-xdut_m1 m1_in m1_out vdd 0 m1_bias_en m1_cell_en2 m1_cell_en1 m1_cell_en0
-+ m1_c1_2 m1_c1_1 m1_c1_0 m1_c2_2 m1_c2_1 m1_c2_0 hoyden_pa
-
-* Mode 7
-xlevels_m7 m7_bias_en m7_cell_en2 m7_cell_en1 m7_cell_en0 m7_c1_2 m7_c1_1 m7_c1_0
-+ m7_c2_2 m7_c2_1 m7_c2_0 state_levels weight=7 c1={c1_m7} c2={c2_m7}
-rsource_m7 emf m7_in 50
-rload_m7 m7_out 0 50
-xdut_m7 m7_in m7_out vdd 0 m7_bias_en m7_cell_en2 m7_cell_en1 m7_cell_en0
-+ m7_c1_2 m7_c1_1 m7_c1_0 m7_c2_2 m7_c2_1 m7_c2_0 hoyden_pa
-
+${instances}
 .control
 op
 print ${levels}
-save v(emf) v(m1_out) v(m7_out)
+save ${outputs}
 tran ${step} ${stop} 0 ${step}
 let simulated_end = time[length(time)-1]
 print simulated_end
-linearize v(emf) v(m1_out) v(m7_out)
+linearize ${outputs}
 set wr_singlescale
 set wr_vecnames
-wrdata ${waves} v(emf) v(m1_out) v(m7_out)
+wrdata ${waves} ${outputs}
 quit
 .endc
 .end

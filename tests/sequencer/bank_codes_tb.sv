@@ -11,14 +11,23 @@ module bank_codes_tb;
     logic       rst_n = 1'b0;
     logic [2:0] mode  = 3'd0;
     logic       bias_en;
-    logic [2:0] cell_en, c1, c2;
+    logic [2:0] cell_en;
+    logic [6:0] c1, c2;
 
     hoyden_pa_sequencer dut (.*);
 
     always #5 clk = ~clk;
 
-    logic [9:0] outputs_last;
+    logic [17:0] outputs_last;
     int         last_change;
+
+    // Cells on in a bank, or -1 where the lines are no thermometer code
+    function automatic int cells(input logic [6:0] lines);
+        for (int count = 0; count <= 7; count++)
+            if (lines === 7'((8'd1 << count) - 8'd1))
+                return count;
+        return -1;
+    endfunction
 
     initial begin
         for (int target = 1; target <= 7; target++) begin
@@ -42,8 +51,10 @@ module bank_codes_tb;
             else if (bias_en !== 1'b1 || cell_en !== target[2:0] || last_change > RUN_CLOCKS - QUIET_CLOCKS)
                 $display("mode %0d unsettled: weight %0d, bias %b, last move at clock %0d",
                          target, cell_en, bias_en, last_change);
+            else if (cells(c1) < 0 || cells(c2) < 0)
+                $display("mode %0d lines c1 %b c2 %b are no thermometer code", target, c1, c2);
             else
-                $display("mode %0d c1 %0d c2 %0d", target, c1, c2);
+                $display("mode %0d c1 %0d c2 %0d", target, cells(c1), cells(c2));
         end
 
         $display("modes done");

@@ -10,7 +10,8 @@ module hoyden_pa_sequencer_reset_tb;
     logic       rst_n;
     logic [2:0] mode;
     logic       bias_en;
-    logic [2:0] cell_en, c1, c2;
+    logic [2:0] cell_en;
+    logic [6:0] c1, c2;
 
     hoyden_pa_sequencer dut (.*);
 
@@ -26,11 +27,11 @@ module hoyden_pa_sequencer_reset_tb;
 
     always @(negedge clk) begin
         if (checking) begin
-            logic [9:0] outputs;
+            logic [17:0] outputs;
             int         unknown;
             outputs = {bias_en, cell_en, c1, c2};
             unknown = 0;
-            for (int bit_index = 0; bit_index < 10; bit_index++)
+            for (int bit_index = 0; bit_index < 18; bit_index++)
                 if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
                     unknown++;
             if (unknown != 0)

@@ -20,7 +20,8 @@ module hoyden_pa_sequencer_tb;
     logic       rst_n = 1'b1;
     logic [2:0] mode  = 3'd0;
     logic       bias_en;
-    logic [2:0] cell_en, c1, c2;
+    logic [2:0] cell_en;
+    logic [6:0] c1, c2;
 
     real        a_in;
     real        a_out, i_dd_ma;
@@ -50,13 +51,21 @@ module hoyden_pa_sequencer_tb;
         return int'($time / 10);
     endfunction
 
-    function automatic logic [5:0] codes_of(input int cap_mode);
-        return dut.bank_codes(cap_mode[2:0]);
+    function automatic logic [13:0] codes_of(input int cap_mode);
+        return dut.bank_lines(cap_mode[2:0]);
+    endfunction
+
+    // Cells on in a bank, or -1 where the lines are no thermometer code
+    function automatic int cells(input logic [6:0] lines);
+        for (int count = 0; count <= 7; count++)
+            if (lines === 7'((8'd1 << count) - 8'd1))
+                return count;
+        return -1;
     endfunction
 
     // Two modes may share codes, so the highest mode that has the applied codes is taken
     // as the cap mode, which is the network that the cells actually see.
-    function automatic int cap_mode_of(input logic [5:0] codes);
+    function automatic int cap_mode_of(input logic [13:0] codes);
         int found = 0;
         for (int m = 1; m <= 7; m++)
             if (codes_of(m) === codes)
@@ -77,7 +86,7 @@ module hoyden_pa_sequencer_tb;
     // With at most one unit on, the codes go straight to the target's, and with more on they
     // move one mode at a time, ahead of each step up
     function automatic move_kind due_move(input int target, input logic bias, input int weight,
-                                          input int cap, input logic [5:0] codes);
+                                          input int cap, input logic [13:0] codes);
         if (target == 0 && weight != 0)
             return STEP_DOWN;
         if (target == 0 && bias)
@@ -119,7 +128,7 @@ module hoyden_pa_sequencer_tb;
     logic       reset_seen = 1'b0;
     logic       bias_last;
     logic [2:0] weight_last;
-    logic [5:0] codes_last;
+    logic [13:0] codes_last;
     real        output_last;
     int         last_move  = -1000;
     int         wake_start = -1000;
@@ -151,12 +160,14 @@ module hoyden_pa_sequencer_tb;
                 fail($sformatf("unknown output %b %b %b %b", bias_en, cell_en, c1, c2));
             end else begin
                 cap = cap_mode_of({c1, c2});
-                if (cap == 0)
-                    fail($sformatf("codes c1=%0d c2=%0d belong to no mode", c1, c2));
+                if (cells(c1) < 0 || cells(c2) < 0)
+                    fail($sformatf("bank lines c1=%b c2=%b are no thermometer code", c1, c2));
+                else if (cap == 0)
+                    fail($sformatf("codes c1=%0d c2=%0d belong to no mode", cells(c1), cells(c2)));
                 else if (cell_en > cap)
                     fail($sformatf("weight %0d above cap mode %0d", cell_en, cap));
                 else if (!state_known)
-                    fail($sformatf("the model has no state for c1=%0d c2=%0d", c1, c2));
+                    fail($sformatf("the model has no state for c1=%0d c2=%0d", cells(c1), cells(c2)));
                 if (cell_en != 3'd0 && !bias_en)
                     fail($sformatf("weight %0d with the bias off", cell_en));
 
@@ -198,7 +209,7 @@ module hoyden_pa_sequencer_tb;
                             fail($sformatf("%s where %s is due towards mode %0d", seen.name(), due.name(), target_before));
                     end
                     if (seen == CODES && {c1, c2} !== codes_of(next_cap(target_before, weight_last, cap_before)))
-                        fail($sformatf("codes c1=%0d c2=%0d are not those of mode %0d", c1, c2,
+                        fail($sformatf("codes c1=%0d c2=%0d are not those of mode %0d", cells(c1), cells(c2),
                                        next_cap(target_before, weight_last, cap_before)));
 
                     if (changes > 0) begin
@@ -247,7 +258,7 @@ module hoyden_pa_sequencer_tb;
     endtask
 
     task automatic wait_move(input int limit, output int at);
-        logic [9:0] start;
+        logic [17:0] start;
         start = {bias_en, cell_en, c1, c2};
         at = -1;
         repeat (limit) begin
@@ -286,7 +297,7 @@ module hoyden_pa_sequencer_tb;
                                 input logic bias);
         if (cell_en !== weight[2:0] || {c1, c2} !== codes_of(cap_mode) || bias_en !== bias)
             fail($sformatf("%s: state (%0d, c1=%0d c2=%0d, bias %b), expected (%0d, mode %0d codes, bias %b)",
-                           name, cell_en, c1, c2, bias_en, weight, cap_mode, bias));
+                           name, cell_en, cells(c1), cells(c2), bias_en, weight, cap_mode, bias));
         if (weight != 0 && dut.cap_mode !== cap_mode[2:0])
             fail($sformatf("%s: internal cap mode %0d, expected %0d", name, dut.cap_mode, cap_mode));
     endtask
@@ -376,7 +387,7 @@ module hoyden_pa_sequencer_tb;
             wait_move(40, at);
             if (cell_en !== step[2:0] || {c1, c2} !== codes_of(7))
                 fail($sformatf("power-down: weight %0d with c1=%0d c2=%0d, expected %0d with mode 7 codes",
-                               cell_en, c1, c2, step));
+                               cell_en, cells(c1), cells(c2), step));
         end
         wait_move(40, at);
         expect_state("power-down codes last", 1, 1, 1'b1);
@@ -501,7 +512,7 @@ module hoyden_pa_sequencer_tb;
         #4 mode = 3'd4;
         wait_move(20, at);
         if ({c1, c2} !== codes_of(4))
-            fail($sformatf("skewed bus: first move to c1=%0d c2=%0d, expected mode 4 codes", c1, c2));
+            fail($sformatf("skewed bus: first move to c1=%0d c2=%0d, expected mode 4 codes", cells(c1), cells(c2)));
         settle("skewed bus", 4, 4);
 
         // Two equal samples must be taken

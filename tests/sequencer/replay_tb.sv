@@ -8,7 +8,8 @@ module replay_tb;
     logic       rst_n = 1'b1;
     logic [2:0] mode  = 3'd0;
     logic       bias_en;
-    logic [2:0] cell_en, c1, c2;
+    logic [2:0] cell_en;
+    logic [6:0] c1, c2;
 
     hoyden_pa_sequencer dut (.*);
 
@@ -65,11 +66,19 @@ module replay_tb;
 
     // Moves are reported at the clock edge that makes them, so the printed time is the
     // edge's own time on the whole run's grid
-    logic [9:0] outputs_last;
+    logic [17:0] outputs_last;
+
+    // Cells on in a bank, or -1 where the lines are no thermometer code
+    function automatic int cells(input logic [6:0] lines);
+        for (int count = 0; count <= 7; count++)
+            if (lines === 7'((8'd1 << count) - 8'd1))
+                return count;
+        return -1;
+    endfunction
 
     initial begin
         #1;
-        outputs_last = 10'bx;
+        outputs_last = 18'bx;
         #(stop - 1);
         $display("replay done");
         $finish;
@@ -77,7 +86,8 @@ module replay_tb;
 
     always @(bias_en, cell_en, c1, c2) begin
         if ({bias_en, cell_en, c1, c2} !== outputs_last && rst_n === 1'b1)
-            $display("move %0d %0d %0d %0d %0d", $time - edge_time / 2, bias_en, cell_en, c1, c2);
+            $display("move %0d %0d %0d %0d %0d", $time - edge_time / 2, bias_en, cell_en,
+                     cells(c1), cells(c2));
         outputs_last = {bias_en, cell_en, c1, c2};
     end
 
