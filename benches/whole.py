@@ -73,6 +73,7 @@ class Window(NamedTuple):
     moves: tuple
     start: int
     stop: int
+    bias_moves: tuple = ()
 
     @property
     def last_move(self):
@@ -169,15 +170,18 @@ def schedule(codes, sequence=SEQUENCE):
         first = edge_after(change) + TAKE_EDGES * PERIOD
         if last_move and first - last_move < STEP_CLOCKS * PERIOD:
             raise BenchError(f"mode {mode} would move {first - last_move} ps after the last move")
+        bias_before = bias_en
         times, bias_en, weight, cap = moves(first, bias_en, weight, cap, mode, codes)
         if not times:
             raise BenchError(f"mode {mode} makes no move, so its window has no step to follow")
         last_move = times[-1]
+        bias_moves = (times[0],) if bias_en and not bias_before else ()
+        bias_moves += (times[-1],) if bias_before and not bias_en else ()
 
         start = last_move + SETTLE
         stop = start + WINDOW
         changes.append((change, mode))
-        windows.append(Window(name, mode, cap, tuple(times), start, stop))
+        windows.append(Window(name, mode, cap, tuple(times), start, stop, bias_moves))
 
         # Modes change halfway between clock edges
         change = math.ceil(stop / PERIOD) * PERIOD
@@ -292,9 +296,12 @@ def check_end(log_text, stop, log):
     spice_run.check_end(log_text, stop * 1e-12, log)
 
 
-def steady_gain(name, time, emf, output, start, stop):
-    """Gain of a steady tone over a window, which must read the same in both of its halves."""
+def steady_gain(name, time, emf, output, start, stop, steady=True):
+    """Gain of a steady tone over a window, which must read the same in both of its halves
+    unless steady is false."""
     gain = float(tone_gain_db(time, emf, output, F0, [(start, stop)])[0])
+    if not steady:
+        return gain
     middle = start + WINDOW_CYCLES // 2 / F0
     halves = tone_gain_db(time, emf, output, F0, [(start, middle), (middle, stop)])
     if abs(halves[1] - halves[0]) > HALF_WINDOW_DRIFT_DB:
@@ -307,7 +314,10 @@ def transient_gain(folder, window, vdd, codes):
     names = [f"{window.name}_{vector}" for vector in ["time", "emf", "rf_out"] + CONTROLS]
     waves = read_wrdata(folder / f"whole_{window.name}.txt", required=names)
     time, emf, output = (waves[name] for name in names[:3])
-    gain = steady_gain(window.name, time, emf, output, window.start * 1e-12, window.stop * 1e-12)
+    # With the bias off the output is the isolation, which keeps falling for microseconds as
+    # the bias nodes discharge, so mode 0's window is read without the drift check.
+    gain = steady_gain(window.name, time, emf, output, window.start * 1e-12, window.stop * 1e-12,
+                       steady=window.mode != 0)
 
     state, problems = window_state(waves, window, vdd)
     expected = expected_state(window.mode, codes, window.cap)
@@ -376,7 +386,12 @@ def simulate(folder, header, netlist, changes, windows, stop):
 
 
 def step_figures(folder, windows):
-    """Largest dip, overshoot and settling error over every step after the first settled window."""
+    """Largest dip, overshoot and settling error over every step after the first settled window.
+
+    A bias move (off into mode 0, or the wake out of it) counts in the dip and the overshoot
+    but not in the settling. Its level with the bias off is the isolation, 60 dB or more under
+    one unit, and that level keeps drifting long after the move.
+    """
     waves = read_wrdata(folder / "whole_envelope.txt", required=["envelope_time", "envelope_rf_out"])
     times, envelope = cycle_envelope(waves["envelope_time"], waves["envelope_rf_out"], F0,
                                      windows[0].start * 1e-12, windows[-1].stop * 1e-12)
@@ -385,17 +400,23 @@ def step_figures(folder, windows):
         inside = (times >= window.start * 1e-12) & (times < window.stop * 1e-12)
         return float(np.mean(20 * np.log10(envelope[inside])))
 
-    steps = []
+    steps, bias_moves = [], set()
     for before, window in zip(windows, windows[1:]):
         end = (window.moves[-1] + STEP_CLOCKS * PERIOD) * 1e-12
         steps += step_response(times, envelope, [move * 1e-12 for move in window.moves], end,
                                level(before), level(window))
+        bias_moves.update(window.bias_moves)
+    settling = []
     for step in steps:
-        print(f"whole: step at {step.start * 1e9:.1f} ns, {step.before_db:.2f} to {step.after_db:.2f} dBV,"
+        bias_move = round(step.start * 1e12) in bias_moves
+        if not bias_move:
+            settling.append(step.settle_db)
+        print(f"whole: {'bias move' if bias_move else 'step'} at {step.start * 1e9:.1f} ns,"
+              f" {step.before_db:.2f} to {step.after_db:.2f} dBV,"
               f" dip {step.dip_db:.3f} dB, overshoot {step.overshoot_db:.3f} dB,"
-              f" settling {step.settle_db:.3f} dB", file=sys.stderr)
+              f" settling {step.settle_db:.3f} dB{' (not read)' if bias_move else ''}", file=sys.stderr)
     return (max(step.dip_db for step in steps), max(step.overshoot_db for step in steps),
-            max(step.settle_db for step in steps))
+            max(settling))
 
 
 def measure(folder, windows, stop, vdd, codes, transient_text, reference_text):

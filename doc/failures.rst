@@ -519,3 +519,29 @@ Power step at a far code move
    make code moves with several units on, whose bank glitch the whole run does not cover. A
    bank switch whose turn-on waits for the turn-off of the others would mend it, and is not
    built.
+
+Changes between high modes and through shutdown
+-----------------------------------------------
+
+Bank glitch at code moves with several units on
+   A whole run from mode 3 to 7 and back fell 1.58 dB (tt) and 1.57 dB (ss_hot) below its
+   levels, worst at the code move of modes 6 to 5 with three units on, where c1 went from 111
+   to 100 and c2 from 100 to 011. Every code move in which some bank bits turned off while
+   others turned on dipped 0.6 to 1.6 dB. Each bank was driven as binary groups of 4, 2 and 1
+   cells, and a bank switch turns on faster than it turns off, so for about 15 ns such a move
+   held seven cells or none. Clearing the falling bits first would pass through an empty bank
+   instead (about 28 ohm at the drain against about 13 ohm at both ends, up to 3.3 dB on the
+   tone) and would double the settling.
+
+   Each bank's seven identical cells now take their own gate line, and the sequencer drives
+   them as a thermometer code (a count of k turns on cells 0 to k-1). The lines come from
+   flip-flops in the sequencer rather than from a decoder beside the banks, since a decoder
+   after a binary register could glitch through other counts while the code changes. A code
+   move therefore only adds cells to a bank or only removes them. The codes still move one mode
+   at a time with more than one unit on, because the model's output would otherwise step by
+   more than one unit's worth (see "Power step at a far code move"). The states that the
+   sequencer holds are the same 35 pairs as before, so steps covers them unchanged.
+
+   The whole run from mode 3 to 7 and back (``signoff sim signoff/hoyden_pa.toml whole_high
+   --corner tt --samples 0``, drawn core) now dips at most 0.66 dB, at the weight step from 3
+   to 4 and not at a code move. The worst code move dips 0.42 dB (modes 5 to 4 at weight 3).

@@ -45,6 +45,9 @@ def test_shutdown_schedule(whole):
     assert np.all(np.diff(shutdown.moves) == whole.STEP_CLOCKS * whole.PERIOD)
     assert back.moves[1] - back.moves[0] == whole.WAKE_CLOCKS * whole.PERIOD
     assert shutdown.cap == 7
+    assert wake.bias_moves == (wake.moves[0],)
+    assert shutdown.bias_moves == (shutdown.moves[-1],)
+    assert back.bias_moves == (back.moves[0],)
     assert whole.expected_state(0, CODES, shutdown.cap) == (0, 0, 5, 6)
     assert whole.expected_state(3, CODES) == (1, 3, 1, 2)
     assert [mode for _, mode in changes] == [7, 0, 7]
@@ -77,3 +80,48 @@ def test_thermometer_lines(whole):
     assert whole.cells(bits, "c2") is None
     assert whole.cells({f"c1_{cell}": 0 for cell in range(7)}, "c1") == 0
     assert whole.cells({f"c1_{cell}": 1 for cell in range(7)}, "c1") == 7
+
+
+def write_envelope(folder, windows, amplitude):
+    """A tone of F0 whose amplitude follows amplitude(t), on the run's 10 ps grid."""
+    step = 10e-12
+    time = np.arange(windows[0].start * 1e-12, windows[-1].stop * 1e-12 + 1e-9, step)
+    wave = amplitude(time) * np.sin(2 * np.pi * 2.44e9 * time)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "whole_envelope.txt", "w") as stream:
+        stream.write("envelope_time envelope_rf_out\n")
+        np.savetxt(stream, np.column_stack([time, wave]))
+
+
+def test_step_figures_set_bias_moves_aside_from_settling(whole, tmp_path):
+    # One weight step from 1 V to 0.5 V that dips to 0.4 V for 10 ns and sits 1% high until
+    # 10 ns before its end, then a bias move to 1 mV that drifts down by a factor of 2
+    window = 50_000
+    first = whole.Window("m2", 2, 2, (0,), 0, window)
+    step_at, bias_at = 100_000, 180_000
+    second = whole.Window("m0", 0, 2, (step_at, bias_at), 400_000, 400_000 + window, (bias_at,))
+
+    def amplitude(time):
+        level = np.where(time < step_at * 1e-12, 1.0, 0.5)
+        level = np.where((time >= 110e-9) & (time < 120e-9), 0.4, level)
+        level = np.where((time >= 150e-9) & (time < 170e-9), 0.5 * 1.01, level)
+        after = time >= bias_at * 1e-12
+        return np.where(after, 1e-3 * (1 + np.exp(-(time - 180e-9) / 100e-9)), level)
+
+    write_envelope(tmp_path, [first, second], amplitude)
+    dip, overshoot, settle = whole.step_figures(tmp_path, [first, second])
+    assert dip == pytest.approx(20 * np.log10(0.5 / 0.4), abs=0.05)
+    assert settle == pytest.approx(20 * np.log10(1.01), abs=0.02)
+    assert overshoot < 0.05
+
+    # Read as a weight step, the bias move's drift would set the settling
+    plain = second._replace(bias_moves=())
+    _, _, settle = whole.step_figures(tmp_path, [first, plain])
+    assert settle > 1.0
+
+
+def test_step_figures_need_the_envelope(whole, tmp_path):
+    first = whole.Window("m1", 1, 1, (0,), 0, 50_000)
+    second = whole.Window("m7", 7, 7, (100_000,), 400_000, 450_000)
+    with pytest.raises(Exception):
+        whole.step_figures(tmp_path, [first, second])
