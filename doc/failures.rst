@@ -543,5 +543,28 @@ Bank glitch at code moves with several units on
    sequencer holds are the same 35 pairs as before, so steps covers them unchanged.
 
    The whole run from mode 3 to 7 and back (``signoff sim signoff/hoyden_pa.toml whole_high
-   --corner tt --samples 0``, drawn core) now dips at most 0.66 dB, at the weight step from 3
-   to 4 and not at a code move. The worst code move dips 0.42 dB (modes 5 to 4 at weight 3).
+   --corner tt --samples 0`` on branch wt-steps, drawn core) now dips at most 0.66 dB, at the
+   weight step from 3 to 4 and not at a code move. The worst code move dips 0.42 dB (modes 5
+   to 4 at weight 3). The run from mode 1 to 7 and back dips 0.82 dB at tt, at the code move
+   from mode 7's codes to mode 1's with one unit on, which only removes cells.
+
+Restart after mode 0
+   A whole run from mode 7 to 0 and back stops with a timestep too small when the bias comes
+   on again, while the wake from reset passes. In the run of ``signoff sim
+   signoff/hoyden_pa.toml whole_wake --corner tt --samples 0`` on branch wt-steps it stopped at
+   2225.385 ns, after 350 ns with the bias off, with ngspice pointing at the drain of the vcas
+   feed. The clock edge is at 2225.0 ns, and with the bridge and d_cosim delays the sequencer's
+   bias_en starts its 100 ps ramp at about 2225.38 ns. The step had been cut to 1.25e-23 s, so
+   Newton failed to converge at steps far too short for any node of the circuit to move.
+
+   We tried two things on the same deck and corner. With the controls from ideal sources
+   through the same kit buffers (tone on, one cell of weight 4 turned off, the bias off for
+   400 ns and on again) the amplifier restarted and settled, with vcas back at 1.63 V and
+   vbias_pa at 0.77 V 150 ns later. The run of modes 3 to 0 and back through d_cosim also
+   restarted cleanly. While the bias is off the reference's inner nodes float (d2 and rsrc sit
+   near -0.16 and -0.2 V and the cascode replica's cmid near 0.25 V), so small pull-downs on
+   these three nodes were tried as a defined off state. The run from mode 7 then stopped at the
+   same 2225.385 ns, now pointing at gr. Since the fault keeps its time and does not follow
+   the bias, we take it to lie in the mixed-signal run (the event from d_cosim meeting a
+   rejected analog step) rather than in the circuit. It is not mended, the pull-downs were not
+   kept, and the four rows of whole_wake stay on the pending list.
