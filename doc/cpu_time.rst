@@ -22,6 +22,12 @@ runs were not kept. Every ngspice run is one thread.
    * - whole
      - 2.37 us of the whole amplifier with its sequencer, and a 301 ns reference of modes 1 and 7
      - 18 min 30 s (783 s transient, 327 s reference)
+   * - whole_high
+     - 2.77 us from mode 3 to 7 and back, and the reference of modes 3 and 7
+     - 23 min 4 s (1076 s transient, 308 s reference), single run
+   * - whole_wake
+     - 3.33 us from mode 7 to 0 and back, and the reference of mode 7
+     - no figure, the transient stops at the restart (see Design failures)
    * - model
      - in each of the seven modes an AC point, the coarse staircase and a 7-step fine staircase
        for the fit, then the sweeps of compression_m7 and compression_m1; the model in Icarus
@@ -40,6 +46,10 @@ runs were not kept. Every ngspice run is one thread.
    * - sequencer_flow
      - the OpenROAD flow of the sequencer on two threads
      - about 1 min 22 s (73.5 s user and 8.9 s system in one run of signoff sim sequencer_flow outside CI)
+
+The rows marked as single runs come from `signoff sim` at tt on branch wt-steps, with the
+thermometer-coded banks. There the whole bench itself took 20 min 39 s (877 s transient, 362 s
+reference).
 
 The whole CI run of commit c3e6a1e took 44 minutes of wall time on 8 cores while sharing them.
 The load-pull (`make loadpull`) ran 28 compression staircases on 4 parallel jobs in about 15
