@@ -63,6 +63,9 @@ CELLS = 7
 CONTROLS = (["bias_en", "cell_en2", "cell_en1", "cell_en0"]
             + [f"c1_{cell}" for cell in reversed(range(CELLS))]
             + [f"c2_{cell}" for cell in reversed(range(CELLS))])
+# hoyden_pa takes each bank's lines from cell 0 up
+DUT_PORTS = (["bias_en", "cell_en2", "cell_en1", "cell_en0"]
+             + [f"c1_{cell}" for cell in range(CELLS)] + [f"c2_{cell}" for cell in range(CELLS)])
 DEFAULT_MODES = (1, 7, 1)
 
 
@@ -246,11 +249,12 @@ def reference_instances(modes):
     lines = []
     for mode in modes:
         nets = " ".join(f"m{mode}_{control}" for control in CONTROLS)
+        ports = " ".join(f"m{mode}_{control}" for control in DUT_PORTS)
         lines += [f"* Mode {mode}",
                   f"xlevels_m{mode} {nets} state_levels weight={mode} c1={{c1_m{mode}}} c2={{c2_m{mode}}}",
                   f"rsource_m{mode} emf m{mode}_in 50",
                   f"rload_m{mode} m{mode}_out 0 50",
-                  f"xdut_m{mode} m{mode}_in m{mode}_out vdd 0 {nets} hoyden_pa",
+                  f"xdut_m{mode} m{mode}_in m{mode}_out vdd 0 {ports} hoyden_pa",
                   ""]
     return "\n".join(lines)
 

@@ -568,3 +568,11 @@ Restart after mode 0
    the bias, we take it to lie in the mixed-signal run (the event from d_cosim meeting a
    rejected analog step) rather than in the circuit. It is not mended, the pull-downs were not
    kept, and the four rows of whole_wake stay on the pending list.
+
+Reference banks lit from the far end
+   The first runs of the reconnected whole benches (whole and whole_high at tt, whole_high at
+   ss_hot) wired the reference amplifiers' bank lines in the order of the sequencer's output
+   vector, cell 6 first, so a code of k lit cells 6 down to 7-k instead of 0 to k-1. The cells
+   are identical and only their place in the drawn bank differs, and the agreement rows read
+   0.026 and 0.060 dB at tt. The reference now wires cell 0 first, as the amplifier's own
+   subcircuit lists its ports, and a test compares the two lists.

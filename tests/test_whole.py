@@ -69,6 +69,11 @@ def test_reference_holds_each_mode_once(whole):
     text = whole.reference_instances(modes)
     assert text.count(" hoyden_pa\n") == 2
     assert "xlevels_m3 " in text and "weight=3 c1={c1_m3} c2={c2_m3}" in text
+    # The amplifier takes cell 0 of each bank first, as its subcircuit lists them
+    dut = next(line for line in text.splitlines() if line.startswith("xdut_m3 "))
+    ports = dut.split()[5:-1]
+    top = (ROOT / "spice" / "hoyden_pa.spice").read_text().split(".subckt hoyden_pa ")[1].splitlines()[0]
+    assert [port.removeprefix("m3_") for port in ports] == top.split()[4:]
     _, windows, _ = whole.schedule(CODES, whole.sequence_of([7, 0, 7]))
     assert whole.reference_modes(windows) == [7]
 
