@@ -564,9 +564,11 @@ Restart after mode 0
    restarted cleanly. While the bias is off the reference's inner nodes float (d2 and rsrc sit
    near -0.16 and -0.2 V and the cascode replica's cmid near 0.25 V), so small pull-downs on
    these three nodes were tried as a defined off state. The run from mode 7 then stopped at the
-   same 2225.385 ns, now pointing at gr. Since the fault keeps its time and does not follow
-   the bias, we take it to lie in the mixed-signal run (the event from d_cosim meeting a
-   rejected analog step) rather than in the circuit. It is not mended, the pull-downs were not
+   same 2225.385 ns, now pointing at gr. With the d_cosim delay raised from 300 to 320 ps (no
+   pull-downs) it stopped 20 ps later, at 2225.405 ns, pointing at the supply branch. The stop
+   thus follows the sequencer's output event and not the bias, so we take the fault to lie in
+   the mixed-signal run (the event from d_cosim meeting the analog step) rather than in the
+   circuit, although why only this restart trips it was not found. It is not mended, the pull-downs were not
    kept, and the four rows of whole_wake stay on the pending list.
 
 Reference banks lit from the far end
