@@ -546,7 +546,8 @@ Bank glitch at code moves with several units on
    --corner tt --samples 0`` on branch wt-steps, drawn core) now dips at most 0.66 dB, at the
    weight step from 3 to 4 and not at a code move. The worst code move dips 0.42 dB (modes 5
    to 4 at weight 3). At ss_hot (same command) it dips 0.80 dB and overshoots 0.47 dB, both at
-   the cell swap of the weight step from 3 to 4, and the worst code move dips 0.42 dB. The run
+   the cell swap of the weight step from 3 to 4, and the worst code move dips 0.42 dB. At ff_cold
+   it dips 0.57 dB and overshoots 0.18 dB, with the new reference wiring. The run
    from mode 1 to 7 and back dips 0.82 dB at tt, at the code move from mode 7's codes to mode
    1's with one unit on, which only removes cells.
 
