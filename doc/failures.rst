@@ -663,6 +663,68 @@ Power step at a far code move
    bank switch whose turn-on waits for the turn-off of the others would mend it, and is not
    built.
 
+Changes between high modes and through shutdown
+-----------------------------------------------
+
+Bank glitch at code moves with several units on
+   A whole run from mode 3 to 7 and back fell 1.58 dB (tt) and 1.57 dB (ss_hot) below its
+   levels, worst at the code move of modes 6 to 5 with three units on, where c1 went from 111
+   to 100 and c2 from 100 to 011. Every code move in which some bank bits turned off while
+   others turned on dipped 0.6 to 1.6 dB. Each bank was driven as binary groups of 4, 2 and 1
+   cells, and a bank switch turns on faster than it turns off, so for about 15 ns such a move
+   held seven cells or none. Clearing the falling bits first would pass through an empty bank
+   instead (about 28 ohm at the drain against about 13 ohm at both ends, up to 3.3 dB on the
+   tone) and would double the settling.
+
+   Each bank's seven identical cells now take their own gate line, and the sequencer drives
+   them as a thermometer code (a count of k turns on cells 0 to k-1). The lines come from
+   flip-flops in the sequencer rather than from a decoder beside the banks, since a decoder
+   after a binary register could glitch through other counts while the code changes. A code
+   move therefore only adds cells to a bank or only removes them. The codes still move one mode
+   at a time with more than one unit on, because the model's output would otherwise step by
+   more than one unit's worth (see "Power step at a far code move"). The states that the
+   sequencer holds are the same 35 pairs as before, so steps covers them unchanged.
+
+   The whole run from mode 3 to 7 and back (``signoff sim signoff/hoyden_pa.toml whole_high
+   --corner tt --samples 0`` on branch wt-steps, drawn core) now dips at most 0.66 dB, at the
+   weight step from 3 to 4 and not at a code move. The worst code move dips 0.42 dB (modes 5
+   to 4 at weight 3). At ss_hot (same command) it dips 0.80 dB and overshoots 0.47 dB, both at
+   the cell swap of the weight step from 3 to 4, and the worst code move dips 0.42 dB. At ff_cold
+   it dips 0.57 dB and overshoots 0.18 dB, with the new reference wiring. The run
+   from mode 1 to 7 and back dips 0.82 dB at tt, at the code move from mode 7's codes to mode
+   1's with one unit on, which only removes cells.
+
+Restart after mode 0
+   A whole run from mode 7 to 0 and back stops with a timestep too small when the bias comes
+   on again, while the wake from reset passes. In the run of ``signoff sim
+   signoff/hoyden_pa.toml whole_wake --corner tt --samples 0`` on branch wt-steps it stopped at
+   2225.385 ns, after 350 ns with the bias off, with ngspice pointing at the drain of the vcas
+   feed. The clock edge is at 2225.0 ns, and with the bridge and d_cosim delays the sequencer's
+   bias_en starts its 100 ps ramp at about 2225.38 ns. The step had been cut to 1.25e-23 s, so
+   Newton failed to converge at steps far too short for any node of the circuit to move.
+
+   We tried two things on the same deck and corner. With the controls from ideal sources
+   through the same kit buffers (tone on, one cell of weight 4 turned off, the bias off for
+   400 ns and on again) the amplifier restarted and settled, with vcas back at 1.63 V and
+   vbias_pa at 0.77 V 150 ns later. The run of modes 3 to 0 and back through d_cosim also
+   restarted cleanly. While the bias is off the reference's inner nodes float (d2 and rsrc sit
+   near -0.16 and -0.2 V and the cascode replica's cmid near 0.25 V), so small pull-downs on
+   these three nodes were tried as a defined off state. The run from mode 7 then stopped at the
+   same 2225.385 ns, now pointing at gr. With the d_cosim delay raised from 300 to 320 ps (no
+   pull-downs) it stopped 20 ps later, at 2225.405 ns, pointing at the supply branch. The stop
+   thus follows the sequencer's output event and not the bias, so we take the fault to lie in
+   the mixed-signal run (the event from d_cosim meeting the analog step) rather than in the
+   circuit, although why only this restart trips it was not found. It is not mended, the pull-downs were not
+   kept, and the four rows of whole_wake stay on the pending list.
+
+Reference banks lit from the far end
+   The first runs of the reconnected whole benches (whole and whole_high at tt, whole_high at
+   ss_hot) wired the reference amplifiers' bank lines in the order of the sequencer's output
+   vector, cell 6 first, so a code of k lit cells 6 down to 7-k instead of 0 to k-1. The cells
+   are identical and only their place in the drawn bank differs, and the agreement rows read
+   0.026 and 0.060 dB at tt. The reference now wires cell 0 first, as the amplifier's own
+   subcircuit lists its ports, and a test compares the two lists.
+
 Bench tools
 -----------
 
