@@ -717,6 +717,16 @@ Restart after mode 0
    circuit, although why only this restart trips it was not found. It is not mended, the pull-downs were not
    kept, and the four rows of whole_wake stay on the pending list.
 
+   Six more runs of the same deck, each with one change, were then made by hand with ngspice
+   on the deck that signoff had written (tt, run to 2.5 us). With rshunt of 1e12 ohm, with
+   gmin of 1e-10 and with abstol of 1e-10 and vntol of 1e-5, the run stopped at the same
+   2225.385 ns, pointing at the supply branch. With the output bridges' edges at 200 ps, with
+   their undefined level at 0 V, and with a 5 ps step, the run stopped earlier, at 405.382 ns,
+   which is the wake from reset, pointing at the internal source node of the bias's xm3. So the
+   wake from reset is as fragile as the restart and passes in the plain run only, and the
+   bias's start-up at the bias_en edge is the likely seat of the fault rather than the state
+   that mode 7 leaves behind.
+
 Reference banks lit from the far end
    The first runs of the reconnected whole benches (whole and whole_high at tt, whole_high at
    ss_hot) wired the reference amplifiers' bank lines in the order of the sequencer's output

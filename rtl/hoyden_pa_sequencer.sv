@@ -28,12 +28,12 @@ module hoyden_pa_sequencer (
     function automatic logic [5:0] bank_codes(input logic [2:0] cap_mode);
         case (cap_mode)
             3'd1:    return {3'd0, 3'd0};
-            3'd2:    return {3'd1, 3'd1};
-            3'd3:    return {3'd1, 3'd2};
-            3'd4:    return {3'd1, 3'd3};
-            3'd5:    return {3'd4, 3'd3};
-            3'd6:    return {3'd7, 3'd4};
-            3'd7:    return {3'd5, 3'd6};
+            3'd2:    return {3'd0, 3'd1};
+            3'd3:    return {3'd3, 3'd1};
+            3'd4:    return {3'd1, 3'd2};
+            3'd5:    return {3'd3, 3'd3};
+            3'd6:    return {3'd4, 3'd5};
+            3'd7:    return {3'd4, 3'd6};
             default: return {3'd0, 3'd0};
         endcase
     endfunction

@@ -31,7 +31,7 @@ OUTPUTS = (["bias_en", "cell_en2", "cell_en1", "cell_en0"]
            + [f"{bank}_{cell}" for bank in ("c1", "c2") for cell in range(CELLS)])
 
 # Mode 6 takes mode 7's codes, so that 6 and 7 swap with no code move
-SHARED_CODES = ("3'd6:    return {3'd7, 3'd4};", "3'd6:    return {3'd5, 3'd6};")
+SHARED_CODES = ("3'd6:    return {3'd4, 3'd5};", "3'd6:    return {3'd4, 3'd6};")
 
 
 def require_tool(name):
@@ -319,7 +319,7 @@ def test_bank_codes_follow_the_table():
 
 
 @pytest.mark.parametrize("name, description, original, replacement", [
-    ("unknown", "mode 4 codes are unknown", "3'd4:    return {3'd1, 3'd3};", "3'd4:    return 6'bx;"),
+    ("unknown", "mode 4 codes are unknown", "3'd4:    return {3'd1, 3'd2};", "3'd4:    return 6'bx;"),
     ("unsettled", "the weight never steps up",
      "cell_en    <= cell_en + 3'd1;", "cell_en    <= cell_en;"),
 ])

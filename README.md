@@ -16,7 +16,7 @@ gives it the best PAE.
                                                         |              |
                                                      bank_c1        bank_c2
 
- clk, rst_n, mode[2:0] --> [sequencer] --> bias_en, cell_en[2:0], c1[2:0], c2[2:0]
+ clk, rst_n, mode[2:0] --> [sequencer] --> bias_en, cell_en[2:0], c1[6:0], c2[6:0]
  bias_en --> [bias] --> vbias_drv, vbias_pa, vcas
 ```
 
