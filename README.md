@@ -84,8 +84,9 @@ spec/values.csv and spec/table.md.
 <!-- end of results -->
 
 The drawn core is judged by `signoff run signoff/hoyden_pa_core.toml` (DRC in KLayout and Magic,
-netgen LVS, extraction, one row on each cell and its planted layout fault), which gave
-`SIGNOFF PASS hoyden_pa_core` in the same run. The datasheet, doc/datasheet.md, gives the ports,
+netgen LVS, extraction, one row on each cell and its planted layout fault). The power stage's row
+runs on signoff's R+C extraction of it, and the banks' rows on their capacitance-only netlists,
+because their R+C decks take about 20 minutes a corner. CORE_VERDICT The datasheet, doc/datasheet.md, gives the ports,
 the modes with their match loss, the mode-change timing and the main curves.
 
 ## Running it
@@ -99,9 +100,12 @@ the set-up installs Debian packages when a tool is missing):
 | `make test` | builds everything (the layout and its extraction too), runs the Python and Icarus tests (`python3 -m pytest -q tests`), then `signoff run signoff/hoyden_pa.toml` at every corner (the transistor benches, the model bench, the sequencer's testbench, reset test and OpenROAD flow) and `signoff run signoff/hoyden_pa_core.toml` on the drawn core |
 
 `make sim BENCH=sparams CORNER=ss_hot` runs one bench at one corner while designing, and
-`make loadpull` repeats the load-pull (about 15 minutes on 4 parallel jobs), `make loads` writes
+`make loadpull` repeats the load-pull (about 20 minutes on 4 parallel jobs), `make loads` writes
 the loads of every bank code at each corner, and `make crossings` runs the shortest benches at the
-crossed corners into doc/crossings.rst.
+crossed corners into doc/crossings.rst. `make rc` runs the drawn cells' own rows with Magic's R+C
+extraction at tt and ss_hot for doc/wiring.rst, and `make stress-mismatch` runs the stress bench
+into 25 and 100 ohm at the three corners for doc/stress.rst. These targets are records made
+outside CI.
 
 signoff is a tool the project needs, installed on the machine. It runs the benches at the
 typical, slow and fast corners, holds every figure to the specification's limits and prints a

@@ -113,6 +113,33 @@ the transistors, and the sequencer rows come from the logic bench, the reset tes
 
 ![S-parameters and mu against frequency, modes 1, 4 and 7, tt](plots/sparams.png)
 
+## Stress past compression and at 2:1 mismatch
+
+Every device of the power stage (common-source device, cascode and source switch of every unit,
+on and off) and both driver devices are held to 1.98 V between any two of their terminals, body
+included, at each mode's compression point (row power_stress). Past compression the figures are
+reported. STRESS_CI
+
+A hand near the antenna presents a 2:1 mismatch. The table gives the worst mode of each run into
+25 and 100 ohm, from doc/stress.rst (`make stress-mismatch` at commit 7a6452f, before the
+wiring was redrawn, the cascode bypass went from 15 to 14 um and the load-pull was redone, so it
+shows the design one step earlier). The safe input is the highest drive at which no device passes
+1.98 V. doc/stress.rst gives every mode at every corner.
+
+| Corner | Load (ohm) | Power stage at compression (V) | Power stage 5 dB past (V) | Driver 5 dB past (V) | Off bank switch (V) | Most forward bank junction (V) | Least safe input (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 25 | 2.20 | 2.27 | 2.28 | 0.45 | 0.26 | -9.44 (mode 7) |
+| tt | 100 | 1.90 | 2.22 | 2.23 | 0.74 | 0.42 | -2.71 (mode 1) |
+| ss_hot | 25 | 1.87 | 2.12 | 2.11 | 0.36 | 0.21 | -2.58 (mode 1) |
+| ss_hot | 100 | 1.85 | 2.10 | 2.10 | 0.54 | 0.32 | -1.88 (mode 1) |
+| ff_cold | 25 | 2.40 | 2.67 | 2.00 | 0.48 | 0.28 | -15.81 (mode 7) |
+| ff_cold | 100 | 1.99 | 2.12 | 1.98 | 0.79 | 0.46 | -9.59 (mode 5) |
+
+Into 25 ohm the cascode passes 1.98 V at mode 7's compression point at tt and ff_cold, and into
+100 ohm a bank junction goes more than 0.4 V forward at tt and ff_cold. Only a limit on the drain
+swing can hold these, and the radio must not drive the amplifier past its safe input until the
+envelope detector and its limiter are built.
+
 ## Mode changes
 
 The sequencer makes at most one move every 8 clocks (80 ns at 100 MHz). Rising power moves the
@@ -121,9 +148,15 @@ codes last, so no cell ever conducts into a load meant for fewer cells. With at 
 on, the codes go straight to the target's. With more units on they move one mode at a time,
 ahead of each step up, so that no move changes the output by more than one unit's worth. A mode
 must read the same on two clocks after its two-flip-flop synchroniser before it is taken.
-Leaving mode 0 turns the bias on and waits 32 clocks (320 ns), in which the bias settles within
-123 to 173 ns over the corners, and mode 0 steps the weight to zero before it turns the bias
-off, leaving the codes where they are.
+Leaving mode 0 turns the bias on and waits 32 clocks (320 ns), and mode 0 steps the weight to
+zero before it turns the bias off, leaving the codes where they are.
+
+Each bank's seven identical cells take their own line, c1[6:0] and c2[6:0], as a thermometer
+code from flip-flops in the sequencer: a code of k turns on cells 0 to k-1. A code move
+therefore only adds cells or only removes them in each bank, and a registered line cannot
+glitch through other codes as a decoder after a binary register could. With binary groups, a
+move such as 100 to 011 turned four cells off and three on, and because a bank switch turns on
+faster than it turns off the output fell up to 1.6 dB at such moves.
 
 | Change | Moves | Time from the first move to the last |
 |---|---|---|
@@ -131,18 +164,12 @@ off, leaving the codes where they are.
 | mode 7 to 1 | six steps down, then codes | 480 ns |
 | mode 3 to 7 | four times the next mode's codes and a step up | 560 ns |
 | mode 7 to 3 | four steps down, then four code moves | 560 ns |
+| mode 7 to 0 | seven steps down, then bias off | 560 ns |
+| mode 0 to 7 with mode 7's codes still applied | bias on, then seven steps up | 320 ns + 480 ns |
 | mode 0 to 7 after reset | bias on, codes, seven steps up | 320 ns + 560 ns |
 | one mode up or down | codes and one step | 80 ns |
 
-A code move with two or more units on glitches the output, because a bank switch turns on
-faster than it turns off. A trial that moved the codes at every weight fell 1.5 dB below its
-levels at the moves between modes 5 and 6. The whole run, which moves the codes only at one
-unit, does not cover changes between two modes above mode 1.
-
-Through every step of the whole run (mode 1 to 7 and back, -15 dBm tone, the sequencer in
-Verilator through d_cosim), the output falls at most 0.90 dB below the lower of its two levels
-(ss_hot), rises at most 0.30 dB above the higher, and is within 0.04 dB of its new level at the
-end of each step. The swapped cells crossfade over about 10 ns.
+RESULTS_STEPS
 
 ![Output through the whole run's mode steps, tt](plots/whole.png)
 
@@ -191,6 +218,22 @@ The drawn core is power_stage, bank_c1 and bank_c2, drawn by layout/hoyden_pa_co
 klayout.db. The seven units stand in one row in the order 4 2 4 1 4 2 4 with a dummy at each end,
 so the centroids of the three cells coincide. `signoff run signoff/hoyden_pa_core.toml` checks DRC
 (KLayout and Magic), netgen LVS and the extracted re-simulation of each cell.
+
+The wiring is sized from the currents of the stress bench, up to 5 dB past each mode's
+compression point at every corner: 19.2 mA average and 27.7 mA RMS in mode 1's unit at ff_cold,
+94.6 mA average in the stage in mode 7, and up to 11.2 mA RMS in a bank_c2 cell. A unit's drain
+path has 312 mcon, 558 via1 and 162 via2 cuts, and its vss path 546 mcon, 918 via1, 264 via2 and
+264 via3 cuts. The stage's vss and drain buses are 12 um of met3 under 12 um of met4 with a pin
+over every unit. The layout script writes doc/wiring.rst from its own geometry, with every path's
+current against the kit's limits at 90 C, and it stops when a path is over its limit. The worst
+path is the power gate's met2 trunk at 0.79 of its limit.
+
+The RF benches simulate the drawn cells from their capacitance-only extraction. With Magic's R+C
+extraction the stage's transconductance falls from 93.8 to 81.0 mS at ss_hot, and bank_c2's least
+Q from 27.0 to 17.1 (doc/wiring.rst, `make rc` and a core run with R+C on every cell, both by hand
+on 2026-12-23). Most of the stage's loss sits in the tens of ohm that the extraction places
+between each source or drain strip and its metal, where the strip's own contacts come to a few
+ohm. Without those resistors the stage keeps 90.8 mS. Both items stay open (see below).
 
 ![Drawn core: power stage, bank_c1 and bank_c2](layout_core.png)
 
