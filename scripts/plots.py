@@ -108,7 +108,7 @@ def best_pae(curves, output_dbm):
     return best, best_mode
 
 
-def backoff_plot(run, output, table):
+def backoff_plot(run, output, table, label):
     folder = run / "compression_modes" / "tt"
     curves = {mode: mode_curve(folder, mode) for mode in MODES}
     top = curves[7][2]
@@ -131,7 +131,7 @@ def backoff_plot(run, output, table):
         if mode is None or not curves[7][0][0] <= level:
             raise ValueError(f"no mode reaches {level:.2f} dBm in {folder}")
         rows.append(f"| {backoff} dB | {level:.1f} dBm | {mode} | {value:.1f} % | {seven:.1f} % | {value / seven:.2f} |")
-    table.write_text(f"<!-- made by scripts/plots.py from {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder} -->\n"
+    table.write_text(f"<!-- made by scripts/plots.py from the compression_modes run at tt of {label} -->\n"
                      + "\n".join(rows) + "\n")
 
 
@@ -182,10 +182,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "hoyden_pa" / "spec")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--label", default="the last make test", help="the run, as the table names it")
     arguments = parser.parse_args()
     arguments.output.mkdir(parents=True, exist_ok=True)
     compression_plot(arguments.run, arguments.output / "compression.png")
-    backoff_plot(arguments.run, arguments.output / "backoff.png", arguments.output / "backoff.md")
+    backoff_plot(arguments.run, arguments.output / "backoff.png", arguments.output / "backoff.md", arguments.label)
     sparams_plot(arguments.run, arguments.output / "sparams.png")
     whole_plot(arguments.run, arguments.output / "whole.png")
 
