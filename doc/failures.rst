@@ -735,6 +735,14 @@ Reference banks lit from the far end
    0.026 and 0.060 dB at tt. The reference now wires cell 0 first, as the amplifier's own
    subcircuit lists its ports, and a test compares the two lists.
 
+Cell swap dip on the redrawn core
+   On the redrawn core, with the 14 um cascode bypass and the load-pull's new codes, the whole
+   run from mode 1 to 7 and back dips 1.02 dB at ss_hot at the cell swap from weight 3 to 4
+   (clean-clone CI run of commit bf8becb), against 0.90 dB on the older core. The gains fell
+   about 2 dB with the drawn drain's capacitance, and the swap's crossfade was shaped on the
+   older core. No attempt has been made on the new core yet, and step_dip is on the pending
+   list.
+
 Bench tools
 -----------
 

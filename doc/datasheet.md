@@ -33,28 +33,48 @@ still reach a useful efficiency.
 
 ## Modes
 
-Each mode applies its own bank codes, written from the load-pull of doc/loadpull.rst. The
-figures are at tt from the clean-clone CI run of commit c3e6a1e (compression_modes, sparams and
-stress benches), with the power stage and both banks simulated from their extracted layout. The
-match loss is the loss of the pi network alone between the drain and rf_out at 2.44 GHz. The
-largest safe input is the highest available input power at which both power devices stay within
-1.98 V between any two terminals.
+Each mode applies its own bank codes, written from the load-pull of doc/loadpull.rst. A code is
+the number of cells on in each bank. The figures are at tt from the clean-clone CI run of commit
+bf8becb (compression_modes, sparams and stress benches), with the power stage and both banks
+simulated from their capacitance-only extraction. The match loss is the loss of the pi network
+alone between the drain and rf_out at 2.44 GHz. The largest safe input is the highest available
+input power, in steps of 0.25 dB in mode 7 and 0.5 dB in the others, at which every device of the
+power stage and the driver stays within 1.98 V between any two terminals, body included ("or
+more" where no step of the staircase passed it).
 
 | Mode | Units on | c1, c2 | Gain (dB) | OCP1dB (dBm) | PAE at OCP1dB (%) | Match loss (dB) | Largest safe input at tt / ff_cold (dBm) |
 |---|---|---|---|---|---|---|---|
-| 1 | 1 | 0, 0 | 11.3 | 6.81 | 8.9 | 1.03 | -0.3 / -3.1 |
-| 2 | 2 | 1, 1 | 16.0 | 11.16 | 17.7 | 1.04 | 1.1 / -4.9 |
-| 3 | 3 | 1, 2 | 18.4 | 13.36 | 22.8 | 1.08 | 1.0 / -5.9 |
-| 4 | 4 | 1, 3 | 19.8 | 14.83 | 26.1 | 1.14 | 0.9 / -8.1 |
-| 5 | 5 | 4, 3 | 21.0 | 15.86 | 29.5 | 1.15 | 0.5 / -7.9 |
-| 6 | 6 | 7, 4 | 21.4 | 16.52 | 29.6 | 1.25 | 0.8 / -6.7 |
-| 7 | 7 | 5, 6 | 21.4 | 17.29 | 29.8 | 1.48 | -0.0 / -10.3 |
+| 1 | 1 | 0, 0 | 10.1 | 6.51 | 7.6 | 1.00 | -1.3 / -2.3 |
+| 2 | 2 | 0, 1 | 14.4 | 10.94 | 15.4 | 1.03 | 0.1 / -2.1 or more |
+| 3 | 3 | 3, 1 | 16.8 | 13.40 | 21.7 | 1.05 | 1.9 / -2.7 or more |
+| 4 | 4 | 1, 2 | 18.3 | 14.97 | 25.8 | 1.09 | 2.5 / -5.1 |
+| 5 | 5 | 3, 3 | 19.0 | 15.97 | 27.6 | 1.17 | 2.3 / -5.0 |
+| 6 | 6 | 4, 5 | 19.1 | 16.66 | 27.2 | 1.39 | 1.3 / -5.8 |
+| 7 | 7 | 4, 6 | 19.5 | 17.32 | 28.4 | 1.52 | 0.2 / -8.9 |
 
-At ff_cold the drain of mode 7 swings furthest, so that corner sets the safe input. Mode 7
-compresses there at -10.8 dBm of input, under its safe input of -10.3 dBm, so every mode's
-compression point is within the devices' 1.98 V at every corner.
+At ff_cold the drain of mode 7 swings furthest. Mode 7 compresses there at -8.3 dBm of input,
+above its safe input of -8.9 dBm, so its cascode passes 1.98 V (2.003 V) just before compression.
+At tt and ss_hot every mode's compression point is within the devices' 1.98 V, with mode 7's safe
+input 1.2 dB and 5.8 dB past its input compression point (row overdrive_margin_m7, a stretch row).
 
 ![Gain and PAE against output power, every mode, tt](plots/compression.png)
+
+## Back-off
+
+Each mode is used up to its own compression point, so at a given output power the radio can pick
+the mode with the best PAE. The table gives that best mode against mode 7 at the same output,
+from the coarse passes and sweeps of the compression_modes run at tt (doc/plots/backoff.md, made by
+scripts/plots.py from the clean-clone CI run of commit bf8becb). The coarse steps run 24 cycles with
+5% of supply drift allowed, so the ratios are read to two digits.
+
+| Back-off from mode 7's compression point | Output | Best mode | Its PAE | Mode 7's PAE | Ratio |
+|---|---|---|---|---|---|
+| 3 dB | 14.3 dBm | 4 | 24.9 % | 21.6 % | 1.15 |
+| 6 dB | 11.3 dBm | 3 | 18.7 % | 15.3 % | 1.22 |
+| 10 dB | 7.3 dBm | 3 | 11.5 % | 9.0 % | 1.28 |
+| 15 dB | 2.3 dBm | 2 | 5.6 % | 4.0 % | 1.38 |
+
+![Best PAE over the modes against mode 7's, tt](plots/backoff.png)
 
 ## Results
 
@@ -241,10 +261,13 @@ ohm. Without those resistors the stage keeps 90.8 mS. Both items stay open (see 
 
 | Item | Best figure | Reason |
 |---|---|---|
-| Sequencer testbench, power step at a far code move | 41 failed checks | a code move at a low weight towards a far mode (mode 3 to 7 with three units on) moves the model's output by up to 13% more than one unit's worth; the sequencer must step the codes through the intermediate modes |
-| Mode 1 PAE over mode 7 at 10 dB back-off, limit 1.5 | 0.94 at tt, 0.69 at ss_hot, 1.25 at ff_cold | mode 1 is limited by its one unit's current and compresses close to 10 dB under mode 7, where the ratio is read; three attempts in doc/failures.rst |
-| Crossed corners | mode 7 at 12.73 dBm and mode 1 at 1.85 dBm at ff_hot in the last record, made before the replica lost its divider; single runs after it gave 13.59 and 2.81 dBm (limits 13 and 2) | doc/crossings.rst |
-| Planted circuit fault that moves a model figure | none caught | the model is refitted to each circuit and followed three slips tried in the driver and the bias; doc/failures.rst |
-
+| Mode 1 PAE over mode 7 at 10 dB back-off, limit 1.5 | 0.69 at tt, 0.21 at ss_hot, 1.16 at ff_cold | mode 1 is limited by its one unit's current at the highest load the network reaches and compresses close to 10 dB under mode 7; out of reach with this network and a fixed driver, three attempts in doc/failures.rst. The best mode at each output power gives 1.28 at 10 dB (table above) |
+| Power devices within 1.98 V at compression, every device | 2.003 V at ff_cold | mode 7's cascode on the redrawn core, and the on source switches' gates at vdd with a few mV of ripple; a swing limiter and a switch drive under vdd are the fixes |
+| Largest dip at a step of the whole run, limit 1 dB | 1.02 dB at ss_hot | the cell swap from weight 3 to 4; 0.90 dB before the core was redrawn |
+| Whole run from mode 7 to 0 and back | no figure | the run stops at the bias's restart with a timestep too small (doc/failures.rst, Restart after mode 0) |
+| stage_gm with the wiring's resistance, limit 90 mS | 81.0 mS at ss_hot | Magic's R+C extraction places tens of ohm at each source and drain strip; 90.8 mS without those resistors |
+| bank_c2's Q with the wiring's resistance, limit 20 | 17.1 at ss_hot | not split between the wiring and the extraction's contact resistors |
+| Overdrive margin of mode 7 (stretch), 3 dB | OVERDRIVE | needs the swing limiter |
+CROSSINGS_ROW
 Plots are made by `make plots` (scripts/plots.py) from the tt runs of the clean-clone CI run of
-commit c3e6a1e, and the layout picture by doc/layout_png.py.
+commit bf8becb, and the layout picture by doc/layout_png.py.
