@@ -138,7 +138,18 @@ the transistors, and the sequencer rows come from the logic bench, the reset tes
 Every device of the power stage (common-source device, cascode and source switch of every unit,
 on and off) and both driver devices are held to 1.98 V between any two of their terminals, body
 included, at each mode's compression point (row power_stress). Past compression the figures are
-reported. STRESS_CI
+reported. Into 50 ohm (stress bench, clean-clone CI run of commit bf8becb, every mode up to
+5 dB past its compression point, every cycle read from the carrier's ramped start):
+
+| Corner | At compression, largest of any power device (V) | 5 dB past: common-source / cascode / source switch (V) | 5 dB past: driver (V) | Off bank switch (V) | Most forward bank junction (V) | Mode 7's safe input less its input compression point (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.91 | 2.18 / 1.88 / 1.81 | 2.18 | 0.55 | 0.34 | 1.23 |
+| ss_hot | 1.83 | 2.05 / 1.61 / 1.63 | 2.04 | 0.43 | 0.27 | 5.78 |
+| ff_cold | 2.003 | 1.83 / 2.15 / 1.99 | 1.98 | 0.58 | 0.38 | -0.56 |
+
+The common-source device's drain-to-gate voltage follows the gate swing and sets the limit at tt,
+and the cascode's Vds sets it at ff_cold, so one coupling ratio of the cascode gate cannot serve
+both corners. The datasheet table under Modes gives the safe input of every mode.
 
 A hand near the antenna presents a 2:1 mismatch. The table gives the worst mode of each run into
 25 and 100 ohm, from doc/stress.rst (`make stress-mismatch` at commit 7a6452f, before the
@@ -215,11 +226,15 @@ point, a coarse drive staircase and a fine one around each mode's knee) and comp
 in Icarus with the 12-point transistor sweeps of modes 1 and 7, which the fit never sees.
 model/hoyden_pa_model_tt.params holds a tt fit for simulations that give no parameter file.
 
-| Corner | Mode 7 OCP1dB, model / transistors (dBm) | Mode 1 OCP1dB, model / transistors (dBm) | IMD3 (dBc) |
-|---|---|---|---|
-| tt | 17.25 / 17.29 | 6.79 / 6.81 | -30.1 |
-| ss_hot | 15.11 / 15.18 | 4.33 / 4.36 | -27.5 |
-| ff_cold | 16.40 / 16.19 | 6.72 / 6.57 | -42.8 |
+The figures below are from the clean-clone CI run of commit bf8becb. The error is the model's
+compression point less the transistors' own 12-point sweep, and the gains are the model's own
+small-signal gains, which rows hold to the transistor limits (15 and 6 dB).
+
+| Corner | Mode 7 OCP1dB of the model (dBm), error (dB) | Mode 1 OCP1dB of the model (dBm), error (dB) | Model gain, mode 7 / mode 1 (dB) | IMD3 (dBc) |
+|---|---|---|---|---|
+| tt | 17.24, 0.09 | 6.46, 0.05 | 19.36 / 9.99 | -28.1 |
+| ss_hot | 15.00, 0.07 | 3.99, 0.03 | 16.97 / 8.22 | -26.3 |
+| ff_cold | 16.77, 0.11 | 6.34, 0.15 | 25.85 / 15.63 | -53.6 |
 
 IMD3 is the model's third-order product relative to one tone, for two tones 1 MHz apart at a
 total average output 6 dB under mode 7's compression point. The model has no AM-PM term, so
@@ -229,8 +244,10 @@ IMD3 is only an estimate of the AM-AM part.
 
 The sequencer is rtl/hoyden_pa_sequencer.sv on sky130_fd_sc_hd. The stock OpenROAD flow
 (scripts/flow.sh, flow/) places and routes it at 100 MHz against the slow (ss, 100 C, 1.60 V)
-and fast (ff, -40 C, 1.95 V) Liberty with a 5% derate: 231 cells, no routing violation, worst setup slack 4.83 ns (slow) and worst hold slack 0.11 ns (fast). Its self-checking testbench
-around the model and its reset test pass with no failure and no unknown output.
+and fast (ff, -40 C, 1.95 V) Liberty with a 5% derate: 371 cells, no routing violation, worst
+setup slack 3.47 ns (slow) and worst hold slack 0.14 ns (fast), in the clean-clone CI run of
+commit bf8becb. Its self-checking testbench around the model and its reset test pass with no
+failure and no unknown output in the same run.
 
 ## Layout
 
@@ -267,7 +284,11 @@ ohm. Without those resistors the stage keeps 90.8 mS. Both items stay open (see 
 | Whole run from mode 7 to 0 and back | no figure | the run stops at the bias's restart with a timestep too small (doc/failures.rst, Restart after mode 0) |
 | stage_gm with the wiring's resistance, limit 90 mS | 81.0 mS at ss_hot | Magic's R+C extraction places tens of ohm at each source and drain strip; 90.8 mS without those resistors |
 | bank_c2's Q with the wiring's resistance, limit 20 | 17.1 at ss_hot | not split between the wiring and the extraction's contact resistors |
-| Overdrive margin of mode 7 (stretch), 3 dB | OVERDRIVE | needs the swing limiter |
-CROSSINGS_ROW
+| Overdrive margin of mode 7 (stretch), 3 dB | 1.23 dB at tt, 5.78 dB at ss_hot, -0.56 dB at ff_cold | needs the swing limiter |
+
+At the four crossings of the corners (ss at -40 C, ff at 85 C and 1.62 V, and the passives against the
+transistors), each block's shortest bench met every row it carries, in doc/crossings.rst made at
+commit bf8becb. The thinnest is mode 1 at ff_hot, 2.71 dBm and 4.23% against 2 dBm and 4%.
+
 Plots are made by `make plots` (scripts/plots.py) from the tt runs of the clean-clone CI run of
 commit bf8becb, and the layout picture by doc/layout_png.py.
