@@ -227,3 +227,100 @@ them:
 The reviewer found no fault in the off cells (zero switch current at compression and 5 dB past
 it at tt and ff_cold, at most 1.33 V on an off switch), in the idle current against the replica
 at the three CI corners, in the bias settling there, or in the banks' wells.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed against the kit's current limits, with Magic's R+C extraction, and
+with stress, back-off and mode-change runs on copies of the project. One reviewer then read the
+revised plan for the wiring and the mode changes against the sign-off tool's source and the
+kit's LEF (the last five rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - The wiring cannot carry the currents: one via cut a level, 0.5 um met2 unit trunks and a
+       0.8 um met3 vss line, up to 30 times the kit's limits at 90 C
+     - serious
+     - Via arrays on every level, met3 and met4 plates over the devices, 12 um vss and drain
+       buses strapped in met4 with a pin over every unit, one bit pin a bank cell.
+     - doc/wiring.rst, written by the layout script from its own geometry, which stops on any
+       path over its limit: the worst path is the power gate's met2 trunk at 0.79 of its limit, and a unit's drain path runs at 0.25 of its cuts' limit
+   * - The capacitance-only extraction hides about 25 ohm a unit, and stage_gm falls from 132 to
+       28.4 mS with R+C
+     - serious
+     - The wiring above, and stage_gm simulated with signoff's R+C extraction (parasitics = "rc"
+       with no extracted = key). The banks' R+C decks run about 20 minutes a corner, so their rows
+       keep the capacitance-only netlist and make rc records them with R+C.
+     - stage_gm with R+C: 107.7 mS at tt and 81.0 mS at ss_hot against 90 (127.6 and 93.8 mS with capacitance only), open as a 'tool:' row; bank_q_c2 with R+C 17.1 at ss_hot against 20, open (doc/wiring.rst, make rc and a core run with R+C on every cell, by hand)
+   * - Mode 7 stays within 1.98 V for only 0.47 dB past compression at ff_cold, and the stress
+       bench reads only the last half of each step, no driver device, no source switch and no
+       gate to body
+     - serious
+     - The stress bench ramps the carrier and reads every cycle, probes the driver, the source
+       switches and gate to body in on and off units, and finds mode 7's safe drive in 0.25 dB
+       steps. The cascode bypass is 14 um instead of 15 um, which moves part of the drain peak
+       from the cascode to the common-source device at ff_cold.
+     - stress at every corner in the clean-clone CI run of bf8becb: the largest voltage at each mode's compression point is 1.91 V at tt, 1.83 V at ss_hot and 2.003 V at ff_cold (mode 7's cascode), so power_stress stays open at ff_cold
+   * - A 2:1 antenna mismatch overstresses the stage at compression
+     - serious
+     - Not mended; the swing limiter of the envelope detector is the fix. The stress into 25 and
+       100 ohm at every corner is in the datasheet.
+     - make stress-mismatch, doc/stress.rst: into 25 ohm the cascode reaches 2.20 V at mode 7's compression point at tt and 2.40 V at ff_cold, and into 100 ohm a bank junction goes 0.46 V forward at ff_cold (commit 7a6452f); stated in the datasheet, not mended
+   * - The low modes buy little at back-off
+     - minor
+     - Mode 1 is current-limited at the highest load the network reaches. backoff_pae keeps its
+       three attempts as out_of_reach, and the datasheet gives the best PAE over the modes.
+     - compression_modes in the clean-clone CI run of bf8becb: backoff_pae 0.69, 0.21 and 1.16 at tt, ss_hot and ff_cold, open as out of reach; the best mode gives 1.15, 1.22, 1.28 and 1.38 times mode 7's PAE at 3, 6, 10 and 15 dB under its compression point at tt (datasheet, Back-off)
+   * - Records older than the circuits they describe
+     - minor
+     - The README, the datasheet, the loads and the crossings were made again from named runs.
+     - doc/loads_tt.rst, doc/loads_ss_hot.rst, doc/loads_ff_cold.rst and doc/crossings.rst made again at commit bf8becb; README and datasheet tables from the clean-clone run of bf8becb
+   * - The planted circuit fault that moves a figure of the model was not built
+     - minor
+     - The model bench prints the model's own compression points and small-signal gains of modes
+       1 and 7, held by four rows, and tests/faults/driver_width.patch types the driver's gain
+       device at a tenth of its width.
+     - on a copy with the slip, signoff sim model at tt gave the model -11.66 dB of gain in mode 1 against 6 dB, so model_gain_m1 fails; the [[fault]] entry reruns it at every corner in CI
+   * - Code moves with several units on dip the output 0.6 to 1.6 dB
+     - serious
+     - Each bank's seven cells take registered thermometer lines from the sequencer, so a move only
+       adds or only removes cells in each bank.
+     - whole_high (modes 3 to 7 and back) in the clean-clone CI run of bf8becb: dip 0.72, 0.91 and 0.52 dB, overshoot 0.10, 0.45 and 0.29 dB at tt, ss_hot and ff_cold, all met; steps mu_min 1.064 at tt, 1.058 at ss_hot and 1.072 at ff_cold. whole (1 to 7 and back) dips 1.02 dB at ss_hot at a cell swap, which is open
+   * - The restart after mode 0 stops the simulation
+     - serious
+     - Not mended. The run stops at the sequencer's bias_en event with the step cut to 1e-23 s,
+       and six changes of the run's options and bridges did not carry it past (doc/failures.rst,
+       Restart after mode 0).
+     - whole_wake at every corner: no figure, its four rows stay open
+   * - A bench's clean-up hides the error that ended it
+     - minor
+     - stop() polls and waits through Popen.
+     - tests/test_spice_run.py runs a failing deck beside a finished one and expects its own error: passes
+   * - parasitics = "rc" does nothing while extracted = is set
+     - serious
+     - power_stage has extracted = "" and parasitics = "rc" in the core configuration, and the
+       netlist that its row simulates holds 31,762 resistors.
+     - stage_gm on signoff's R+C extraction, as above
+   * - 50 cuts a level is too few below via2
+     - serious
+     - A unit's drain path has 312 mcon, 558 via1 and 162 via2 cuts, and its vss path 546 mcon,
+       918 via1, 264 via2 and 264 via3 cuts.
+     - doc/wiring.rst, as above
+   * - The resistance budgets left out the shared rails
+     - serious
+     - The vss and drain buses are tapped at every unit and strapped in met4.
+     - doc/wiring.rst, as above
+   * - Break-before-make does not cure a binary code move
+     - serious
+     - Thermometer code, as above.
+     - steps and whole_high, as above
+   * - A 3 dB overdrive margin is a gate without its part
+     - serious
+     - overdrive_margin_m7 is a stretch row, printed and gating nothing, until the swing limiter.
+     - overdrive_margin_m7 in the clean-clone CI run of bf8becb: 1.23 dB at tt, 5.78 dB at ss_hot and -0.56 dB at ff_cold
