@@ -149,9 +149,9 @@ the transistors, and the sequencer rows come from the logic bench, the reset tes
 ## Stress past compression and at 2:1 mismatch
 
 Every device of the power stage (common-source device, cascode and source switch of every unit,
-on and off) and both driver devices are held to 1.98 V between any two of their terminals, body
-included, at each mode's compression point (row power_stress). Past compression the figures are
-reported. Into 50 ohm (stress bench, clean-clone CI run of commit bf8becb, every mode up to
+on and off) is held to 1.98 V between any two of its terminals, body included, at each mode's
+compression point (row power_stress). The driver's two devices are probed and reported, and so
+are all of them past compression. Into 50 ohm (stress bench, clean-clone CI run of commit bf8becb, every mode up to
 5 dB past its compression point, every cycle read from the carrier's ramped start):
 
 | Corner | At compression, largest of any power device (V) | 5 dB past: common-source / cascode / source switch (V) | 5 dB past: driver (V) | Off bank switch (V) | Most forward bank junction (V) | Mode 7's safe input less its input compression point (dB) |
@@ -162,7 +162,7 @@ reported. Into 50 ohm (stress bench, clean-clone CI run of commit bf8becb, every
 
 The common-source device's drain-to-gate voltage follows the gate swing and sets the limit at tt,
 and the cascode's Vds sets it at ff_cold, so one coupling ratio of the cascode gate cannot serve
-both corners. The datasheet table under Modes gives the safe input of every mode.
+both corners. The table under Modes gives the safe input of every mode.
 
 A hand near the antenna presents a 2:1 mismatch. The table gives the worst mode of each run into
 25 and 100 ohm, from doc/stress.rst (`make stress-mismatch` at commit 7a6452f, before the
