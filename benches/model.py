@@ -103,7 +103,8 @@ class Icarus:
         self.folder, self.params = folder, params
         self.binary = folder / "model_tb.vvp"
         self.runs = 0
-        self.call(["iverilog", "-g2012", "-o", str(self.binary), str(MODEL), str(TESTBENCH)], "iverilog")
+        self.call(["iverilog", "-g2012", "-I", str(MODEL.parent), "-o", str(self.binary), str(MODEL), str(TESTBENCH)],
+                  "iverilog")
 
     def call(self, command, name):
         log = self.folder / f"{name}.log"

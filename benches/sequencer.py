@@ -21,7 +21,8 @@ BENCHES = {
 }
 
 # The model's combinational blocks read whole parameter arrays, which Icarus warns about
-COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array"]
+COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array",
+           "-I", str(ROOT / "model")]
 
 
 class BenchError(Exception):

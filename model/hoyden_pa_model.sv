@@ -97,12 +97,7 @@ module hoyden_pa_model (
 
     // State
     // Lines that are no thermometer code match no mode, so the state is unknown
-    function automatic int cells(input logic [6:0] lines);
-        for (int count = 0; count <= 7; count++)
-            if (lines === 7'((8'd1 << count) - 8'd1))
-                return count;
-        return -1;
-    endfunction
+`include "thermometer.svh"
 
     assign weight = {cell_en[2], 2'b00} + {1'b0, cell_en[1], 1'b0} + {2'b00, cell_en[0]};
 

@@ -28,7 +28,7 @@ def run_bench(rtl, work):
     compiled = work / "bank_codes.vvp"
     compiled.unlink(missing_ok=True)
     build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(compiled), str(rtl), str(BENCH)],
+        ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(compiled), str(rtl), str(BENCH)],
         capture_output=True, text=True)
     if build.returncode != 0:
         raise BankCodeError(f"iverilog failed:\n{build.stdout}{build.stderr}")

@@ -212,7 +212,7 @@ def replay_moves(rtl, whole, changes, stop, work):
     (work / "changes.txt").write_text("".join(f"{time} {mode}\n" for time, mode in changes))
     compiled = work / "replay.vvp"
     compiled.unlink(missing_ok=True)
-    build = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(compiled), str(rtl),
+    build = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(ROOT / "model"), "-o", str(compiled), str(rtl),
                             str(REPLAY)], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     plusargs = [f"+first_edge={whole.FIRST_EDGE}", f"+period={whole.PERIOD}",

@@ -55,13 +55,7 @@ module hoyden_pa_sequencer_tb;
         return dut.bank_lines(cap_mode[2:0]);
     endfunction
 
-    // Cells on in a bank, or -1 where the lines are no thermometer code
-    function automatic int cells(input logic [6:0] lines);
-        for (int count = 0; count <= 7; count++)
-            if (lines === 7'((8'd1 << count) - 8'd1))
-                return count;
-        return -1;
-    endfunction
+`include "thermometer.svh"
 
     // Two modes may share codes, so the highest mode that has the applied codes is taken
     // as the cap mode, which is the network that the cells actually see.
