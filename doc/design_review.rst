@@ -284,9 +284,9 @@ kit's LEF (the last five rows).
    * - The planted circuit fault that moves a figure of the model was not built
      - minor
      - The model bench prints the model's own compression points and small-signal gains of modes
-       1 and 7, held by four rows, and tests/faults/driver_width.patch types the driver's gain
-       device at a tenth of its width.
-     - on a copy with the slip, signoff sim model at tt gave the model -11.66 dB of gain in mode 1 against 6 dB, so model_gain_m1 fails; the [[fault]] entry reruns it at every corner in CI
+       1 and 7, held by four rows, and tests/faults/driver_width.patch draws the driver's gain
+       device with half its fingers.
+     - on a copy with the slip, single runs of signoff sim model gave the model 4.17, 2.09 and 10.10 dB of gain in mode 1 at tt, ss_hot and ff_cold against 6 dB, so model_gain_m1 fails; the [[fault]] entry reruns it at every corner in CI
    * - Code moves with several units on dip the output 0.6 to 1.6 dB
      - serious
      - Each bank's seven cells take registered thermometer lines from the sequencer, so a move only

@@ -645,10 +645,11 @@ A fault the model cannot follow
    The model bench therefore also prints the model's own compression points and small-signal
    gains of modes 1 and 7, and the rows model_ocp1db_m7, model_ocp1db_m1, model_gain_m7 and
    model_gain_m1 hold them to the transistor rows' limits. The driver slip above is now the
-   planted fault (tests/faults/driver_width.patch). On a copy with it applied, a single run of
-   signoff sim model at tt gave the model -11.66 dB of small-signal gain in mode 1 (11.23 dB
-   without the slip) and -0.70 dB in mode 7, while its compression points still followed the
-   transistors within 0.39 dB.
+   planted fault (tests/faults/driver_width.patch), now at half the gain device's fingers (see
+   the note on the slip that stopped the model's fit). On a copy with it applied, single runs of
+   signoff sim model gave the model 4.17, 2.09 and 10.10 dB of small-signal gain in mode 1 at
+   tt, ss_hot and ff_cold (9.99, 8.22 and 15.63 dB without the slip, clean-clone CI run of
+   commit bf8becb), while its compression points still followed the transistors within 0.31 dB.
 
 Power step at a far code move
    With the model's tt fit, the sequencer testbench found 41 moves whose output power step
