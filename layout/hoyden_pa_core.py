@@ -1039,7 +1039,7 @@ def write_wiring(path, sizes):
         "",
         f"The currents come from {record['run']}.",
         "",
-        ".. list-table:: Largest currents over the corners, every mode at its compression point and 5 dB past it",
+        ".. list-table:: Largest currents over the corners, every step of every mode up to 6.5 dB past its compression point",
         "   :header-rows: 1",
         "",
         "   * - Corner",

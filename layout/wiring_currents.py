@@ -1,17 +1,16 @@
 """Currents of the drawn core's paths, read from the stress bench's waveforms, for the wiring table.
 
-The stress bench (benches/stress.sp) runs every mode at its compression point and 5 dB past it, 40
-cycles each, and saves every unit's source-switch current and the bank cells' plate voltages. This
-script reads those waveforms at each corner and records, as layout/wiring_currents.json, the largest
-average and RMS current of one unit and of the stage, and the largest RMS current of one bank cell
-and of a bank. A bank cell's current is its MIM's: C d(v(top) - v(plate))/dt, with top the drain for
-bank_c1 and rf_out for bank_c2 (the run's wrdata line names rf_out as well as the probes).
+The stress bench (benches/stress.sp) runs a drive staircase in every mode from 3 dB under its
+compression point to 6.5 dB past it, 8 cycles a step, and saves every unit's source-switch current
+and the bank cells' plate voltages. This script reads those waveforms at each corner and records,
+as layout/wiring_currents.json, the largest average and RMS current over any step of one unit and
+of the stage, and the largest RMS current of one bank cell and of a bank. A bank cell's current is
+its MIM's: C d(v(top) - v(plate))/dt, with top the drain for bank_c1 and rf_out for bank_c2.
 
     python3 layout/wiring_currents.py "how the runs were made" CORNER=FOLDER ...
 """
 
 import json
-import math
 import re
 import sys
 from pathlib import Path
@@ -19,17 +18,16 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "post")]
 from hoyden_measure import read_wrdata  # noqa: E402
+from stress import UNITS, UNIT_WEIGHT, switch_current  # noqa: E402
 
 F0 = 2.44e9
 TSETTLE = 2e-9
-STEP_CYCLES = 40
-WINDOW_CYCLES = 20
-STEPS = ("knee", "past")
-UNIT_WEIGHT = [2, 2, 2, 2, 1, 1, 0]
+STEP_CYCLES = 8
 BANK_TOP = {"bank_c1": "v(xdut.drain)", "bank_c2": "v(rf_out)"}
 BANK_NAME = {"bank_c1": "xc1", "bank_c2": "xc2"}
+PROBED_CELLS = (0, 3, 6)
 
 
 def cell_farads(bank):
@@ -37,76 +35,71 @@ def cell_farads(bank):
     return float(re.search(r"^\.param cell = ([\d.]+)", text, re.M)[1]) * 1e-12
 
 
-def codes(mode):
-    """Each bank's thermometer code in a mode, from the generated code table."""
-    text = (ROOT / "build" / "bank_codes.spice").read_text() if (ROOT / "build" / "bank_codes.spice").exists() else ""
-    found = {}
-    for bank, key in (("bank_c1", "c1"), ("bank_c2", "c2")):
-        match = re.search(rf"\b{key}_m{mode}\s*=\s*(\d+)", text)
-        found[bank] = int(match[1]) if match else 7
-    return found
+def step_bounds(time):
+    """Start and stop of every whole step of the staircase."""
+    step = STEP_CYCLES / F0
+    count = int((time[-1] - TSETTLE) / step + 1e-6)
+    if count < 2:
+        raise SystemExit(f"only {count} steps in the run")
+    return [(TSETTLE + k * step, TSETTLE + (k + 1) * step) for k in range(count)]
 
 
-def window(time, step):
-    stop = TSETTLE + (STEPS.index(step) + 1) * STEP_CYCLES / F0
-    return (time >= stop - WINDOW_CYCLES / F0) & (time < stop)
+def mean_and_rms(time, values, start, stop):
+    """Time-weighted mean and RMS over [start, stop], on the run's own uneven time points."""
+    grid = np.linspace(start, stop, STEP_CYCLES * 96 + 1)
+    sampled = np.interp(grid, time, values)
+    return float(sampled.mean()), float(np.sqrt((sampled ** 2).mean()))
 
 
 def corner(folder):
     result = {"unit_avg": 0.0, "unit_rms": 0.0, "stage_avg": 0.0, "stage_rms": 0.0, "gate_v_peak": 0.0, "where": {},
               "bank_c1": {"cell_rms": 0.0, "bank_rms": 0.0}, "bank_c2": {"cell_rms": 0.0, "bank_rms": 0.0}}
+
+    def keep(key, value, where, scope=result, label=None):
+        if value > scope[key]:
+            scope[key] = value
+            result["where"][label or key] = where
+
     for mode in range(1, 8):
         path = Path(folder) / f"stress-m{mode}"
-        header = path.read_text().split("\n", 1)[0].split()
-        waves = read_wrdata(path, required=("time",))
-        switches = [name for name in header if name.startswith("@m.") and name.endswith("[id]")][-7:]
-        if len(switches) != 7:
-            raise SystemExit(f"{path}: seven switch currents expected, found {len(switches)}")
+        switches = {unit: switch_current(unit) for unit in UNITS}
+        gates = [f"v(xdut.xstage.{unit}_gate)" for unit in UNITS]
+        plates = [f"v(xdut.xnet.{BANK_NAME[bank]}.xt{cell}_plate)" for bank in BANK_NAME for cell in PROBED_CELLS]
+        waves = read_wrdata(path, required=["time", "v(xdut.drain)", *switches.values(), *gates, *plates])
+        tone = read_wrdata(Path(folder) / f"stress-tone-m{mode}", required=["time", "v(rf_out)"])
         time = waves["time"]
-        for step in STEPS:
-            inside = window(time, step)
-            on = [unit for unit in range(7) if (mode >> UNIT_WEIGHT[unit]) & 1]
-            stage = np.zeros(inside.sum())
+        tops = {"v(xdut.drain)": waves["v(xdut.drain)"], "v(rf_out)": np.interp(time, tone["time"], tone["v(rf_out)"])}
+        on = [unit for unit in UNITS if (mode >> UNIT_WEIGHT[unit]) & 1]
+        cell_currents = {}
+        for bank, top in BANK_TOP.items():
+            for cell in PROBED_CELLS:
+                across = tops[top] - waves[f"v(xdut.xnet.{BANK_NAME[bank]}.xt{cell}_plate)"]
+                cell_currents[bank, cell] = cell_farads(bank) * np.gradient(across, time) * 1e3
+
+        for number, (start, stop) in enumerate(step_bounds(time)):
+            where = f"mode {mode}, step {number}"
+            stage = np.zeros_like(time)
             for unit in on:
-                current = np.abs(waves[switches[unit]][inside]) * 1e3
+                current = np.abs(waves[switches[unit]]) * 1e3
                 stage += current
-                avg, rms = float(current.mean()), float(np.sqrt((current ** 2).mean()))
-                if avg > result["unit_avg"]:
-                    result["unit_avg"] = avg
-                    result["where"]["unit_avg"] = f"mode {mode}, {step}, xu{unit}"
-                if rms > result["unit_rms"]:
-                    result["unit_rms"] = rms
-                    result["where"]["unit_rms"] = f"mode {mode}, {step}, xu{unit}"
-            for unit in ("xu0", "xu4", "xu6"):
-                gate = waves.get(f"v(xdut.xstage.{unit}_gate)")
-                if gate is not None:
-                    swing = float(np.ptp(gate[inside])) / 2
-                    if swing > result["gate_v_peak"]:
-                        result["gate_v_peak"], result["where"]["gate_v_peak"] = swing, f"mode {mode}, {step}, {unit}"
-            avg, rms = float(stage.mean()), float(np.sqrt((stage ** 2).mean()))
-            if avg > result["stage_avg"]:
-                result["stage_avg"], result["where"]["stage_avg"] = avg, f"mode {mode}, {step}"
-            if rms > result["stage_rms"]:
-                result["stage_rms"], result["where"]["stage_rms"] = rms, f"mode {mode}, {step}"
-            for bank, net in BANK_TOP.items():
-                if net not in waves:
-                    raise SystemExit(f"{path}: {net} was not written; add it to the run's wrdata line")
-                farads = cell_farads(bank)
-                cells = {}
-                for cell in (0, 3, 6):
-                    plate = f"v(xdut.xnet.{BANK_NAME[bank]}.xt{cell}_plate)"
-                    across = waves[net] - waves[plate]
-                    current = farads * np.gradient(across, time) * 1e3
-                    cells[cell] = float(np.sqrt((current[inside] ** 2).mean()))
-                worst = max(cells.values())
-                if worst > result[bank]["cell_rms"]:
-                    result[bank]["cell_rms"] = worst
-                    result["where"][f"{bank}_cell"] = f"mode {mode}, {step}"
+                average, rms = mean_and_rms(time, current, start, stop)
+                keep("unit_avg", average, f"{where}, {unit}")
+                keep("unit_rms", rms, f"{where}, {unit}")
+            average, rms = mean_and_rms(time, stage, start, stop)
+            keep("stage_avg", average, where)
+            keep("stage_rms", rms, where)
+            inside = (time >= start) & (time <= stop)
+            for gate in gates:
+                keep("gate_v_peak", float(np.ptp(waves[gate][inside])) / 2, f"{where}, {gate}")
+            for bank in BANK_TOP:
+                worst = max(mean_and_rms(time, cell_currents[bank, cell], start, stop)[1] for cell in PROBED_CELLS)
+                keep("cell_rms", worst, where, result[bank], f"{bank}_cell")
                 # every cell as the worst probed one: a bound on the bank's total
-                total = 7 * worst
-                if total > result[bank]["bank_rms"]:
-                    result[bank]["bank_rms"] = total
-    return {key: (round(value, 3) if isinstance(value, float) else value) for key, value in result.items()}
+                keep("bank_rms", 7 * worst, where, result[bank], f"{bank}_bank")
+    rounded = {key: (round(value, 3) if isinstance(value, float) else value) for key, value in result.items()}
+    for bank in BANK_TOP:
+        rounded[bank] = {key: round(value, 3) for key, value in result[bank].items()}
+    return rounded
 
 
 def main(note, pairs):
