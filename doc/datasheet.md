@@ -284,9 +284,10 @@ klayout.db. The seven units stand in one row in the order 4 2 4 1 4 2 4 with a d
 so the centroids of the three cells coincide. `signoff run signoff/hoyden_pa_core.toml` checks DRC
 (KLayout and Magic), netgen LVS and the extracted re-simulation of each cell.
 
-The wiring is sized from the currents of the stress bench, up to 5 dB past each mode's
-compression point at every corner: 19.2 mA average and 27.7 mA RMS in mode 1's unit at ff_cold,
-94.6 mA average in the stage in mode 7, and up to 11.2 mA RMS in a bank_c2 cell. A unit's drain
+The wiring is sized from the currents of the stress bench in the clean-clone CI run of commit
+bf8becb, every step up to 6.5 dB past each mode's compression point at every corner: 20.0 mA
+average and 28.6 mA RMS in mode 1's unit at ff_cold, 96.6 mA average in the stage in mode 7, and
+up to 11.6 mA RMS in a bank_c2 cell. A unit's drain
 path has 312 mcon, 558 via1 and 162 via2 cuts, and its vss path 546 mcon, 918 via1, 264 via2 and
 264 via3 cuts. The stage's vss and drain buses are 12 um of met3 under 12 um of met4 with a pin
 over every unit. The layout script writes doc/wiring.rst from its own geometry, with every path's
