@@ -9,6 +9,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from records import revision
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/crossings.toml")
 RECORD = Path("doc/crossings.rst")
@@ -114,14 +116,6 @@ def table(bench, names, results):
                 missed.append((name, row, verdict["value"]))
     return lines, missed
 
-
-def revision():
-    """The commit that the record was made at, and whether the sources differed from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "spice", "layout", "benches", "rtl", "signoff"],
-                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    return f"commit {commit}" + (" with uncommitted changes to its sources" if changed else "")
 
 
 def write(names, corner_rows, results, elapsed, made_at):

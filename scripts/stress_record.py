@@ -4,9 +4,11 @@ import datetime
 import re
 import subprocess
 import sys
-import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from records import revision
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/hoyden_pa.toml"
@@ -60,36 +62,17 @@ def simulate(corner, load):
 
 def run_all():
     jobs = [(corner, load) for load in LOADS for corner in CORNERS]
-    results = {}
-    lock = threading.Lock()
 
-    def worker():
-        while True:
-            with lock:
-                if not jobs:
-                    return
-                job = jobs.pop(0)
-            print(f"stress: {job[0]} into {job[1]} ohm", flush=True)
-            result = simulate(*job)
-            with lock:
-                results[job] = result
-            state = result["error"] or "measured"
-            print(f"stress: {job[0]} into {job[1]} ohm in {result['seconds']:.0f} s: {state}", flush=True)
+    def run(job):
+        print(f"stress: {job[0]} into {job[1]} ohm", flush=True)
+        result = simulate(*job)
+        print(f"stress: {job[0]} into {job[1]} ohm in {result['seconds']:.0f} s: {result['error'] or 'measured'}",
+              flush=True)
+        return result
 
-    threads = [threading.Thread(target=worker) for _ in range(JOBS)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    return results
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return dict(zip(jobs, pool.map(run, jobs)))
 
-
-def revision():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "spice", "layout", "benches", "signoff"],
-                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    return f"commit {commit}" + (" with uncommitted changes to its sources" if changed else "")
 
 
 def safe_input(figures, mode):
