@@ -20,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "post")]
 from hoyden_measure import read_wrdata  # noqa: E402
+from hoyden_measure.stress import step_edges  # noqa: E402
 from stress import UNITS, UNIT_WEIGHT, switch_current  # noqa: E402
 
 F0 = 2.44e9
@@ -37,11 +38,9 @@ def cell_farads(bank):
 
 def step_bounds(time):
     """Start and stop of every whole step of the staircase."""
-    step = STEP_CYCLES / F0
-    count = int((time[-1] - TSETTLE) / step + 1e-6)
-    if count < 2:
-        raise SystemExit(f"only {count} steps in the run")
-    return [(TSETTLE + k * step, TSETTLE + (k + 1) * step) for k in range(count)]
+    count = int((time[-1] - TSETTLE) * F0 / STEP_CYCLES + 1e-6)
+    edges = step_edges(TSETTLE, F0, STEP_CYCLES, count)
+    return list(zip(edges[:-1], edges[1:]))
 
 
 def mean_and_rms(time, values, start, stop):
