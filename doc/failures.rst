@@ -739,6 +739,13 @@ Restart after mode 0
    bias's start-up at the bias_en edge is the likely seat of the fault rather than the state
    that mode 7 leaves behind.
 
+   A seventh run on the deck of the clean-clone CI run of commit bf8becb slowed the bias's own
+   enable through 9 kohm and 0.5 pF (about 4.5 ns) ahead of its inverter. It stopped at the same
+   2225.385 ns, now pointing at the drain of the vcas feed, although nothing in the bias can
+   have moved yet at that instant. The stop therefore comes with the bridge's event itself and
+   not with the bias's response to it, and a slower enable is no cure. The soft start was not
+   kept. The cause stays open.
+
 Reference banks lit from the far end
    The first runs of the reconnected whole benches (whole and whole_high at tt, whole_high at
    ss_hot) wired the reference amplifiers' bank lines in the order of the sequencer's output
