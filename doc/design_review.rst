@@ -271,7 +271,7 @@ kit's LEF (the last five rows).
      - serious
      - Not mended; the swing limiter of the envelope detector is the fix. The stress into 25 and
        100 ohm at every corner is in the datasheet.
-     - make stress-mismatch, doc/stress.rst: into 25 ohm the cascode reaches 2.20 V at mode 7's compression point at tt and 2.40 V at ff_cold, and into 100 ohm a bank junction goes 0.46 V forward at ff_cold (commit 7a6452f); stated in the datasheet, not mended
+     - make stress-mismatch, doc/stress.rst at commit 25cf73c: into 25 ohm the power stage reaches 2.25 V at mode 7's compression point at tt and 2.46 V at ff_cold, and into 100 ohm a bank junction goes 0.45 V forward at ff_cold; stated in the datasheet, not mended
    * - The low modes buy little at back-off
      - minor
      - Mode 1 is current-limited at the highest load the network reaches. backoff_pae keeps its
@@ -280,7 +280,7 @@ kit's LEF (the last five rows).
    * - Records older than the circuits they describe
      - minor
      - The README, the datasheet, the loads and the crossings were made again from named runs.
-     - doc/loads_tt.rst, doc/loads_ss_hot.rst, doc/loads_ff_cold.rst and doc/crossings.rst made again at commit bf8becb; README and datasheet tables from the clean-clone run of bf8becb
+     - doc/crossings.rst made again at commit bf8becb, and doc/loads_*.rst and doc/loadpull.rst, each naming its commit on the same circuits; README and datasheet tables from a named clean-clone run
    * - The planted circuit fault that moves a figure of the model was not built
      - minor
      - The model bench prints the model's own compression points and small-signal gains of modes

@@ -165,22 +165,21 @@ and the cascode's Vds sets it at ff_cold, so one coupling ratio of the cascode g
 both corners. The table under Modes gives the safe input of every mode.
 
 A hand near the antenna presents a 2:1 mismatch. The table gives the worst mode of each run into
-25 and 100 ohm, from doc/stress.rst (`make stress-mismatch` at commit 7a6452f, before the
-wiring was redrawn, the cascode bypass went from 15 to 14 um and the load-pull was redone, so it
-shows the design one step earlier). The safe input is the highest drive at which no device passes
+25 and 100 ohm, from doc/stress.rst (`make stress-mismatch` at commit 25cf73c, whose circuits
+are those of the CI run above). The safe input is the highest drive at which no device passes
 1.98 V. doc/stress.rst gives every mode at every corner.
 
 | Corner | Load (ohm) | Power stage at compression (V) | Power stage 5 dB past (V) | Driver 5 dB past (V) | Off bank switch (V) | Most forward bank junction (V) | Least safe input (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 25 | 2.20 | 2.27 | 2.28 | 0.45 | 0.26 | -9.44 (mode 7) |
-| tt | 100 | 1.90 | 2.22 | 2.23 | 0.74 | 0.42 | -2.71 (mode 1) |
-| ss_hot | 25 | 1.87 | 2.12 | 2.11 | 0.36 | 0.21 | -2.58 (mode 1) |
-| ss_hot | 100 | 1.85 | 2.10 | 2.10 | 0.54 | 0.32 | -1.88 (mode 1) |
-| ff_cold | 25 | 2.40 | 2.67 | 2.00 | 0.48 | 0.28 | -15.81 (mode 7) |
-| ff_cold | 100 | 1.99 | 2.12 | 1.98 | 0.79 | 0.46 | -9.59 (mode 5) |
+| tt | 25 | 2.25 | 2.30 | 2.20 | 0.44 | 0.25 | -8.10 (mode 7) |
+| tt | 100 | 1.91 | 2.19 | 2.19 | 0.68 | 0.40 | -1.51 (mode 1) |
+| ss_hot | 25 | 1.87 | 2.06 | 2.04 | 0.36 | 0.20 | -0.75 (mode 1) |
+| ss_hot | 100 | 1.84 | 2.07 | 2.05 | 0.50 | 0.30 | -0.21 (mode 1) |
+| ff_cold | 25 | 2.46 | 2.68 | 1.98 | 0.46 | 0.27 | -14.14 (mode 7) |
+| ff_cold | 100 | 1.99 | 2.06 | 1.98 | 0.73 | 0.45 | -6.84 (mode 4) |
 
-Into 25 ohm the cascode passes 1.98 V at mode 7's compression point at tt and ff_cold, and into
-100 ohm a bank junction goes more than 0.4 V forward at tt and ff_cold. Only a limit on the drain
+Into 25 ohm the power stage passes 1.98 V at mode 7's compression point at tt and ff_cold, and
+into 100 ohm a bank junction goes 0.45 V forward at ff_cold. Only a limit on the drain
 swing can hold these, and the radio must not drive the amplifier past its safe input until the
 envelope detector and its limiter are built.
 
