@@ -149,8 +149,8 @@ extracted.
      - stress power_v_max: 1.83, 1.75 and 1.95 V at tt, ss_hot and ff_cold (clean-clone CI run of commit c3e6a1e)
    * - Thin stability margin at ff_cold
      - minor
-     - The minimum sat at 10 GHz, where mu equals 1/|S22| of a nearly lossless output network
-       and |S12| is under 1e-4. bank_c2 now reaches rf_out through 0.12 nH with 22 ohm across
+     - The minimum sat at 10 GHz, where mu equals 1/\|S22\| of a nearly lossless output network
+       and \|S12\| is under 1e-4. bank_c2 now reaches rf_out through 0.12 nH with 22 ohm across
        it, and the minimum moved to mode 1 near 7 GHz.
      - sparams and steps mu_min: 1.063 at worst (ss_hot, clean-clone CI run of commit 821c9db)
    * - Mode 1's gain lies about 12 dB under mode 7's
@@ -286,7 +286,7 @@ kit's LEF (the last five rows).
      - The model bench prints the model's own compression points and small-signal gains of modes
        1 and 7, held by four rows, and tests/faults/driver_width.patch draws the driver's gain
        device with half its fingers.
-     - on a copy with the slip, single runs of signoff sim model gave the model 4.17, 2.09 and 10.10 dB of gain in mode 1 at tt, ss_hot and ff_cold against 6 dB, so model_gain_m1 fails; the [[fault]] entry reruns it at every corner in CI
+     - on a copy with the slip, single runs of signoff sim model gave the model 4.17, 2.09 and 10.10 dB of gain in mode 1 at tt, ss_hot and ff_cold against 6 dB, so model_gain_m1 fails; the [[fault]] entry reruns the model at tt, where the row model_gain_m1_tt holds it
    * - Code moves with several units on dip the output 0.6 to 1.6 dB
      - serious
      - Each bank's seven cells take registered thermometer lines from the sequencer, so a move only
@@ -324,3 +324,7 @@ kit's LEF (the last five rows).
      - serious
      - overdrive_margin_m7 is a stretch row, printed and gating nothing, until the swing limiter.
      - overdrive_margin_m7 in the clean-clone CI run of bf8becb: 1.23 dB at tt, 5.78 dB at ss_hot and -0.56 dB at ff_cold
+   * - A bond-wired supply without decoupling, or the schematic stage and banks, break the figures
+     - serious
+     - Datasheet and README: 500 pF at vdd, and figures need the extracted cells
+     - hand runs at fd6ec98, in the datasheet

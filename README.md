@@ -26,16 +26,20 @@ kit device.
 
 ## Results
 
-The figures come from the clean-clone CI run (`bash .ci/run`) of commit bf8becb on 2026-12-24,
-which ran `signoff run signoff/hoyden_pa.toml` at every corner and over 8 fixed-seed mismatch
-samples at tt (the Mismatch column gives the least and greatest sample). The drawn power stage
-and both banks are simulated from their capacitance-only extraction, while the driver, the bias,
-the kit inverters and the output network's inductors and block capacitors stay schematic, which
-is why signoff reports most rows as met on the schematic. Bank codes are the load-pull table of
-doc/loadpull.rst, made again on the redrawn core. The Status column is signoff's own verdict in
-that run. Every row that it missed or could not measure now stands in signoff/pending with its
-reason: the step dip at ss_hot was added to the list after that run, and the back-off row names
-its three attempts as out of reach. The table is made by `python3 scripts/results.py
+The figures come from the clean-clone CI run (`bash .ci/run`) of commit bf8becb on 2026-12-24, which
+ran `signoff run signoff/hoyden_pa.toml` at every corner and over 8 fixed-seed mismatch samples at
+tt (the Mismatch column gives the least and greatest sample). The drawn power stage and both banks
+are simulated from their capacitance-only extraction, while the driver, the bias, the kit inverters
+and the output network's inductors and block capacitors stay schematic, which is why signoff reports
+most rows as met on the schematic. Every figure needs the extracted power stage and banks, which
+`make layout` writes to build/extracted/ (layout/hoyden_pa_core.py draws the core and
+layout/extract.py extracts it with Magic). The schematic netlists of these three cells carry none of
+the layout's capacitance, so with them the banks sit off their loads, the gains differ, and the
+compression rows fail at ff_cold in mode 7 and at ss_hot in mode 1. Bank codes are the load-pull
+table of doc/loadpull.rst, made again on the redrawn core. The Status column is signoff's own
+verdict in that run. Every row that it missed or could not measure now stands in signoff/pending
+with its reason: the step dip at ss_hot was added to the list after that run, and the back-off row
+names its three attempts as out of reach. The table is made by `python3 scripts/results.py
 build/signoff/hoyden_pa --write README.md` from that run's spec/values.csv and spec/table.md.
 
 <!-- results: made by scripts/results.py -->

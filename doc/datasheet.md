@@ -18,6 +18,13 @@ still reach a useful efficiency.
 | Source and load | 50 ohm |
 | Clock | 100 MHz |
 | Process corners signed off | tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ff_cold (ff, 1.98 V, -40 C, resistors and capacitors low), and 8 fixed-seed mismatch samples at tt |
+| Supply decoupling | at least 500 pF across vdd and vss at the macro's pins, which hold none of their own |
+
+Every figure here is taken with an ideal supply. With vdd behind 1 nH and 0.1 ohm and no
+decoupling at the pins, the amplifier is unstable (least mu 0.09 at tt and below 0 at ff_cold),
+and 200 pF still leaves mode 7 at mu 0.98 at ff_cold. With 500 pF, mu stays within 0.001 and
+the gains within 0.1 dB of the ideal supply's at the three corners (sparams deck run by hand with
+that supply at commit fd6ec98).
 
 ## Ports
 
@@ -82,8 +89,13 @@ The table below is made by `python3 scripts/results.py build/signoff/hoyden_pa -
 doc/datasheet.md` from the same run as the README's. Figures are from the schematic where
 signoff says so: the drawn power stage and both banks are simulated from their extracted layout
 (capacitance only), and the driver, the bias, the kit inverters and the output network's
-inductors and block capacitors stay schematic. The model rows are the model's own figures against
-the transistors, and the sequencer rows come from the logic bench, the reset test and the flow.
+inductors and block capacitors stay schematic. Every figure needs these extracted cells
+(see Layout): the schematic netlists of power_stage with pa_unit, bank_c1 and bank_c2 carry none
+of the layout's capacitance, so with them the banks sit off their loads, the gains differ, and
+mode 7 at ff_cold (4.44 dBm, 5.4 %) and mode 1 at ss_hot (1.83 dBm, 3.7 %) miss their compression
+rows (`signoff sim --schematic` of compression_m7 and compression_m1 at commit fd6ec98). The
+model rows are the model's own figures against the transistors, and the sequencer rows come from
+the logic bench, the reset test and the flow.
 
 <!-- results: made by scripts/results.py -->
 | Row | Limit | tt | ss_hot | ff_cold | Mismatch | Status |
@@ -280,7 +292,10 @@ failure and no unknown output in the same run.
 
 The drawn core is power_stage, bank_c1 and bank_c2, drawn by layout/hoyden_pa_core.py with
 klayout.db. The seven units stand in one row in the order 4 2 4 1 4 2 4 with a dummy at each end,
-so the centroids of the three cells coincide. `signoff run signoff/hoyden_pa_core.toml` checks DRC
+so the centroids of the three cells coincide. `make layout` draws the core and extracts it with
+Magic (layout/extract.py, capacitance only) into build/extracted/power_stage.spice, bank_c1.spice
+and bank_c2.spice, which take the place of the schematic netlists under the same subcircuit names
+and pins. `signoff run signoff/hoyden_pa_core.toml` checks DRC
 (KLayout and Magic), netgen LVS and the extracted re-simulation of each cell.
 
 The wiring is sized from the currents of the stress bench in the clean-clone CI run of commit
