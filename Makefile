@@ -34,12 +34,17 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The core configuration runs beside the models one, and its output follows when both have ended
 signoff: build
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	@echo "Started $$(date -u +%H:%M:%S) on $$(nproc) cores"
 	status=0; \
+	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run $(CORE_CONFIG) || status=1; \
+	wait $$core || status=1; \
+	echo "Ended $$(date -u +%H:%M:%S)"; \
+	cat build/signoff_core.log; \
 	exit $$status
 
 sim: build

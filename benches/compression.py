@@ -35,6 +35,10 @@ COARSE_CYCLES = 24
 COARSE_TOLERANCE = 0.05
 
 # Sweep
+# The sweep and the back-off points run at the coarse pass's steps (8 ps at most). On the CI decks
+# of commit ec86516, run by hand, that read OCP1dB 0.001 to 0.034 dB, PAE 0.05 to 0.19 points and
+# the small-signal gain 0.08 to 0.10 dB under a 4 ps sweep (modes 7 and 1 at tt, mode 7 at
+# ff_cold, mode 1 at ss_hot); doc/cpu_time.rst gives the CPU time saved.
 SWEEP_POINTS = 12
 SMALL_SIGNAL_DB = 20.0
 KNEE_POINT = 6
@@ -60,8 +64,8 @@ class Pass(NamedTuple):
 
 
 COARSE = Pass("coarse", COARSE_CYCLES, COARSE_CYCLES // 2, "4p", "8p", COARSE_TOLERANCE)
-SWEEP = Pass("sweep", SWEEP_CYCLES, WINDOW_CYCLES, "2p", "4p", 0.01)
-BACKOFF = Pass("backoff", SWEEP_CYCLES, WINDOW_CYCLES, "2p", "4p", 0.01)
+SWEEP = Pass("sweep", SWEEP_CYCLES, WINDOW_CYCLES, COARSE.step, COARSE.max_step, 0.01)
+BACKOFF = SWEEP._replace(name="backoff")
 
 
 def envelope(levels_dbm, cycles):
@@ -142,11 +146,6 @@ def note(text):
     print(f"compression: {text}", file=sys.stderr, flush=True)
 
 
-def knee_estimate(runner, mode):
-    """Input compression point in dBm from the coarse pass, moved until it brackets the knee."""
-    return coarse_pass(runner, mode)[0]
-
-
 def coarse_pass(runner, mode):
     """The coarse pass that brackets the knee: AC gain, input compression point in dBm and step powers."""
     gain = runner.gain(mode)
@@ -180,9 +179,12 @@ def unsettled(runner, mode, attempt, steps):
          f" {point.small_signal_gain_db:.2f} dB small-signal gain, {point.icp1db_dbm:.2f} dBm in")
 
 
-def sweep(runner, mode):
-    """Knee found, then the 12-point sweep; returns its powers and compression point."""
-    first = round(knee_estimate(runner, mode) - KNEE_POINT, 2)
+def sweep(runner, mode, knee=None):
+    """The 12-point sweep on the knee (input dBm) of a coarse pass, which it runs itself unless
+    given one; returns its powers and compression point."""
+    if knee is None:
+        knee = coarse_pass(runner, mode)[0]
+    first = round(knee - KNEE_POINT, 2)
     for attempt in range(RETRIES + 1):
         levels = [first - SMALL_SIGNAL_DB] + [first + step for step in range(SWEEP_POINTS)]
         try:

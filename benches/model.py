@@ -43,13 +43,15 @@ def note(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
 
 
-def block_run(runner, mode):
-    """Coarse pass and fine pass around the knee of one mode."""
+def block_run(runner, mode, compared=None):
+    """Coarse pass and fine pass around the knee of one mode, and with a second runner the
+    compared sweep, placed on the same coarse pass."""
     knee, ac_gain, coarse = coarse_pass(runner, mode)
+    swept = sweep(compared, mode, knee) if compared else None
     first = knee - FINE_BELOW_DB
     levels = [first - SMALL_SIGNAL_DB] + [first + step for step in range(FINE_STEPS)]
     fine = runner.staircase(mode, FINE, 0, levels)
-    return ac_gain, coarse, fine
+    return (ac_gain, coarse, fine), swept
 
 
 def merged(coarse, fine):
@@ -187,17 +189,18 @@ def body():
     header, netlist, folder, vdd = environment()
     corner = os.environ["SIGNOFF_CORNER"]
     codes = spice_run.bank_codes()
-    fitting = Runner(header, netlist, spice_run.run_folder(folder / "fit"), vdd, 2)
+    # Four modes at once: the planted driver slip reruns this bench after every other check, when
+    # the machine is otherwise idle, and the two compared modes are then the longest runs
+    fitting = Runner(header, netlist, spice_run.run_folder(folder / "fit"), vdd, 4)
     compared = Runner(header, netlist, spice_run.run_folder(folder / "sweep"), vdd, 2)
 
-    def work(item):
-        kind, mode = item
-        return sweep(compared, mode) if kind == "sweep" else block_run(fitting, mode)
+    def work(mode):
+        return block_run(fitting, mode, compared if mode in COMPARED else None)
 
-    # The two sweeps are the longest runs, so they start first
-    items = [("sweep", mode) for mode in COMPARED] + [("block", mode) for mode in MODES]
+    # The compared modes run the longest, so they start first
+    order = list(COMPARED) + [mode for mode in MODES if mode not in COMPARED]
     try:
-        results = parallel(fitting, work, items)
+        results = parallel(fitting, work, order)
     finally:
         note("CPU time " + ", ".join(f"{seconds:.1f} s {name}" for name, seconds in fitting.cpu.items())
              + " for the fit, " + ", ".join(f"{seconds:.1f} s {name}" for name, seconds in compared.cpu.items())
@@ -208,7 +211,7 @@ def body():
     if errors:
         raise errors[0]
 
-    blocks = {mode: results[("block", mode)] for mode in MODES}
+    blocks = {mode: results[mode][0] for mode in MODES}
     fits, slopes, fixed, unit = fit_modes(blocks, vdd)
     params = folder / "hoyden_pa_model.params"
     write_params(params, corner, codes, fits, slopes, fixed, unit)
@@ -217,7 +220,7 @@ def body():
     report("fit_error_max_db", fit_check(icarus, codes, blocks))
     points = {}
     for mode in COMPARED:
-        powers, transistors = results[("sweep", mode)]
+        powers, transistors = results[mode][1]
         points[mode] = model_point(icarus, codes, mode, powers.pavs, vdd)
         note(f"mode {mode}: the transistors compress at {transistors.ocp1db_dbm:.2f} dBm out,"
              f" the model at {points[mode].ocp1db_dbm:.2f} dBm, with {transistors.small_signal_gain_db:.2f}"

@@ -436,7 +436,7 @@ Unsettled steps at ss_hot
 
 Thin stability margin at 10 GHz
    mu met 1 everywhere, but only just (1.006 at tt, 1.005 at ss_hot and 1.007 at ff_cold in
-   sparams, and 1.005 in steps at ss_hot, mode 1 at 10 GHz). Up there |S12| is under 1e-4, so mu is about 1/|S22|, and
+   sparams, and 1.005 in steps at ss_hot, mode 1 at 10 GHz). Up there \|S12\| is under 1e-4, so mu is about 1/\|S22\|, and
    bank_c2 makes rf_out a nearly lossless capacitance of a few ohms. A series RC from rf_out to
    ground, worked out from the S-parameters of those runs, barely helps behind that
    capacitance, because its conductance turns into series resistance scaled by the square of
@@ -650,6 +650,10 @@ A fault the model cannot follow
    signoff sim model gave the model 4.17, 2.09 and 10.10 dB of small-signal gain in mode 1 at
    tt, ss_hot and ff_cold (9.99, 8.22 and 15.63 dB without the slip, clean-clone CI run of
    commit bf8becb), while its compression points still followed the transistors within 0.31 dB.
+   The fault is judged on model_gain_m1_tt, the same figure at tt alone, so that its check runs
+   the model bench once instead of at every corner. On a patched copy of commit 5756c5d that
+   row alone (`signoff run --only =spec --items=model_gain_m1_tt`, as the fault check runs it)
+   ran the model at tt only and failed at 4.17 dB, in 19 minutes on 2 cores.
 
 Power step at a far code move
    With the model's tt fit, the sequencer testbench found 41 moves whose output power step
@@ -764,6 +768,33 @@ Cell swap dip on the redrawn core
 
 Bench tools
 -----------
+
+CI past its time limit
+   The project's CI run of commit d840118 did not finish within its limit of 7200 s, while the
+   landing before it, with the same benches, had passed in 6213 s. It printed no report, so which
+   benches ran long there is not known. d840118 had tripled every bench's time-out after the
+   clean-clone CI run of commit ec86516 here (spec check 10537 s, faults 3360 s) had run six
+   benches past theirs. The time-outs are back to their own values, the compression sweeps and
+   back-off points run at an 8 ps largest step instead of 4 ps (benches/compression.py gives what
+   that moves), and the rows of the three whole runs come first in signoff/hoyden_pa.toml, so
+   that the longest benches start first. On this machine the whole bench and the model bench
+   still ran past their time-outs at all three corners while every bench shared it (clean-clone
+   CI run of commit a65fc08, stopped after two hours), and the model bench alone at the three
+   corners met its rows in 24 minutes (signoff sim at a65fc08).
+
+   The project's CI run of commit cd11a9a, with those changes, also ran past 7200 s and printed
+   no report, so the cut of a65fc08 was not enough, and which benches ran long is still not
+   known. ngspice now solves with KLU, which gives the same waveforms in 10 to 30% less CPU time,
+   the model bench no longer runs the coarse passes of modes 1 and 7 twice (doc/cpu_time.rst),
+   and the planted driver slip is judged at tt alone, so that the faults, which run after every
+   other check, rerun the model bench once instead of three times. The clean-clone CI run of
+   commit bf4d4d1 here still could not end green: with every bench sharing the machine, the model
+   bench ran past its 30-minute time-out at all three corners, and the run was stopped after 92
+   minutes with whole_high and whole_wake still running. Every bench that had ended met its rows
+   or failed only where signoff/pending says. Run on their own with `signoff sim`, the model bench
+   met every model row at the three corners in 22 minutes (commit 5d94de4), and whole_high met
+   its rows at the three corners (tt and ss_hot at commit 5d94de4, ff_cold at eeb8a31 in 41
+   minutes).
 
 An error hidden by the bench's clean-up
    A whole run of modes 7, 0 and 7 ended with only '[Errno 10] No child processes'. The

@@ -136,7 +136,7 @@ the set-up installs Debian packages when a tool is missing):
 | Command | What it does |
 |---|---|
 | `make whole` | builds the sequencer's d_cosim library and the bank-code table from the RTL, then runs the whole amplifier with its sequencer at the typical corner |
-| `make test` | builds everything (the layout and its extraction too), runs the Python and Icarus tests (`python3 -m pytest -q tests`), then `signoff run signoff/hoyden_pa.toml` at every corner (the transistor benches, the model bench, the sequencer's testbench, reset test and OpenROAD flow) and `signoff run signoff/hoyden_pa_core.toml` on the drawn core |
+| `make test` | builds everything (the layout and its extraction too), runs the Python and Icarus tests (`python3 -m pytest -q tests`), then `signoff run signoff/hoyden_pa.toml` at every corner (the transistor benches, the model bench, the sequencer's testbench, reset test and OpenROAD flow) and, beside it, `signoff run signoff/hoyden_pa_core.toml` on the drawn core, whose output is printed after the first has ended |
 
 `make sim BENCH=sparams CORNER=ss_hot` runs one bench at one corner while designing, and
 `make loadpull` repeats the load-pull (about 20 minutes on 4 parallel jobs), `make loads` writes
