@@ -1,4 +1,5 @@
-"""Compression benches: a coarse staircase finds each mode's knee, then the 12-point sweep is placed on it."""
+"""Compression benches: the 12-point sweep of each mode is placed on its knee, found by a coarse
+staircase in the seven-mode bench and guessed from the AC gain in the one-mode benches."""
 
 import argparse
 import math
@@ -33,6 +34,13 @@ COARSE_SPACING_DB = 3.0
 COARSE_BELOW_DB = 18.0
 COARSE_CYCLES = 24
 COARSE_TOLERANCE = 0.05
+
+# Knee of a one-mode bench
+# compression_m7 and compression_m1 run no coarse pass. Over the corners and the mismatch
+# samples their compression points stay within 1.5 dB of these outputs, so the sweep placed
+# where the AC gain puts such a knee brackets it, and a sweep that misses moves as after a
+# coarse pass. The seven-mode bench keeps its coarse passes, which the back-off plot reads.
+TYPICAL_OCP1DB_DBM = {1: 5.3, 7: 16.2}
 
 # Sweep
 # The sweep and the back-off points run at the coarse pass's steps (8 ps at most). On the CI decks
@@ -166,6 +174,14 @@ def coarse_pass(runner, mode):
     raise MeasurementError(f"mode {mode}: the coarse pass misses the knee after {RETRIES} moves")
 
 
+def knee_guess(runner, mode):
+    """Input compression point in dBm where the AC gain puts a mode's typical compression point."""
+    gain = runner.gain(mode)
+    knee = TYPICAL_OCP1DB_DBM[mode] - gain + 1
+    note(f"mode {mode}: {gain:.2f} dB of AC gain, knee guessed at {knee:.2f} dBm")
+    return knee
+
+
 def unsettled(runner, mode, attempt, steps):
     """Leave in the log what an unsettled sweep would have read, for the designer only."""
     try:
@@ -296,15 +312,17 @@ def body():
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     arguments = parser.parse_args()
     modes = arguments.modes
-    if len(modes) > 1 and modes != list(range(1, 8)):
-        raise BenchError(f"the bench runs one mode or modes 1 to 7 in order, not {modes}")
+    if modes != list(range(1, 8)) and (len(modes) > 1 or modes[0] not in TYPICAL_OCP1DB_DBM):
+        raise BenchError(f"the bench runs mode 1, mode 7 or modes 1 to 7 in order, not {modes}")
 
     header, netlist, folder, vdd = environment()
     spice_run.bank_codes()
     runner = Runner(header, netlist, folder, vdd, min(arguments.jobs, len(modes)))
     try:
         # Every mode runs to its end, so the figures of the others still reach the log
-        results = parallel(runner, lambda mode: sweep(runner, mode), modes)
+        single = len(modes) == 1
+        results = parallel(runner, lambda mode: sweep(runner, mode, knee_guess(runner, mode) if single else None),
+                           modes)
         errors = [result for result in results.values() if isinstance(result, Exception)]
         if len(modes) == 1:
             if errors:
