@@ -189,8 +189,8 @@ def body():
     header, netlist, folder, vdd = environment()
     corner = os.environ["SIGNOFF_CORNER"]
     codes = spice_run.bank_codes()
-    # Four modes at once: the planted driver slip reruns this bench after every other check, when
-    # the machine is otherwise idle, and the two compared modes are then the longest runs
+    # Four modes at once, since the planted driver slip reruns this bench after every other check,
+    # when the machine is otherwise idle
     fitting = Runner(header, netlist, spice_run.run_folder(folder / "fit"), vdd, 4)
     compared = Runner(header, netlist, spice_run.run_folder(folder / "sweep"), vdd, 2)
 
