@@ -796,6 +796,17 @@ CI past its time limit
    its rows at the three corners (tt and ss_hot at commit 5d94de4, ff_cold at eeb8a31 in 41
    minutes).
 
+   The project's CI run of commit d15cd2f, with those changes, ran past 7200 s as well. Here, on
+   8 cores with nothing else running, a clean-clone run of commit 56908f6, which differs from it
+   in time-outs, the model bench's workers and the core configuration running beside, took 58.6
+   minutes and every bench ended within its time-out. whole_wake stops at 2225.385 ns at ss_hot
+   and ff_cold with KLU as at tt, so no run goes on past its failure. The CI machine of those runs
+   was thus much slower than this one, or met a fault that no run here has shown. Each bench's
+   time-out now allows for a fully loaded machine, the faults' model run takes about four minutes
+   with four modes at once, the one-mode compression benches run no coarse pass, and `make test`
+   prints the core count and the sign-off's start and end, so that another overrun shows how far
+   it got (doc/cpu_time.rst).
+
 An error hidden by the bench's clean-up
    A whole run of modes 7, 0 and 7 ended with only '[Errno 10] No child processes'. The
    transient had failed, and spice_run.stop() then called Popen.kill() on the reference run,
