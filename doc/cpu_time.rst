@@ -52,7 +52,7 @@ Since that run, compression_m7 and compression_m1 place their sweep on a knee gu
 gain instead of a coarse staircase, which cut a run from 126 s to 78 s of CPU time alone
 (`signoff sim` at three corners, commit 97468b9), with OCP1dB within 0.013 dB and PAE within
 0.02 points. The clean-clone run of commit 510df43, with that change, still took 65.6 minutes
-(spec check 3583 s, faults 260 s), and compression_modes, which did not change, took 5 to 10%
+(spec check 3583 s, faults 260 s), and compression_modes, which did not change, took 7 to 11%
 more CPU time than in the first run, so this machine's own spread from run to run is larger than
 the cut. The sign-off ends with the whole runs, which start last since their rows come after the
 specification's, and whole_high at ff_cold was the last to end in both runs.
