@@ -154,11 +154,17 @@ def note(text):
     print(f"compression: {text}", file=sys.stderr, flush=True)
 
 
+def knee_guess(runner, mode, output_dbm):
+    """AC gain in dB, and the input dBm where it puts the knee of a mode compressing at output_dbm."""
+    gain = runner.gain(mode)
+    knee = output_dbm - gain + 1
+    note(f"mode {mode}: {gain:.2f} dB of AC gain, knee guessed at {knee:.2f} dBm")
+    return gain, knee
+
+
 def coarse_pass(runner, mode):
     """The coarse pass that brackets the knee: AC gain, input compression point in dBm and step powers."""
-    gain = runner.gain(mode)
-    guess = OUTPUT_GUESS_DBM - gain + 1
-    note(f"mode {mode}: {gain:.2f} dB of AC gain, knee guessed at {guess:.1f} dBm")
+    gain, guess = knee_guess(runner, mode, OUTPUT_GUESS_DBM)
     first = guess - COARSE_BELOW_DB
     for attempt in range(RETRIES + 1):
         levels = [first + COARSE_BELOW_DB - COARSE_REFERENCE_DB]
@@ -172,14 +178,6 @@ def coarse_pass(runner, mode):
         note(f"mode {mode}: coarse pass from {first:.1f} dBm misses the knee, moving {shift:+.1f} dB")
         first += shift
     raise MeasurementError(f"mode {mode}: the coarse pass misses the knee after {RETRIES} moves")
-
-
-def knee_guess(runner, mode):
-    """Input compression point in dBm where the AC gain puts a mode's typical compression point."""
-    gain = runner.gain(mode)
-    knee = TYPICAL_OCP1DB_DBM[mode] - gain + 1
-    note(f"mode {mode}: {gain:.2f} dB of AC gain, knee guessed at {knee:.2f} dBm")
-    return knee
 
 
 def unsettled(runner, mode, attempt, steps):
@@ -320,9 +318,12 @@ def body():
     runner = Runner(header, netlist, folder, vdd, min(arguments.jobs, len(modes)))
     try:
         # Every mode runs to its end, so the figures of the others still reach the log
-        single = len(modes) == 1
-        results = parallel(runner, lambda mode: sweep(runner, mode, knee_guess(runner, mode) if single else None),
-                           modes)
+        def work(mode):
+            if len(modes) == 1:
+                return sweep(runner, mode, knee_guess(runner, mode, TYPICAL_OCP1DB_DBM[mode])[1])
+            return sweep(runner, mode)
+
+        results = parallel(runner, work, modes)
         errors = [result for result in results.values() if isinstance(result, Exception)]
         if len(modes) == 1:
             if errors:
