@@ -58,12 +58,14 @@ the cut. The sign-off ends with the whole runs, which start last since their row
 specification's, and whole_high at ff_cold was the last to end in both runs.
 
 A run shares the machine with up to 20 others in CI. Four, eight and sixteen copies of one deck
-side by side ended in the wall time of 3.6, 5.2 and 5.4 runs alone, so the machine gives about
+(30 ns of the whole bench's tt reference as `signoff sim` wrote it for the benches of commit
+56908f6, run by hand with ngspice on 2026-12-25) ended side by side in the wall time of 3.6, 5.2
+and 5.4 runs alone, so the machine gives about
 five cores' worth of work at full load whatever the number of runs, and a run's CPU time there is
 1.2 to 2 times its time alone. A bench can thus take four times as long as it does alone, and
 the time-outs in signoff/hoyden_pa.toml allow for that. The spec check is bound by its work: a
-simulation of the schedule with these times gives the same length for 8, 16 or 24 benches at
-once, so `-j` is left at signoff's default.
+simulation of the schedule, made by hand from the CPU times of the run of 56908f6, gives the same
+length for 8, 16 or 24 benches at once, so `-j` is left at signoff's default.
 
 Levers taken, each with no figure moved beyond the figures above:
 
@@ -80,13 +82,16 @@ Levers measured and not taken:
 
 - The 18 control buffers (an inv_1 and an inv_4 for each line) are 180 of the amplifier's
   transistors and about half of every run. 10 ns of the mode 7 reference took 3.1 s with them as
-  wires against 7.2 s, and the kit's four-finger inv_4 drawn as one device of four times the width
-  cut the analysis of 10 ns of the reference from 6.1 to 4.2 s. An inv_1 in place of the inv_4 on
-  the bank lines cut compression_m7 by a quarter but let bank_settle at ss_hot grow from 43.4 to
-  69.2 ns against its 80 ns. The buffers stay as they are.
+  wires against 7.2 s (by hand on the deck of commit cd11a9a), and the kit's four-finger inv_4
+  drawn as one device of four times the width cut the analysis of 10 ns of the reference of modes
+  1 and 7 from 6.1 to 4.2 s (by hand on the deck above). An inv_1 in place of the inv_4 on the
+  bank lines cut compression_m7 by a quarter but let bank_settle at ss_hot grow from 43.4 to
+  69.2 ns against its 80 ns (`signoff sim` on copies of cd11a9a with KLU). The buffers stay as
+  they are.
 - ngspice's bypass option cut compression_m7 at tt from 172 to 159 s but moved OCP1dB by 0.023 dB
-  and PAE by 0.10 points. A looser reltol left the Newton iterations where they were (3077 against
-  3047 to 3050 in 10 ns of the reference).
+  and PAE by 0.10 points (`signoff sim` with and without it on the code of 56908f6). A reltol of
+  2e-3 or 3e-3 left the Newton iterations where they were (3077 against 3050 and 3047 in 10 ns
+  of the reference of modes 1 and 7, by hand on the deck above).
 - A whole bench that waits for its transient before it starts the reference would spare
   whole_wake's reference, but whole_high at ff_cold, run that way with `signoff sim` at commit
   5d94de4, ran past its 60-minute time-out.
