@@ -800,7 +800,8 @@ CI past its time limit
    8 cores with nothing else running, a clean-clone run of commit 56908f6, which differs from it
    in time-outs, the model bench's workers and the core configuration running beside, took 58.6
    minutes and every bench ended within its time-out. whole_wake stops at 2225.385 ns at ss_hot
-   and ff_cold with KLU as at tt, so no run goes on past its failure. The CI machine of those runs
+   and ff_cold with KLU as at tt (`signoff sim` on the code of 56908f6), so no run goes on past
+   its failure. The CI machine of those runs
    was thus much slower than this one, or met a fault that no run here has shown. Each bench's
    time-out now allows for a fully loaded machine, the faults' model run takes about four minutes
    with four modes at once, the one-mode compression benches run no coarse pass, and `make test`
