@@ -194,8 +194,8 @@ def unsettled(runner, mode, attempt, steps):
 
 
 def sweep(runner, mode, knee=None):
-    """The 12-point sweep on the knee (input dBm) of a coarse pass, which it runs itself unless
-    given one; returns its powers and compression point."""
+    """The 12-point sweep on a knee (input dBm), from a coarse pass that it runs itself unless given
+    one; returns its powers and compression point."""
     if knee is None:
         knee = coarse_pass(runner, mode)[0]
     first = round(knee - KNEE_POINT, 2)
